@@ -22,10 +22,12 @@ build/xschem/%.spice: xschem/%.sch
 test:
 	$(PYTHON) -m pytest -q tests/unit
 
-# The whole-circuit transient at tt: prints the conversion gain and writes doc/demo_if.png.
+# The whole-circuit transient at tt: prints the conversion gain and writes build/demo/demo_if.png
+# (doc/demo_if.png is the committed picture and is not overwritten).
 demo: netlists
 	signoff sim signoff/livmix.toml conv_narrow --corner tt --samples 0
-	$(PYTHON) tools/plot_if.py build/signoff/livmix.sim.conv_narrow/spec/conv_narrow/tt doc/demo_if.png
+	@mkdir -p build/demo
+	$(PYTHON) tools/plot_if.py build/signoff/livmix.sim.conv_narrow/spec/conv_narrow/tt build/demo/demo_if.png
 
 # What CI runs: netlists, the measurement tests, then the whole sign-off.
 check: netlists test

@@ -1,10 +1,6 @@
-* bw_wide: wide-mode IF -3 dB bandwidth (bw_wide, bw_wide_stretch).
-* LO 2.440 GHz at 300 mV; sixteen small RF tones at LO + {1, 3, 5, ..., 31} MHz, 0.25 mV peak
-* differential EMF each (4 mV peak in all at worst, small-signal), so one transient gives the
-* conversion gain at every odd MHz: one 1 us window (0.8 to 1.8 us, after 0.8 us of settling) resolves them all.
-* livmix_meas bw fits every tone at once, takes each gain against the 1 MHz tone and
-* interpolates the -3 dB frequency; it fails by name when no pair of tones straddles -3 dB,
-* and prints nothing unless both halves of the window agree within 1 %.
+* bw_wide: wide-mode IF -3 dB bandwidth (bw_wide, bw_wide_stretch)
+* Sixteen small RF tones in series on each side give the gain at every odd MHz from one transient
+* (doc/measurements.md, section 13 (Benches)).
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include harness.spice

@@ -1,9 +1,6 @@
 * conv_narrow: whole-circuit downconversion, narrow mode (cg_narrow, cg_narrow_mismatch, func_narrow_tt)
-* RF 2.441 GHz at 2 mV peak differential EMF, LO 2.440 GHz at 300 mV, IF 1 MHz.
-* CG = 20 log10(V_IF / V_RF,EMF) at the buffer outputs under the next stage's load, by Fourier
-* projection over one whole IF period (0.8 to 1.8 us, after 0.8 us for the LO-on operating
-* point to settle); livmix_meas conv prints no figure unless both halves of the window agree
-* within 1 % (amplitude and output common mode).
+* The figure comes from livmix_meas conv on conv.txt after the run (doc/measurements.md,
+* section 13 (Benches)).
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include harness.spice

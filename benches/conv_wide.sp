@@ -1,11 +1,6 @@
 * conv_wide: whole-circuit downconversion, wide mode (func_wide, power_wide; project row vcm_shift)
-* RF 2.441 GHz at 2 mV peak differential EMF, LO 2.440 GHz at 300 mV, IF 1 MHz.
-* CG = 20 log10(V_IF / V_RF,EMF) at the buffer outputs under the next stage's load, by Fourier
-* projection over one whole IF period (0.8 to 1.8 us, after 0.8 us for the LO-on operating
-* point to settle); livmix_meas conv prints no figure unless both halves of the window agree
-* within 1 % (amplitude and output common mode).
-* power_mw: mean supply current (IREF included) times vdd over the same window.
-* vcm_shift_mv: VCM averaged over the window (LO on) against the DC operating point (LO off).
+* An .op before the transient gives VCM with the LO off, and the deck itself prints power_mw and
+* vcm_shift_mv (doc/measurements.md, section 13 (Benches)).
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include harness.spice

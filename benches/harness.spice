@@ -1,6 +1,7 @@
 * livmix bench harness: what surrounds the IP in every whole-circuit bench.
 * - RF and LO generators: differential, 50 ohm per side, amplitudes given as peak differential
-*   EMF (open circuit), as the plan defines them. Sinusoids start at zero phase (smooth edges).
+*   EMF (open circuit), as doc/measurements.md, section 1 (Generators, source impedances and test
+*   conditions) defines them. Sinusoids start at zero phase (smooth edges).
 * - IREF: the bench's 10 uA reference, drawn from the same vdd supply (counted in power).
 * - mode pin: driven from a pad driver through 1 kohm (the driver's level given by mode_v).
 * - next-stage load on the IF pair: 40 kohm across the pair and 1 pF per side to ground.

@@ -1,11 +1,6 @@
-* kappa: gain penalty of the replica's bias against the kappa^2/gds optimum (project row kappa).
-* 1. A short transient of the whole circuit in narrow mode with the LO on (0.6 us) gives the
-*    quad's LO-on source voltage VS (mean of s_p and s_n over the last 0.1 us), its body (VCM)
-*    and the replica's VG.
-* 2. One finger of the quad device (nfet_01v8_lvt, W = 2 u, L = 0.15 u), with its source at that
-*    VS and body at that VCM, is swept in VGS; gds at VDS = 0 from drains at VS +/- 1 mV.
-* livmix_meas kappa: kappa = dgds/dVGS, penalty = 10 log10(max kappa^2/gds / kappa^2/gds at
-* VG - VS). The optimum is per finger, so it holds for the whole quad.
+* kappa: gain penalty of the replica's bias against the kappa^2/gds optimum (project row kappa)
+* A lone quad finger beside the circuit is swept in DC after a reset, at the transient's LO-on
+* VS and VCM (doc/measurements.md, section 13 (Benches)).
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include harness.spice

@@ -1,19 +1,6 @@
-* loop: phase margins by Tian's method ("Striving for small-signal stability", Tian et al.,
-* IEEE Circuits and Devices Magazine, 2001) at every loop-break pair of the circuit:
-*   dm   TIA differential loop, break outp -> fbp and outn -> fbn, antiphase injection
-*        (half-differential quantities (p - n)/2)          -> pm_dm_narrow_deg, pm_dm_wide_deg
-*   cm   TIA CMFB loop, break cmo -> cmi                   -> pm_cm_narrow_deg, pm_cm_wide_deg
-*   vcm  rbias VCM driver loop, break vcb_o -> vcb_i       -> pm_vcm_deg (project row)
-*   vs   rbias VS copy loop, break vsb_o -> vsb_i          -> pm_vs_deg (project row)
-* At each break: vb<loop> x a (x the driving side) and ib<loop> 0 x; run 1 injects 1 V AC in
-* the series source, run 2 injects 1 A AC into x (livmix_meas loop's convention).
-* The whole circuit is at its operating point, with both baluns, in both modes, with the LO
-* frozen at the phases of most and least quad conductance: drains at VCM +/- A_LO/2 (cos 0)
-* and at VCM (cos 90 deg); A_LO from a 60 ns transient of the same circuit (the drain amplitude
-* settles within a few ns). The figure is the worst margin over modes (for pm_vcm and pm_vs)
-* and LO phases.
-* Every AC run starts from a re-parsed circuit (alterparam, reset), so that its operating point
-* is found from scratch as in the conversion benches, not from the state the previous run left.
+* loop: phase margins by Tian's method, both modes, two frozen LO phases (pm_narrow, pm_wide, pm_cm_narrow, pm_cm_wide; project rows pm_vcm, pm_vs)
+* Every AC run starts from a re-parsed circuit (alterparam, reset), so that it finds its operating
+* point from scratch (doc/measurements.md, section 13 (Benches)).
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include harness.spice

@@ -1,16 +1,6 @@
-* noise_narrow: narrow-mode SSB noise figure estimate (nf_narrow, nf_narrow_mismatch, nf_narrow_stretch).
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is
-* the plan's frozen-LO estimate from .noise:
-* 1. Transient of the whole circuit (as conv_narrow): the conversion gain G (livmix_meas, with
-*    its settling check) and A_LO, the differential LO amplitude on the quad drains.
-* 2. At N = 8 frozen LO phases theta_k = 2 pi k / 8 the LO generator is at rest (its DC is 0)
-*    and the drains are held at VCM +/- (A_LO/2) cos theta_k by the DC sources vfzp/vfzn in
-*    series with the LO balun's secondary (its windings pass DC from the VCM centre tap; at
-*    1 MHz they are a short). .noise gives the output density S_k at 1 MHz, differential.
-* 3. F_RF: .noise at 2.441 GHz from the RF generator to the quad gates: source plus balun
-*    losses against the source alone (inoise^2 / 4kTRs).
-* livmix_meas nf: F_DSB = F_RF + mean(S_k) / (2 G^2 4 k T0 Rs), NF_SSB = 10 log10 F_DSB + 3.01 dB.
-* The quad's flicker noise enters each frozen state as it would at DC (conservative).
+* noise_narrow: narrow-mode SSB noise figure estimate (nf_narrow, nf_narrow_mismatch, nf_narrow_stretch)
+* After its transient the deck resets and holds the quad drains at frozen LO phases with DC
+* sources for .noise (doc/measurements.md, section 13 (Benches)).
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include harness.spice
@@ -48,11 +38,8 @@ let a_lo = lo_pp / 2
 set alo = "$&a_lo"
 print a_lo
 
-* The transient leaves its last state (LO currents in the balun windings) as the starting
-* point of the next operating point, which then converges to a state that is no DC solution
-* of the frozen circuit: reset re-parses the circuit so that every .noise below finds its
-* operating point as the conversion benches do. `delete all` then drops the .save list, which
-* would otherwise leave .noise with nothing to save.
+* reset: every .noise below finds its operating point from a re-parsed circuit, not from the
+* transient's last state; `delete all` drops the .save list, which would leave .noise nothing.
 reset
 delete all
 * RF network noise factor at 2.441 GHz (drains at VCM).

@@ -1,11 +1,6 @@
-* startup: the replica bias and the TIA common mode settle from power-up (startup row).
-* VDD ramps 0 to vdd in 1 us with IREF on and both generators connected at zero amplitude,
-* time steps of at most 1 ns, 15 us in all. Both modes are run (mode pin driven from a pad
-* whose high level ramps with vdd). The targets are the DC operating point of the same circuit
-* at the full supply, as the conversion benches start from it: settle_us is the time from the
-* end of the ramp until VG, VCM and the TIA output common mode stay within 1 % of those
-* values; livmix_meas settle prints no figure if the record ends more than 1 % from them
-* (settled in a wrong state), and prints the worse of the two modes.
+* startup: the replica bias and the TIA common mode settle from power-up, both modes (startup)
+* Its transients start from the supply at 0 V, and the .op before each gives the targets
+* (doc/measurements.md, section 13 (Benches)).
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include harness.spice

@@ -1,6 +1,6 @@
 """IF -3 dB bandwidth from one multi-tone transient (command `bw`).
 
-Definition (shared/architecture.md, "IF bandwidth"): equal-amplitude RF tones at
+Definition (doc/measurements.md, section 3 (IF bandwidth)): equal-amplitude RF tones at
 LO + f_i (f_i = 1, 3, ..., 31 MHz) give IF tones at f_i. One least-squares fit of DC and
 every tone over the window [t0, t1] (whole periods of every tone) gives the amplitudes
 A_i of (ifp - ifn), and the gain of tone i relative to the reference tone is

@@ -1,6 +1,6 @@
 """Conversion gain at the IF (command `conv`).
 
-Definition (shared/architecture.md, "Conversion gain"): with the RF generator's
+Definition (doc/measurements.md, section 2 (Conversion gain)): with the RF generator's
 open-circuit differential peak V_EMF and the differential IF peak V_IF at the buffer
 outputs,
 

@@ -1,5 +1,7 @@
 """Tone amplitudes from a transient record, and the settling check of the conversion benches.
 
+Definition: doc/measurements.md, section 2 (Conversion gain), "Tone fit" and "Settling check".
+
 ngspice writes transient samples at uneven times. Every projection here first
 interpolates the record linearly onto a uniform midpoint grid over the window,
 

@@ -1,8 +1,8 @@
 """Gain penalty of the quad's gate bias against the kappa^2/gds optimum (command `kappa`).
 
-Definition (shared/specification.md, "Replica bias"; shared/architecture.md, R9): one
-quad device at VDS = 0, swept in VGS at the LO-on source voltage, gives its channel
-conductance gds(VGS) (from +/-1 mV across it). With the LO on the drains, the RF on the
+Definition (doc/measurements.md, section 9 (Kappa penalty)): one quad device at
+VDS = 0, swept in VGS at the LO-on source voltage, gives its channel conductance
+gds(VGS) (from +/-1 mV across it). With the LO on the drains, the RF on the
 gate converts to IF current in proportion to kappa = dgds/dVGS, while the channel's
 thermal noise goes with gds; the mixer's figure of merit, conversion transconductance
 squared over noise conductance, is

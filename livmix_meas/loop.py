@@ -1,5 +1,7 @@
 """Loop gain by Tian's method and its phase margin (command `loop`).
 
+Definition: doc/measurements.md, section 7 (Phase margin).
+
 Reference: M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal
 stability", IEEE Circuits and Devices Magazine, vol. 17, no. 1, pp. 31-41, 2001.
 
@@ -23,8 +25,9 @@ The loop is cut at one wire; call its two ends a and x. Two sources close it aga
 Each file holds one break at one operating point: a column `frequency` and the real
 and imaginary parts v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im. For a differential
 loop the decks inject in antiphase on both sides (a Vbrk/Ibrk pair a side, the n side's
-sources of opposite sign) and write the half-differential quantities (p - n)/2; for the
-common-mode loop they inject in phase and write (p + n)/2. One formula serves all.
+sources of opposite sign) and write the half-differential quantities (p - n)/2; a
+common-mode loop broken on two wires would take in-phase sources and (p + n)/2 (livmix's
+CMFB loop is broken on one wire, cmo -> cmi). One formula serves all.
 
 The loop gain
 -------------

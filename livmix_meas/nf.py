@@ -1,6 +1,6 @@
 """SSB noise figure estimated from .noise at frozen LO phases (command `nf`).
 
-Definition (shared/architecture.md, "Noise figure"). ngspice has no periodic noise
+Definition (doc/measurements.md, section 4 (Noise figure)). ngspice has no periodic noise
 analysis, so the quad's drains are held at N >= 8 frozen LO phases theta_k and a .noise
 at the IF (1 MHz) gives each phase's differential output noise density S_k (V^2/Hz).
 With

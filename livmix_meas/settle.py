@@ -1,9 +1,9 @@
 """Start-up settling time (command `settle`).
 
-Definition (shared/architecture.md, "Start-up"): VDD ramps from 0 to vdd, ending at
-t_ramp; the record holds the bias nodes (VG, VCM, the TIA output common mode, ...), and
-a targets table holds, under the same names, the operating point that the conversion
-benches use. A column c is within tolerance at time t when
+Definition (doc/measurements.md, section 8 (Start-up settling)): VDD ramps from 0 to
+vdd, ending at t_ramp; the record holds the bias nodes (VG, VCM, the TIA output common
+mode, ...), and a targets table holds, under the same names, the operating point that the
+conversion benches use. A column c is within tolerance at time t when
 
     |v_c(t) - target_c| <= tol |target_c|,
 

@@ -74,8 +74,12 @@ signoff/pending.
 Two commands do all the set-up on a fresh machine with the tools above:
 
     make demo    # whole-circuit transient at tt, narrow mode: prints the conversion gain,
-                 # writes doc/demo_if.png (the IF output)
+                 # writes build/demo/demo_if.png (the IF output)
     make check   # what CI runs (.ci/run): netlists, the measurement tests, signoff run
+
+doc/demo_if.png is the committed picture of the IF output: conv_narrow at tt on the circuit of
+commit a2a0954 (schematic), CG 17.36 dB as its title says, plotted by tools/plot_if.py.
+`make demo` writes its own plot to build/demo/demo_if.png and leaves the committed one alone.
 
 Other targets: `make netlists` (xschem netlists of the leaves into build/xschem/), `make test`
 (pytest of livmix_meas), `make sweep` (the kappa sweep, recorded in doc/kappa_sweep_results.md
@@ -90,6 +94,7 @@ and doc/kappa_sweep.png; not in CI). One bench at one corner while designing:
 | netlist/ | the levels above the leaves and the baluns |
 | benches/ | plain ngspice decks, one a bench, and their harness |
 | livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling, kappa penalty), with tests in tests/unit |
+| doc/measurements.md | the definition of every figure, and what each bench runs and prints |
 | signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), pending |
 | tests/faults/ | planted circuit faults (patches applied by signoff to a copy) |
 | sweep/ | the kappa sweep (make sweep) |

@@ -1,0 +1,381 @@
+# livmix measurements
+
+The definitions behind every figure of livmix, each stated once. The benches (benches/*.sp),
+their post steps (signoff/livmix.toml) and the measurement package (livmix_meas/) follow them;
+where a text and the code could differ, this file says what the code does. Code and decks cite
+a definition as "doc/measurements.md, section N (Title)". The limits are the specification's
+(signoff/livmix.limits.toml) and the project rows' (signoff/livmix.toml); none is restated here.
+
+Sections:
+
+1. Generators, source impedances and test conditions
+2. Conversion gain
+3. IF bandwidth
+4. Noise figure
+5. Power
+6. VCM shift
+7. Phase margin
+8. Start-up settling
+9. Kappa penalty
+10. IIP3
+11. Model gain
+12. Mode switch
+13. Benches
+
+## 1. Generators, source impedances and test conditions
+
+- **Generators.** Every RF and LO generator is differential, 50 ohm a side (R_s = 100 ohm
+  differential). Its amplitude is the differential peak of its open-circuit voltage (EMF): a
+  generator of amplitude A is a sinusoid of A/2 on one side and -A/2 on the other, each behind
+  50 ohm (`gen_diff` in benches/harness.spice). The sinusoids have DC 0 and start at zero phase
+  (smooth edges), so at a DC operating point every generator is at rest: the LO is off.
+- **Test conditions.** RF at 2.441 GHz, 2 mV peak differential EMF; LO at 2.440 GHz, 300 mV
+  peak differential EMF; IF at 1 MHz (RF - LO).
+- **Baluns.** Lumped transformers outside the drawn core (netlist/balun.spice): a primary and a
+  centre-tapped secondary, Q = 10 at 2.44 GHz on every winding as a constant series
+  R = 2 pi f0 L / 10 (so the winding loss also makes its thermal noise in .noise). RF balun 1:2,
+  centre tap VG; LO balun 1:1.5, centre tap VCM.
+- **Reference current.** IREF is the bench's 10 uA, drawn from the same vdd supply as the
+  circuit, so it counts in the power.
+- **Mode pin.** Driven from its pad through 1 kohm; the pad is at 0 V for narrow mode and at
+  vdd for wide mode.
+- **Next-stage load.** 40 kohm across ifp/ifn and 1 pF from each of them to ground
+  (`if_load` in benches/harness.spice).
+- **Supply and temperature.** Each deck uses {vdd}; signoff sets vdd and the temperature of
+  each corner.
+- **Every deck** saves only the nodes it measures and starts its analyses from the DC
+  operating point of the circuit (start-up, section 8, is the one transient that starts from
+  the supply at 0 V).
+
+## 2. Conversion gain
+
+    CG = 20 log10(V_IF / V_EMF)  [dB]
+
+V_EMF is the RF generator's differential peak EMF (2 mV); V_IF is the differential peak at the
+IF (1 MHz) of ifp - ifn, the buffer outputs under the next-stage load (section 1).
+
+**Tone fit** (livmix_meas/fourier.py). ngspice writes samples at uneven times, so the record is
+first interpolated linearly onto a uniform midpoint grid over the window [t0, t1],
+t_k = t0 + (k + 1/2)(t1 - t0)/N, with N twice the raw samples in the window (2048 to 2^19
+points). A least-squares fit of a DC term and one cosine and one sine for each frequency f_i
+gives the peak amplitude A_i = sqrt(a_i^2 + b_i^2); over whole periods of every f_i this is the
+Fourier projection. The window must span a whole number (at least 1) of periods of every fitted
+frequency; the record must cover the window, hold at least 32 samples in it, and have no step
+in it longer than 1/(50 f_max) (linear interpolation then attenuates a tone by less than
+0.005 dB). The fit fails when the window does not resolve the tones.
+
+**Window.** 0.8 to 1.8 us of the transient: one IF period after 0.8 us for the LO-on operating
+point to settle.
+
+**Settling check** (fourier.check_settled). Each half of the window is fitted on its own (DC and
+every tone). The IF amplitude at the reference tone (here the 1 MHz IF) and the mean output
+common mode (ifp + ifn)/2 of the two halves must each agree within 1 % of their mean; otherwise
+the measurement fails as "unsettled" with both values, and no figure is printed.
+
+No IF signal (a zero amplitude) is also a failure. Figure `cg_db` (livmix_meas conv), from
+conv_narrow (narrow mode) and conv_wide (wide mode).
+
+## 3. IF bandwidth
+
+Conversion gain against IF frequency with the LO fixed, in wide mode, from one transient. The
+RF generator carries sixteen tones at LO + f_i, f_i = 1, 3, 5, ..., 31 MHz, each 0.25 mV peak
+differential EMF (4 mV peak in all at worst: small-signal), in series on each side behind
+50 ohm. One joint fit of DC and all sixteen IF tones over the window 0.8 to 1.8 us (a whole
+number of periods of every tone; section 2, Tone fit) gives their amplitudes A_i, and the gain
+of each tone against the 1 MHz reference tone
+
+    g_i = 20 log10(A_i / A_ref)  [dB].
+
+Walking up in frequency from the reference, the first pair (f_k, f_k+1) with
+g_k >= -3 dB > g_k+1 straddles the -3 dB point, interpolated linearly in dB against frequency:
+
+    f_-3dB = f_k + (-3 - g_k) / (g_k+1 - g_k) (f_k+1 - f_k).
+
+When no pair straddles -3 dB the measurement fails by name ("no -3 dB crossing between 1 and
+31 MHz", with every gain). The settling check of section 2 applies to the 1 MHz tone and the
+output common mode, with all sixteen tones fitted on each half. Figure `bw_mhz` in MHz
+(livmix_meas bw).
+
+## 4. Noise figure
+
+An estimate from .noise: ngspice has no periodic noise analysis and its devices are silent in
+transient, so the LO is frozen.
+
+1. A transient of the whole circuit in narrow mode (as conv_narrow) gives the linear conversion
+   gain G = V_IF / V_EMF (section 2, with its settling check) and A_LO, the differential peak LO
+   amplitude on the quad drains (half the peak-to-peak of d_p - d_n over 1.7 to 1.8 us).
+2. At N = 8 frozen LO phases theta_k = 2 pi k / 8 the LO generator is at rest and the quad drains
+   are held at VCM +/- (A_LO/2) cos theta_k by DC sources in series with the LO balun's
+   secondary (a transformer passes no DC, so the frozen LO is applied at the drains). .noise gives
+   the differential output density S_k at 1 MHz (V^2/Hz). The quad's flicker noise enters each
+   frozen state as it would at DC (conservative).
+3. F_RF, the RF input network's own noise factor: .noise at 2.441 GHz from the RF generator to
+   the quad gates, drains at VCM; its equivalent input noise inoise^2 (V^2/Hz, referred to the
+   generator's differential EMF) against the source's own,
+
+       F_RF = inoise^2 / (4 k T R_s),
+
+   T the simulation temperature, R_s = 100 ohm: source plus balun losses against the source alone.
+
+With S = (1/N) sum_k S_k, T0 = 290 K and R_s = 100 ohm (50 ohm a side):
+
+    F_DSB  = F_RF + S / (2 G^2 4 k T0 R_s)
+    NF_SSB = 10 log10(F_RF + S / (2 G^2 4 k T0 R_s)) + 3.01 dB
+
+The factor 2 in 2 G^2: the signal and the image sideband both bring source noise to the IF;
+3.01 dB takes the double-sideband figure to single sideband. The measurement fails with fewer
+than 8 distinct phases (or a phase given twice), a density S_k that is not positive, or
+F_RF below 0.999 (an input noise less than the source's own). Figure `nf_ssb_db`
+(livmix_meas nf, with the corner's temperature).
+
+## 5. Power
+
+The mean supply current over the conversion window (0.8 to 1.8 us) of the wide-mode
+downconversion transient (conv_wide, RF and LO on) times vdd; IREF is drawn from the same
+supply, so it is included. The generators' power is not. Figure `power_mw` in mW, computed and
+printed by the deck.
+
+## 6. VCM shift
+
+With the LO on, each quad device conducts more with its drain below its source than above (the
+convex channel law), so a common-mode DC current flows from the TIA inputs through the quad into
+the LO balun's centre tap, which the VCM driver sinks; the quad's sources settle below the
+drains. The VCM shift is how far VCM (the LO balun's centre tap) moves for it:
+
+    vcm_shift = |VCM(LO on) - VCM(LO off)|,
+
+VCM(LO off) from the DC operating point (generators at rest), VCM(LO on) the mean over the
+conversion window (0.8 to 1.8 us) of the wide-mode transient (conv_wide). Figure `vcm_shift_mv`
+in mV, computed and printed by the deck.
+
+## 7. Phase margin
+
+**Method.** Tian's method (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for
+small-signal stability", IEEE Circuits and Devices Magazine, vol. 17, no. 1, pp. 31-41, 2001).
+The loop is cut at one wire with ends a and x and closed again by two sources:
+
+    Vbrk x a DC 0 AC {vinj}     + terminal at x, - at a
+    Ibrk 0 x DC 0 AC {iinj}     injects into x
+    v = V(x),  i = i(Vbrk)      (ngspice's sign: into Vbrk's + terminal x)
+    run 1: vinj = 1, iinj = 0 -> v1, i1;   run 2: vinj = 0, iinj = 1 -> v2, i2
+    Q = 2 (i1 v2 - v1 i2) + v1 + i2,   T = Q / (1 - Q)
+
+T is the return ratio, T = (Y12 + Y21)/(Y11 + Y22) of the network seen at the break; it does not
+depend on which end is called x. angle(T) is unwrapped from the lowest frequency, where it must
+lie within +/-90 degrees (negative feedback). At the first frequency where |T| falls through 1
+(log|T| and the phase interpolated linearly in log f between the two samples around it)
+
+    PM = 180 + angle(T)  [degrees].
+
+Failures by name: |T| < 1 at the lowest frequency; no unity crossing in the sweep; angle(T) at the
+lowest frequency beyond +/-90 degrees; a step of angle(T) of more than 120 degrees between two
+samples up to the crossing (too coarse a sweep to unwrap); a margin outside (-180, 180]. Further
+downward crossings are noted, not used.
+
+**The break pairs.** In each, x is the driving side (outp and outn, cmo, vcb_o, vsb_o); the 0 V
+sources keep every loop closed at DC and in every run but its own:
+
+| loop | break | quantities | figures |
+|---|---|---|---|
+| dm: TIA differential loop | outp -> fbp and outn -> fbn, sources in antiphase | (p - n)/2 of v and i | pm_dm_narrow_deg, pm_dm_wide_deg |
+| cm: TIA CMFB loop | cmo -> cmi | v(cmo), i of the break | pm_cm_narrow_deg, pm_cm_wide_deg |
+| vcm: rbias VCM driver loop | vcb_o -> vcb_i | v(vcb_o), i of the break | pm_vcm_deg |
+| vs: rbias VS copy loop | vsb_o -> vsb_i | v(vsb_o), i of the break | pm_vs_deg |
+
+**Operating points.** The whole circuit with both baluns at its DC operating point, the RF
+generator at zero amplitude, and the LO frozen, as in section 4, at two phases: drains at
+VCM +/- A_LO/2 (cos 0, most quad conductance) and at VCM (cos 90 deg, least). A_LO is the
+differential peak drain amplitude of a 60 ns transient of the same circuit (half the
+peak-to-peak of d_p - d_n over 50 to 60 ns). Both modes: the mode pad at 0 (narrow) and at vdd
+(wide). Each AC run (1 kHz to 10 GHz, 50 points a decade) starts from a re-parsed circuit, so
+its operating point is found from scratch.
+
+**Figures.** pm_dm_narrow_deg, pm_dm_wide_deg, pm_cm_narrow_deg and pm_cm_wide_deg are the
+least margin over the two LO phases in their mode; pm_vcm_deg and pm_vs_deg the least over both
+modes and both phases (livmix_meas loop).
+
+## 8. Start-up settling
+
+VDD ramps linearly from 0 to vdd in 1 us with IREF on, both generators connected at zero
+amplitude and the mode pad's high level ramping with vdd; the transient runs 15 us at time steps
+of at most 1 ns, and is run in both modes. The targets are the DC operating point of the same
+circuit at the full supply (as the conversion benches start from it): VG, VCM and the TIA
+output common mode (outp + outn)/2. A node c is within tolerance when
+
+    |v_c(t) - target_c| <= 1 % |target_c|,
+
+t_c is the moment it last enters that band (interpolated linearly between the last sample
+outside and the next), and
+
+    settle_us = max_c t_c - t_ramp,   t_ramp = 1 us,
+
+in us, the larger of the two modes (livmix_meas settle). Failures: a node whose last value is
+outside its band "settled in a wrong state" (named with both values); a node that enters its
+band only in the last 10 % of the record after the ramp (not shown to stay); fewer than 10
+samples after the ramp; a target within 1 uV of zero.
+
+## 9. Kappa penalty
+
+The mixer's figure of merit at VDS = 0 is conversion transconductance squared over noise
+conductance,
+
+    M(VGS) = kappa^2 / gds,   kappa = dgds/dVGS at VDS = 0.
+
+With the LO on, the quad's sources sit below VCM (section 6), so the replica biases the gates
+against the LO-on source voltage. The measurement:
+
+1. A 0.6 us transient of the whole circuit in narrow mode with the LO on gives, as means over
+   0.5 to 0.6 us, the quad's LO-on source voltage VS (the mean of s_p and s_n), its body VCM,
+   and the replica's VG.
+2. One finger of the quad device (nfet_01v8_lvt, W = 2 um, L = 0.15 um), source at that VS and
+   body at that VCM, is swept in VGS from 0.3 to 1.1 V in 2 mV steps; gds is the difference of
+   its drain currents at VDS = +1 mV and -1 mV over 2 mV. The optimum is per finger, so it holds
+   for the whole quad.
+3. kappa is the numerical derivative of gds (second-order central differences, one-sided at the
+   ends). M_max is the largest M of the sweep, refined by the vertex of the parabola through it
+   and its two neighbours; M at the replica's VG - VS is interpolated linearly:
+
+       penalty = 10 log10(max kappa^2/gds / kappa^2/gds at the replica's VG - VS)  [dB].
+
+Failures: fewer than 5 points, a repeated VGS, a gds that is not positive, VG - VS outside the
+sweep, the largest M at an end of the sweep. Figure `penalty_db` (livmix_meas kappa).
+
+## 10. IIP3
+
+Not built yet: the Verilog-A model and its iip3 bench are open items (signoff/pending).
+
+The input power is the RF generator's available power,
+
+    P = V_EMF,pk^2 / (8 x 100 ohm)
+
+(2 mV EMF is -53 dBm; -12 dBm is 224 mV EMF). IIP3 (dBm) is P at the extrapolated intercept of
+the fundamental and the third-order product of a two-tone test on the model in narrow mode, with
+the IF tones at 1.0 and 1.2 MHz (IM3 at 0.8 and 1.4 MHz). Figure `iip3_narrow_dbm`.
+
+The transistor two-tone of `make sweep` (sweep/twotone.sp, sweep/twotone.py, recorded in
+doc/two_tone.md, not in CI) uses the same P per tone and IIP3 = P + (fundamental - IM3)/2, with
+the fundamental and IM3 each the mean of their two tones; it is not the iip3 row.
+
+## 11. Model gain
+
+Not built yet (signoff/pending): the model, with its parameters from block simulations at the
+same corner, against a whole-circuit transient in the same run; the figure `gain_err_db` is the
+absolute difference of the two conversion gains (section 2).
+
+## 12. Mode switch
+
+Defined with the mode_switch bench.
+
+## 13. Benches
+
+What each deck runs, in order, and what it prints. Every deck includes netlist/livmix.spice,
+netlist/balun.spice and benches/harness.spice (section 1), writes its vectors with `wrdata`
+(`set wr_singlescale`, `set wr_vecnames`) into the run folder, and ends with `rusage time`.
+signoff then runs the bench's post command (signoff/livmix.toml), which prints the figures as
+`name = number`.
+
+### 13.1 conv_narrow
+
+Rows cg_narrow, cg_narrow_mismatch, func_narrow_tt.
+
+1. The whole circuit (`livmix`), narrow mode, RF 2.441 GHz at 2 mV and LO 2.440 GHz at 300 mV
+   (section 1), next-stage load.
+2. Transient, 1.8 us at 15 ps steps, from the DC operating point; writes conv.txt (time, ifp,
+   ifn).
+3. Post: `livmix_meas conv conv.txt --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6` prints
+   `cg_db` (section 2): one IF period after 0.8 us of settling, nothing unless both halves of the
+   window agree within 1 % (amplitude and output common mode).
+
+### 13.2 conv_wide
+
+Rows func_wide, power_wide; project row vcm_shift.
+
+1. As conv_narrow, in wide mode (mode pad at vdd).
+2. .op: VCM with the generators at rest (LO off).
+3. Transient, 1.8 us at 15 ps steps; the mean supply current and the mean VCM over 0.8 to
+   1.8 us.
+4. Prints `power_mw` (section 5) and `vcm_shift_mv` (section 6); writes conv.txt.
+5. Post: livmix_meas conv as in conv_narrow prints `cg_db`.
+
+### 13.3 bw_wide
+
+Rows bw_wide, bw_wide_stretch.
+
+1. The whole circuit in wide mode; LO 2.440 GHz at 300 mV; sixteen RF tones at
+   LO + {1, 3, 5, ..., 31} MHz, 0.25 mV peak differential EMF each, in series on each side
+   (antiphase) behind 50 ohm.
+2. Transient, 1.8 us at 15 ps steps; writes bw.txt (time, ifp, ifn).
+3. Post: `livmix_meas bw bw.txt --tones 1e6,3e6,...,31e6 --t0 0.8e-6 --t1 1.8e-6` fits every tone
+   at once, takes each gain against the 1 MHz tone, interpolates the -3 dB frequency and prints
+   `bw_mhz` (section 3); it fails by name when no pair of tones straddles -3 dB, and prints
+   nothing unless both halves of the window agree within 1 %.
+
+### 13.4 noise_narrow
+
+Rows nf_narrow, nf_narrow_mismatch, nf_narrow_stretch.
+
+1. `livmix_core` with both baluns and DC sources vfzp/vfzn between the LO balun's secondary and
+   the quad drains (at 0 V for the transient; the balun's windings pass DC from the VCM centre
+   tap and are a short at 1 MHz); the RF generator at top level, so that .noise can name it: vrfp
+   carries AC 1, so the differential EMF is 1 in .noise; narrow mode.
+2. Transient, 1.8 us at 15 ps steps (as conv_narrow); writes conv.txt; A_LO from d_p - d_n over
+   1.7 to 1.8 us.
+3. `reset` and `delete all`: every .noise below finds its operating point from a re-parsed
+   circuit, as the conversion benches do (the transient's last state, with LO currents in the
+   balun windings, is no DC solution of the frozen circuit), and without the transient's .save
+   list.
+4. .noise from vrfp to the quad gates v(g_p, g_n) at 2.441 GHz, drains at VCM; writes
+   rf_noise.txt (inoise^2).
+5. For k = 0 to 7: drains at VCM +/- (A_LO/2) cos(2 pi k / 8) (vfzp, vfzn), .noise from vrfp to
+   v(ifp, ifn) at 1 MHz; writes if_noise.txt (phase, S_k).
+6. Post: `livmix_meas nf --tran conv.txt --if-noise if_noise.txt --rf-noise rf_noise.txt
+   --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6 --temp $SIGNOFF_TEMP` prints `nf_ssb_db`
+   (section 4).
+
+### 13.5 loop
+
+Rows pm_narrow, pm_wide, pm_cm_narrow, pm_cm_wide; project rows pm_vcm, pm_vs.
+
+1. `livmix_core` with both baluns, the RF generator at zero amplitude, DC sources vfzp/vfzn
+   between the LO balun's secondary and the drains, and the four break pairs of section 7 as
+   0 V sources with their current sources.
+2. .op, then a 60 ns transient: A_LO from d_p - d_n over 50 to 60 ns (the drain amplitude
+   settles within a few ns).
+3. For each mode (narrow, wide) and each frozen LO phase (lo0: drains at VCM +/- A_LO/2; lo90:
+   at VCM), set once with alterparam; then for each loop (dm, cm, vcm, vs): run 1 (1 V AC in the
+   series source) and run 2 (1 A AC into x), each an AC sweep from 1 kHz to 10 GHz after
+   `reset`; writes loop_{dm,cm,vcm,vs}_{narrow,wide}_{lo0,lo90}.txt (frequency, v1, i1, v2, i2
+   as real and imaginary parts).
+4. Post: benches/loop_post.sh runs livmix_meas loop for each figure: pm_dm_narrow_deg,
+   pm_dm_wide_deg, pm_cm_narrow_deg and pm_cm_wide_deg over the two phases of their mode,
+   pm_vcm_deg and pm_vs_deg over both modes and phases (section 7). Every figure is attempted;
+   the step fails if any of them could not be measured.
+
+### 13.6 startup
+
+Row startup.
+
+1. The whole circuit, vdd a ramp from 0 to vdd in 1 us (DC value vdd), IREF 10 uA, both
+   generators at zero amplitude, the mode pad's level ramping with vdd (0 for narrow).
+2. Narrow mode: .op (the full-supply operating point) writes op_narrow.txt (vg, vcm, tcm); a
+   transient of 15 us at steps of at most 1 ns from the supply at 0 V writes start_narrow.txt.
+3. Wide mode (alterparam mode_on = 1, reset): the same, op_wide.txt and start_wide.txt.
+4. Post: `livmix_meas settle start_narrow.txt start_wide.txt --targets op_narrow.txt op_wide.txt
+   --t-ramp 1e-6 --tol 0.01` prints `settle_us`, the worse of the two modes, or no figure if a
+   record settled in a wrong state (section 8).
+
+### 13.7 kappa
+
+Project row kappa.
+
+1. The whole circuit in narrow mode, RF and LO on, and beside it two lone fingers of the quad
+   device (W = 2 um, L = 0.15 um) with a common gate, source and body, each drain on a DC source
+   of its own.
+2. Transient, 0.6 us at 15 ps steps: VS (mean of s_p and s_n), VCM and VG as means over 0.5 to
+   0.6 us; prints VG - VS.
+3. `reset` (the DC sweep must start from a fresh operating point, not from the transient's last
+   state), then the fingers' source at VS, body at VCM, drains at VS +/- 1 mV; DC sweep of the
+   gate from VS + 0.3 V to VS + 1.1 V in 2 mV steps; writes kappa.txt (vgs, gds) and
+   vgs_rep.txt (VG - VS).
+4. Post: benches/kappa_post.sh passes VG - VS to `livmix_meas kappa kappa.txt --vgs VALUE`,
+   which prints `penalty_db` (section 9).
