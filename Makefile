@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := quad tia rbias buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists demo check test sweep signoff clean
+.PHONY: all netlists layout demo check test sweep signoff clean
 
 all: netlists
 
@@ -17,6 +17,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+# Layouts drawn by Magic in batch from layout/CELL.tcl (the kit's device generators, placement
+# and wires written out); each cell's GDS goes to build/layout/.
+LAYOUTS := quad
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log >&2; exit 1; }
+	@grep -q 'bounding box' build/layout/$*.log && test -s $@ || { echo "Magic wrote no layout for $*" >&2; tail -20 build/layout/$*.log >&2; exit 1; }
 
 # The measurement code's own tests.
 test:

@@ -21,7 +21,7 @@ Hand calculation (tt, VS = 0.56 V, body 0.60 V; kit sweep of one 2 um finger):
  16 g0 / (kappa^2 n^2 Vlo^2 Rs); 12 um balances the two (about 7 dB DSB from the quad alone).} -620 -760 0 0 0.25 0.25 {}
 T {M1..M4: nfet_01v8_lvt, L = 0.15 um (shortest: largest kappa per gate capacitance),
 W = 12 um as 6 fingers of 2 um (kappa^2/gds sweep; fingers keep the gate resistance low at RF).
-Body = p-well at vcm in a deep n-well tied to vdd (D1: p-well to deep n-well junction).} -620 -300 0 0 0.25 0.25 {}
+Body = p-well at vcm in a deep n-well tied to vdd.} -620 -300 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -160 0 0 {name=p1 lab=d_p}
 C {devices/iopin.sym} -600 -130 0 0 {name=p2 lab=d_n}
 C {devices/iopin.sym} -600 -100 0 0 {name=p3 lab=g_p}
@@ -62,28 +62,9 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l13 lab=d_p}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=g_n}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l15 lab=s_n}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l16 lab=vcm}
-T {D1: p-well (vcm) to deep n-well (vdd) junction, reverse biased by vdd - vcm;
-area of a 20 x 12 um well around the quad (240 um2, perimeter 64 um; kit units um2, um).} -620 120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/diode.sym} -300 250 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=240 perim=64 spiceprefix=X}
-C {devices/lab_pin.sym} -300 220 0 0 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} -300 280 0 0 {name=l18 lab=vcm}
-T {Estimated wire loads (removed when drawn): drains and sources 10 fF each (about 40 um of
-metal 2 to the baluns' pads and the TIA), gates 8 fF each.} -620 340 0 0 0.25 0.25 {}
-C {devices/capa.sym} -300 450 0 0 {name=Cw_dp value=10f}
-C {devices/lab_pin.sym} -300 420 0 0 {name=l19 lab=d_p}
-C {devices/lab_pin.sym} -300 480 0 0 {name=l20 lab=GND}
-C {devices/capa.sym} -200 450 0 0 {name=Cw_dn value=10f}
-C {devices/lab_pin.sym} -200 420 0 0 {name=l21 lab=d_n}
-C {devices/lab_pin.sym} -200 480 0 0 {name=l22 lab=GND}
-C {devices/capa.sym} -100 450 0 0 {name=Cw_sp value=10f}
-C {devices/lab_pin.sym} -100 420 0 0 {name=l23 lab=s_p}
-C {devices/lab_pin.sym} -100 480 0 0 {name=l24 lab=GND}
-C {devices/capa.sym} 0 450 0 0 {name=Cw_sn value=10f}
-C {devices/lab_pin.sym} 0 420 0 0 {name=l25 lab=s_n}
-C {devices/lab_pin.sym} 0 480 0 0 {name=l26 lab=GND}
-C {devices/capa.sym} 100 450 0 0 {name=Cw_gp value=8f}
-C {devices/lab_pin.sym} 100 420 0 0 {name=l27 lab=g_p}
-C {devices/lab_pin.sym} 100 480 0 0 {name=l28 lab=GND}
-C {devices/capa.sym} 200 450 0 0 {name=Cw_gn value=8f}
-C {devices/lab_pin.sym} 200 420 0 0 {name=l29 lab=g_n}
-C {devices/lab_pin.sym} 200 480 0 0 {name=l30 lab=GND}
+T {Body: the p-well (vcm) inside a deep n-well (vdd), drawn in layout/quad.tcl with a p-tap ring
+to vcm and an n-well ring to vdd. Its junction (about 300 um2, reverse biased by vdd - vcm) is
+not a device that Magic extracts, so it is not drawn here either: LVS compares devices, and a
+diode in only one netlist would not match. It loads vcm, a DC node held by rbias's VCM driver,
+with a few hundred fF, and leaks picoamperes. vdd is kept as the port of the deep n-well.
+Wire loads: none drawn here; the drawn cell's wires come from extraction (parasitics "c").} -620 120 0 0 0.25 0.25 {}
