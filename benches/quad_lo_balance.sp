@@ -48,7 +48,7 @@ rinn s_n vs 100
 
 xq d_p d_n g_p g_n s_p s_n vcm vdd quad
 
-.save v(s_p) v(s_n) v(d_p) v(d_n)
+.save v(s_p) v(s_n) v(d_p) v(d_n) v(g_p)
 .control
 op
 print v(s_p) v(s_n) v(d_p) v(g_p)

@@ -61,21 +61,21 @@ for {set i 0} {$i < 12} {incr i} {
     set xs [expr {$x - 0.22}]
     set xd [expr {$x + 0.22}]
     # drain: one strip from row 1's diffusion to row 2's
-    rect metal1 [expr {$xd - 0.115}] -1.725 [expr {$xd + 0.115}] 1.725
+    rect metal1 [expr {$xd - 0.13}] -1.725 [expr {$xd + 0.13}] 1.725
     via1 $xd $dtrack($dnet($a))
     # sources
     set t $track1($snet($a))
-    rect metal1 [expr {$xs - 0.115}] [expr {$t - 0.13}] [expr {$xs + 0.115}] 1.725
+    rect metal1 [expr {$xs - 0.13}] [expr {$t - 0.165}] [expr {$xs + 0.13}] 1.725
     via1 $xs $t
     set t $track2($snet($b))
-    rect metal1 [expr {$xs - 0.115}] -1.725 [expr {$xs + 0.115}] [expr {$t + 0.13}]
+    rect metal1 [expr {$xs - 0.13}] -1.725 [expr {$xs + 0.13}] [expr {$t + 0.165}]
     via1 $xs $t
     # gates
     set t $gtrack1($gnet($a))
-    rect metal1 [expr {$x - 0.145}] 4.115 [expr {$x + 0.145}] [expr {$t + 0.13}]
+    rect metal1 [expr {$x - 0.145}] 4.115 [expr {$x + 0.145}] [expr {$t + 0.165}]
     via1 $x $t
     set t $gtrack2($gnet($b))
-    rect metal1 [expr {$x - 0.145}] [expr {$t - 0.13}] [expr {$x + 0.145}] -4.115
+    rect metal1 [expr {$x - 0.145}] [expr {$t - 0.165}] [expr {$x + 0.145}] -4.115
     via1 $x $t
 }
 
@@ -98,12 +98,12 @@ foreach {i side} {-1 -1 12 1} {
 
 # Channel tracks, and the joins of each source net's two tracks at both ends (metal1).
 foreach t {1.375 0.825 0.275 -0.275 -0.825 -1.375} {
-    rect metal2 -1.6 [expr {$t - $tw}] 13.7 [expr {$t + $tw}]
+    rect metal2 -1.75 [expr {$t - $tw}] 13.85 [expr {$t + $tw}]
 }
 foreach {x net} {-1.45 s_p 13.55 s_p -0.85 s_n 12.95 s_n} {
     set ta $track1($net)
     set tb $track2($net)
-    rect metal1 [expr {$x - 0.13}] [expr {$tb - 0.13}] [expr {$x + 0.13}] [expr {$ta + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$tb - 0.165}] [expr {$x + 0.13}] [expr {$ta + 0.165}]
     via1 $x $ta
     via1 $x $tb
 }

@@ -82,3 +82,12 @@ that showed it; figures are from schematic simulations unless a line says otherw
 - **Differential loop 54.6 deg at ff_hot -20 C.** Fix: nulling resistor 1.5 kohm.
 - **Narrow gain 15.75 dB at tt** (signoff sim conv_narrow --corner tt, target 17.5 dB). Fix: Rf
   3.7 kohm, Cf 17.1 pF: 17.36 dB (.ci/run of commit a2a0954).
+
+## layout
+
+- **Via enclosure errors in the first quad drawing** (`signoff run signoff/quad.toml`, drc: 56
+  via.5a and 4 m2.5 in KLayout, 416 via.5a/via.4a and 16 met2.4/met2.5 in Magic). Cause: metal-1
+  strips ended at the via's edge and were narrower (0.23 um) than the via's 0.26 um pad, and the
+  source-join vias sat 0.15 um from the metal-2 tracks' ends; a 0.15 um via needs 0.085 um of
+  metal on two opposite sides. Fix: strips 0.26 um wide, running 0.165 um past each via's centre;
+  tracks 0.3 um longer at each end. DRC then 0.
