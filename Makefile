@@ -39,8 +39,8 @@ demo: netlists
 	signoff sim signoff/livmix.toml conv_narrow --corner tt --samples 0
 	$(PYTHON) tools/plot_if.py build/signoff/livmix.sim.conv_narrow/spec/conv_narrow/tt doc/demo_if.png
 
-# What CI runs: netlists, the measurement tests, then the whole sign-off.
-check: netlists test
+# What CI runs: netlists, layouts, the measurement tests, then the whole sign-off.
+check: netlists layout test
 	signoff run signoff/livmix.toml
 
 # The kappa sweep and the transistor two-tone (recorded in doc/, not in CI).

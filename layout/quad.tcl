@@ -12,9 +12,8 @@
 # finger is its own diffusion island, so every finger has the same length-of-diffusion stress.
 # In each column the two rows' fingers share a drain net (A over D, B over C), so one metal1
 # strip runs through the channel from row to row: d_p and d_n cross the same tracks equally
-# often. Each source track lies beside one drain track of each polarity's other side
-# (s_n next to d_p, s_n next to d_n; s_p two tracks from each), so neither source net sees more
-# of one drain than of the other.
+# often. Of the source tracks, the two s_n lie next to d_p and to d_n, and the two s_p two
+# tracks from each, so neither source net sees more of one drain than of the other.
 source [file join [file dirname [info script]] common.tcl]
 
 set out build/layout/quad.gds
