@@ -78,3 +78,8 @@ The schematic is exactly balanced (the bench prints its 200 dB floor). The bench
 calculation gives 72 dB for 1 fF of imbalance; the drawn -0.12 fF predicts 90 dB, as
 simulated. With the planted finger swap (tests/faults/quad_finger_swap.patch) the row also
 fails: 44.3 dB at tt (`signoff sim signoff/quad.toml quad_lo --corner tt` on a patched copy).
+
+Whole circuit with the drawn quad: `signoff sim build/try/livmix.toml conv_narrow --corner tt
+--samples 0`, where build/try/livmix.toml is signoff/livmix.toml with a `[[cell]]` entry giving
+the quad its layout (build/layout/quad.gds, parasitics "c"), gives a narrow conversion gain of
+17.95 dB at tt (limit 12 dB; 2 min 37 s), the quad extracted and the other blocks schematic.
