@@ -28,7 +28,7 @@ T {CM fast path: G = 1/(2/gm_E + RDE) = 1/(10 k + 51 k) = 16 uS per side, M3c/MD
 T {  one integrator (the Miller Cc); cmo is a diode node (pole ~80 MHz), no PI cap: phase stays above -90 deg up to crossover, PM 93..108 deg} -400 -1096 0 0 0.18 0.18 {}
 T {  authority: M3c 0..39 uA around 19 uA (the error pair's whole tail), so a saturated CMFB can still move n1 either way} -400 -1074 0 0 0.18 0.18 {}
 T {CM slow path: CI integrates MTI - MXI = (MTEb - ME2)/2, zero only when cms = vref; MQ + RQ (7.7 uS) trims MB3, x3 into M3/M4;} -400 -1052 0 0 0.18 0.18 {}
-T {  equals the fast path near 0.7 MHz, well below the 3..7 MHz crossover: DC error nulled (<= 17 mV over corners), trim bounded -30..+8 uA a side} -400 -1030 0 0 0.18 0.18 {}
+T {  equals the fast path near 2 MHz, below the 3..7 MHz crossover: DC error nulled (<= 17 mV over corners), trim bounded -30..+8 uA a side} -400 -1030 0 0 0.18 0.18 {}
 T {CM with the CMFB held: input-CM to output-CM gain A = 1.3..2.0 (2.9..4.3 with an L = 2 tail and one M3d finger): the TIA's CM input resistance Rf/(1 - A) stays large next to the VCM driver, so the CMFB-cut circuit has no RHP pole (checked at ss -20 C, wide)} -400 -1008 0 0 0.18 0.18 {}
 T {Noise (narrow, 1 MHz): pair 4.0 nV; loads (degenerated) 2.2; CM actuators 1.9; total 5.5 nV/rtHz} -400 -986 0 0 0.18 0.18 {}
 T {Headroom ss 1.62 V -20 C: vin 0.50 + VSG 0.63 = tail 1.13 V: MT1 VSD 0.49 V > VDSAT 0.2 + 0.05; MTEb VSD - VDSAT 0.14 V} -400 -964 0 0 0.18 0.18 {}
@@ -42,24 +42,24 @@ C {devices/lab_pin.sym} -420 -834 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} -380 -804 0 0 {name=l3 lab=ibias}
 C {devices/lab_pin.sym} -380 -834 0 1 {name=l4 lab=vdd}
 T {MPref: diode reference for the 10 uA ibias sink; 8/1 um finger, VDSAT 0.2 V; the second-stage sources copy this finger; tail and MPB use L = 4 fingers, the error-amp sources L = 2 (lower output conductance)} -460 -789 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -834 0 0 {name=MSWp L=0.35 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -834 0 0 {name=MSWt L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -80 -864 0 0 {name=l5 lab=ibias}
+C {devices/lab_pin.sym} -80 -864 0 0 {name=l5 lab=tw}
 C {devices/lab_pin.sym} -120 -834 0 0 {name=l6 lab=modeb}
-C {devices/lab_pin.sym} -80 -804 0 0 {name=l7 lab=pbw}
+C {devices/lab_pin.sym} -80 -804 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} -80 -834 0 1 {name=l8 lab=vdd}
-T {MSWp: passes the bias to the wide-mode extra sources when mode = vdd (gate = modeb = 0)} -160 -789 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -834 0 0 {name=MSWu L=0.35 W=1 nf=1 mult=1
+T {MSWt: MT1w's drain switch, on in wide (gate modeb = 0, VSG = tail voltage 1.13 V at ss_cold): W 40 L 0.35, about 0.3 kohm, 45 mV at 147 uA. The wide devices keep their gates on ibias in both modes and are switched in their drains, so a mode change moves no gate charge on ibias} -160 -789 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -834 0 0 {name=MSWb L=0.35 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -864 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 180 -834 0 0 {name=l10 lab=mode}
-C {devices/lab_pin.sym} 220 -804 0 0 {name=l11 lab=pbw}
+C {devices/lab_pin.sym} 220 -864 0 0 {name=l9 lab=pbx}
+C {devices/lab_pin.sym} 180 -834 0 0 {name=l10 lab=modeb}
+C {devices/lab_pin.sym} 220 -804 0 0 {name=l11 lab=vb3}
 C {devices/lab_pin.sym} 220 -834 0 1 {name=l12 lab=vdd}
-T {MSWu: holds pbw at vdd (extra sources off) when mode = 0} 140 -789 0 0 0.15 0.15 {}
+T {MSWb: MPBw's drain switch, on in wide: W 16 L 0.35, VSG = vb3 (0.9 V at ss_cold), about 60 mV at 24 uA} 140 -789 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -834 0 0 {name=MIp L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,10 +100,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -614 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} -120 -584 0 0 {name=l32 lab=pbw}
-C {devices/lab_pin.sym} -80 -554 0 0 {name=l33 lab=tail}
+C {devices/lab_pin.sym} -120 -584 0 0 {name=l32 lab=ibias}
+C {devices/lab_pin.sym} -80 -554 0 0 {name=l33 lab=tw}
 C {devices/lab_pin.sym} -80 -584 0 1 {name=l34 lab=vdd}
-T {MT1w: 15 fingers of 37.2/4 = +147 uA in wide (392 uA)} -160 -539 0 0 0.15 0.15 {}
+T {MT1w: 15 fingers of 37.2/4 = +147 uA in wide (392 uA), through MSWt; in narrow its drain rests at vdd with no current} -160 -539 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -584 0 0 {name=M1 L=0.5 W=384 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 520 -414 0 0 {name=l55 lab=n1p}
 C {devices/lab_pin.sym} 480 -384 0 0 {name=l56 lab=vb3}
 C {devices/lab_pin.sym} 520 -354 0 0 {name=l57 lab=s4}
 C {devices/lab_pin.sym} 520 -384 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -184 0 0 {name=M3c L=2.0 W=2 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -184 0 0 {name=M3c L=2.0 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -163,8 +163,8 @@ C {devices/lab_pin.sym} 220 -214 0 0 {name=l59 lab=n1n}
 C {devices/lab_pin.sym} 180 -184 0 0 {name=l60 lab=cmi}
 C {devices/lab_pin.sym} 220 -154 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 220 -184 0 1 {name=l62 lab=vss}
-T {M3c/M4c: CM actuators, gate cmi = MD2's gate: 4 x 2/2 lvt = 1 x MD2, 19 uA nominal, 0..39 uA range (full authority); 16 um2 against flicker} 140 -139 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -184 0 0 {name=M4c L=2.0 W=2 nf=1 mult=4
+T {M3c/M4c: CM actuators, gate cmi = MD2's gate: 4 fingers of 2/2 lvt = MD2, 19 uA nominal, 0..39 uA range (full authority); 16 um2 against flicker} 140 -139 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -184 0 0 {name=M4c L=2.0 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 520 -214 0 0 {name=l63 lab=n1p}
 C {devices/lab_pin.sym} 480 -184 0 0 {name=l64 lab=cmi}
 C {devices/lab_pin.sym} 520 -154 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 520 -184 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 16 0 0 {name=M3d L=4.0 W=2 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 200 16 0 0 {name=M3d L=4.0 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -180,8 +180,8 @@ C {devices/lab_pin.sym} 220 -14 0 0 {name=l67 lab=n1n}
 C {devices/lab_pin.sym} 180 16 0 0 {name=l68 lab=n1c}
 C {devices/lab_pin.sym} 220 46 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 220 16 0 1 {name=l70 lab=vss}
-T {M3d/M4d: CM-only load, 2 x 2/4 each, gates at the n1 average: 3.5 / 5.6 uA, gm 39 / 50 uS; DM sees only RA; with the L = 4 tail it keeps the TIA from looking like a negative CM resistance to the VCM driver when the CMFB is held} 140 61 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 16 0 0 {name=M4d L=4.0 W=2 nf=1 mult=2
+T {M3d/M4d: CM-only load, 2 fingers of 2/4 each, gates at the n1 average: 3.5 / 5.6 uA, gm 39 / 50 uS; DM sees only RA; with the L = 4 tail it keeps the TIA from looking like a negative CM resistance to the VCM driver when the CMFB is held} 140 61 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 16 0 0 {name=M4d L=4.0 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -212,10 +212,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -414 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 1080 -384 0 0 {name=l86 lab=pbw}
-C {devices/lab_pin.sym} 1120 -354 0 0 {name=l87 lab=vb3}
+C {devices/lab_pin.sym} 1080 -384 0 0 {name=l86 lab=ibias}
+C {devices/lab_pin.sym} 1120 -354 0 0 {name=l87 lab=pbx}
 C {devices/lab_pin.sym} 1120 -384 0 1 {name=l88 lab=vdd}
-T {MPBw: 5 fingers of 18.2/4 = +24 uA in wide (60 uA); sized so that M3c sits at 19 uA in both modes} 1040 -339 0 0 0.15 0.15 {}
+T {MPBw: 5 fingers of 18.2/4 = +24 uA in wide (60 uA) through MSWb; sized so that M3c sits at 19 uA in both modes} 1040 -339 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -184 0 0 {name=MB3 L=4.0 W=20 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -253,10 +253,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2170 -614 0 0 {name=l106 lab=vdd}
-C {devices/lab_pin.sym} 2130 -584 0 0 {name=l107 lab=pbw}
-C {devices/lab_pin.sym} 2170 -554 0 0 {name=l108 lab=outp}
+C {devices/lab_pin.sym} 2130 -584 0 0 {name=l107 lab=ibias}
+C {devices/lab_pin.sym} 2170 -554 0 0 {name=l108 lab=o7w}
 C {devices/lab_pin.sym} 2170 -584 0 1 {name=l109 lab=vdd}
-T {M7w/M8w: 14 fingers, +150 uA a side in wide} 2090 -539 0 0 0.15 0.15 {}
+T {M7w/M8w: 14 fingers, +150 uA a side in wide, through MSW7/MSW8} 2090 -539 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -584 0 0 {name=M8 L=1.0 W=112 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -270,8 +270,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2670 -614 0 0 {name=l114 lab=vdd}
-C {devices/lab_pin.sym} 2630 -584 0 0 {name=l115 lab=pbw}
-C {devices/lab_pin.sym} 2670 -554 0 0 {name=l116 lab=outn}
+C {devices/lab_pin.sym} 2630 -584 0 0 {name=l115 lab=ibias}
+C {devices/lab_pin.sym} 2670 -554 0 0 {name=l116 lab=o8w}
 C {devices/lab_pin.sym} 2670 -584 0 1 {name=l117 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -384 0 0 {name=M5 L=0.3 W=40 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 520 36 0 0 {name=l151 lab=te2}
 C {devices/lab_pin.sym} 480 66 0 0 {name=l152 lab=cms}
 C {devices/lab_pin.sym} 520 96 0 0 {name=l153 lab=cmo}
 C {devices/lab_pin.sym} 520 66 0 1 {name=l154 lab=te2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 266 0 0 {name=MD1 L=2.0 W=2 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 266 0 0 {name=MD1 L=2.0 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -353,8 +353,8 @@ C {devices/lab_pin.sym} 220 236 0 0 {name=l155 lab=dm}
 C {devices/lab_pin.sym} 180 266 0 0 {name=l156 lab=dm}
 C {devices/lab_pin.sym} 220 296 0 0 {name=l157 lab=vss}
 C {devices/lab_pin.sym} 220 266 0 1 {name=l158 lab=vss}
-T {MD1/MD2: diode loads 4 x 2/2 lvt; MD2 (cmo) is the mirror input of M3c/M4c and MXI: no high-impedance node, no PI cap} 140 311 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 266 0 0 {name=MD2 L=2.0 W=2 nf=1 mult=4
+T {MD1/MD2: diode loads 4 fingers of 2/2 lvt; MD2 (cmo) is the mirror input of M3c/M4c and MXI: no high-impedance node, no PI cap} 140 311 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 266 0 0 {name=MD2 L=2.0 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -362,7 +362,7 @@ C {devices/lab_pin.sym} 520 236 0 0 {name=l159 lab=cmo}
 C {devices/lab_pin.sym} 480 266 0 0 {name=l160 lab=cmo}
 C {devices/lab_pin.sym} 520 296 0 0 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 520 266 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 266 0 0 {name=MXI L=2.0 W=2 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 266 0 0 {name=MXI L=2.0 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -370,7 +370,7 @@ C {devices/lab_pin.sym} 820 236 0 0 {name=l163 lab=cmi2}
 C {devices/lab_pin.sym} 780 266 0 0 {name=l164 lab=cmi}
 C {devices/lab_pin.sym} 820 296 0 0 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 820 266 0 1 {name=l166 lab=vss}
-T {MXI: 2 x 2/2 lvt = MD2/2: copies ME2/2 (9.8 uA) out of cmi2} 740 311 0 0 0.15 0.15 {}
+T {MXI: 2 fingers of 2/2 lvt = MD2/2: copies ME2/2 (9.8 uA) out of cmi2} 740 311 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 66 0 0 {name=MTI L=2.0 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -380,11 +380,11 @@ C {devices/lab_pin.sym} 780 66 0 0 {name=l168 lab=ibias}
 C {devices/lab_pin.sym} 820 96 0 0 {name=l169 lab=cmi2}
 C {devices/lab_pin.sym} 820 66 0 1 {name=l170 lab=vdd}
 T {MTI: one 18/2 finger = MTEb/2 (9.8 uA) into cmi2: CI charges only while ME2 differs from its tail, i.e. while cms differs from vref} 740 111 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 66 0 0 {name=CIa model=cap_mim_m3_1 W=30 L=21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 66 0 0 {name=CIa model=cap_mim_m3_1 W=17 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 36 0 0 {name=l171 lab=vdd}
 C {devices/lab_pin.sym} 1100 96 0 0 {name=l172 lab=cmi2}
-T {CIa/CIb: 1.25 pF to vdd + 1.25 pF to vss = 2.5 pF integrator (cmi2 0.92..0.95 V); the split starts cmi2 at vdd/2, near its working point, at power-up} 1040 111 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 266 0 0 {name=CIb model=cap_mim_m3_1 W=30 L=21 MF=1 spiceprefix=X}
+T {CIa/CIb: 0.41 pF to vdd + 0.41 pF to vss = 0.83 pF integrator (cmi2 0.92..0.95 V), a third of the first cut's 2.5 pF: the slow path settles the LO-on common mode and recovers from a mode change three times faster (mode change at tt, TIA alone: 0.32 / 0.49 us against 0.53 / 0.64 us); the split starts cmi2 at vdd/2, near its working point, at power-up} 1040 111 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 266 0 0 {name=CIb model=cap_mim_m3_1 W=17 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 236 0 0 {name=l173 lab=cmi2}
 C {devices/lab_pin.sym} 1100 296 0 0 {name=l174 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 266 0 0 {name=MQ L=2.0 W=2 nf=1 mult=1
@@ -527,3 +527,20 @@ C {devices/capa.sym} 1250 866 0 0 {name=Cw_ibias value=10f}
 C {devices/lab_pin.sym} 1250 836 0 0 {name=l254 lab=ibias}
 C {devices/lab_pin.sym} 1250 896 0 0 {name=l255 lab=vss}
 T {Cw_*: estimated wire loads, removed when the block is drawn} -400 916 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -1434 0 0 {name=MSW7 L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -1464 0 0 {name=l301 lab=o7w}
+C {devices/lab_pin.sym} 1880 -1434 0 0 {name=l302 lab=mode}
+C {devices/lab_pin.sym} 1920 -1404 0 0 {name=l303 lab=outp}
+C {devices/lab_pin.sym} 1920 -1434 0 1 {name=l304 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2150 -1434 0 0 {name=MSW8 L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2170 -1464 0 0 {name=l305 lab=o8w}
+C {devices/lab_pin.sym} 2130 -1434 0 0 {name=l306 lab=mode}
+C {devices/lab_pin.sym} 2170 -1404 0 0 {name=l307 lab=outn}
+C {devices/lab_pin.sym} 2170 -1434 0 1 {name=l308 lab=vss}
+T {MSW7/MSW8: M7w/M8w's drain switches, on in wide (gate mode): nfet_01v8_lvt W 20 L 0.15, VGS = vdd - out >= 0.78 V, about 80 ohm, 12 mV at 150 uA; a PMOS here would have VSG = the output voltage, below its VT at ss_cold} 1840 -1389 0 0 0.15 0.15 {}
