@@ -15,7 +15,7 @@ xlo lop lon gen_diff a=0 f=2.440e9
 x1 rfp rfn lop lon ifp ifn iref mode vdd 0 livmix
 xload ifp ifn if_load
 
-.save v(x1.xopen.vg) v(x1.xopen.vcm) v(x1.outp) v(x1.outn)
+.save v(x1.xopen.vg) v(x1.xopen.vcm) v(x1.outp) v(x1.outn) v(x1.xopen.xcore.vref) v(x1.xopen.xcore.s_p) v(x1.xopen.xcore.s_n)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -23,24 +23,32 @@ op
 let vg = v(x1.xopen.vg)
 let vcm = v(x1.xopen.vcm)
 let tcm = (v(x1.outp) + v(x1.outn)) / 2
-wrdata op_narrow.txt vg vcm tcm
+let vref = v(x1.xopen.xcore.vref)
+let vgs = v(x1.xopen.vg) - (v(x1.xopen.xcore.s_p) + v(x1.xopen.xcore.s_n)) / 2
+wrdata op_narrow.txt vg vcm tcm vref vgs
 tran 1n 15u 0 1n
 let vg = v(x1.xopen.vg)
 let vcm = v(x1.xopen.vcm)
 let tcm = (v(x1.outp) + v(x1.outn)) / 2
-wrdata start_narrow.txt vg vcm tcm
+let vref = v(x1.xopen.xcore.vref)
+let vgs = v(x1.xopen.vg) - (v(x1.xopen.xcore.s_p) + v(x1.xopen.xcore.s_n)) / 2
+wrdata start_narrow.txt vg vcm tcm vref vgs
 alterparam mode_on=1
 reset
 op
 let vg = v(x1.xopen.vg)
 let vcm = v(x1.xopen.vcm)
 let tcm = (v(x1.outp) + v(x1.outn)) / 2
-wrdata op_wide.txt vg vcm tcm
+let vref = v(x1.xopen.xcore.vref)
+let vgs = v(x1.xopen.vg) - (v(x1.xopen.xcore.s_p) + v(x1.xopen.xcore.s_n)) / 2
+wrdata op_wide.txt vg vcm tcm vref vgs
 tran 1n 15u 0 1n
 let vg = v(x1.xopen.vg)
 let vcm = v(x1.xopen.vcm)
 let tcm = (v(x1.outp) + v(x1.outn)) / 2
-wrdata start_wide.txt vg vcm tcm
+let vref = v(x1.xopen.xcore.vref)
+let vgs = v(x1.xopen.vg) - (v(x1.xopen.xcore.s_p) + v(x1.xopen.xcore.s_n)) / 2
+wrdata start_wide.txt vg vcm tcm vref vgs
 rusage time
 .endc
 .end

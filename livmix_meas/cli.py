@@ -6,13 +6,15 @@ each figure as `name = number` on stdout and exits 0; otherwise it prints no fig
 writes the reason to stderr and exits 1 (2 for a malformed command line). Notes on a
 measurement (values behind the figure) go to stderr.
 
-    conv   FILE --f-if 1e6 --v-emf 2e-3 --t0 0.3e-6 --t1 1.3e-6 [--name cg_db]
+    conv   FILE --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6 [--name cg_db]
     bw     FILE --tones 1e6,3e6,...,31e6 --t0 T --t1 T [--ref 1e6] [--name bw_mhz]
     nf     --tran FILE --if-noise FILE --rf-noise FILE --f-if 1e6 --v-emf 2e-3
            --t0 T --t1 T --temp C [--f-rf 2.441e9] [--name nf_ssb_db]
     loop   --name NAME FILE [FILE ...]
-    settle FILE [FILE ...] --targets FILE [FILE ...] --t-ramp 1e-6 --tol 0.01 [--name settle_us]
+    settle FILE [FILE ...] --targets FILE [FILE ...] --t-ramp 1e-6 --tol 0.01
+           [--near NAME=REF:DIST ...] [--within NAME=LO:HI ...] [--name settle_us]
     kappa  FILE --vgs VALUE [--name penalty_db]
+    modesw FILE --f-if 10e6 --t-edge 0.8e-6 [--tol 0.01] [--name recover_us]
 """
 
 import argparse
@@ -21,7 +23,7 @@ import os
 import re
 import sys
 
-from . import bw, conv, kappa, loop, nf, settle
+from . import bw, conv, kappa, loop, modesw, nf, settle
 from .errors import MeasurementError
 from .table import read_table, resolve
 
@@ -63,6 +65,32 @@ def parse_tones(text):
     if not tones or not all(math.isfinite(f) and f > 0 for f in tones):
         raise argparse.ArgumentTypeError("tones %r: positive frequencies" % text)
     return tones
+
+
+def parse_near(text):
+    """NAME=REF:DIST, e.g. vcm=vref:0.05"""
+    try:
+        name, rest = text.split("=")
+        ref, dist = rest.split(":")
+        c = settle.Near(_name(name), _name(ref), _finite(dist))
+    except (ValueError, argparse.ArgumentTypeError):
+        raise argparse.ArgumentTypeError("--near %r: give NAME=REF:DIST" % text) from None
+    if not c.dist > 0:
+        raise argparse.ArgumentTypeError("--near %r: the distance must be positive" % text)
+    return c
+
+
+def parse_within(text):
+    """NAME=LO:HI, e.g. vgs=0.55:0.9"""
+    try:
+        name, rest = text.split("=")
+        lo, hi = rest.split(":")
+        c = settle.Within(_name(name), _finite(lo), _finite(hi))
+    except (ValueError, argparse.ArgumentTypeError):
+        raise argparse.ArgumentTypeError("--within %r: give NAME=LO:HI" % text) from None
+    if not c.lo < c.hi:
+        raise argparse.ArgumentTypeError("--within %r: LO must be below HI" % text)
+    return c
 
 
 def _note(command, text):
@@ -110,7 +138,8 @@ def run_settle(args):
                                % (len(args.files), len(args.targets)))
     times = []
     for path, tpath in zip(args.files, args.targets):
-        res = settle.from_tables(_table(args, path), _table(args, tpath), args.t_ramp, args.tol)
+        res = settle.from_tables(_table(args, path), _table(args, tpath), args.t_ramp, args.tol,
+                                 list(args.near) + list(args.within))
         _note("settle", "%s: %.6g us (slowest %s)" % (path, res.t_settle * 1e6, res.column))
         if res.t_settle == 0:
             _note("settle", "%s: every node is within tolerance at the end of the ramp" % path)
@@ -123,6 +152,13 @@ def run_kappa(args):
     _note("kappa", "optimum at VGS = %.4g V, kappa^2/gds %.6g there, %.6g at %.4g V"
           % (res.vgs_opt, res.figure_max, res.figure_at, args.vgs))
     return [(args.name, res.penalty_db)]
+
+
+def run_modesw(args):
+    res = modesw.from_table(_table(args, args.file), args.f_if, args.t_edge, args.tol)
+    _note("modesw", "before the edge A = %.6g V, C = %.6g V; settled A = %.6g V, C = %.6g V"
+          % (res.before + res.settled))
+    return [(args.name, res.t_recover * 1e6)]
 
 
 def build_parser():
@@ -171,6 +207,10 @@ def build_parser():
     p.add_argument("--targets", nargs="+", action="extend", required=True)
     p.add_argument("--t-ramp", type=_finite, required=True, help="end of the supply ramp, s")
     p.add_argument("--tol", type=_finite, required=True, help="relative tolerance")
+    p.add_argument("--near", type=parse_near, action="append", default=[],
+                   help="absolute check NAME=REF:DIST: |NAME - REF| <= DIST V")
+    p.add_argument("--within", type=parse_within, action="append", default=[],
+                   help="absolute check NAME=LO:HI: LO <= NAME <= HI V")
     p.add_argument("--name", type=_name, default="settle_us")
     p.set_defaults(run=run_settle)
 
@@ -179,6 +219,14 @@ def build_parser():
     p.add_argument("--vgs", type=_finite, required=True, help="the replica's VG - VS, V")
     p.add_argument("--name", type=_name, default="penalty_db")
     p.set_defaults(run=run_kappa)
+
+    p = sub.add_parser("modesw", parents=[common], help="recovery from a mode change, us")
+    p.add_argument("file")
+    p.add_argument("--f-if", type=_finite, required=True, help="IF, Hz")
+    p.add_argument("--t-edge", type=_finite, required=True, help="time of the mode pad's edge, s")
+    p.add_argument("--tol", type=_finite, default=0.01, help="relative tolerance")
+    p.add_argument("--name", type=_name, default="recover_us")
+    p.set_defaults(run=run_modesw)
     return parser
 
 

@@ -18,6 +18,12 @@ last sample outside it and the next). A column whose final value is outside its 
 enters its band in the last SETTLED_SHARE (10 %) of the record after the ramp is not
 shown to stay there: both are failures. With several records (both modes) the worst
 (largest) settling time is the figure.
+
+Settling against the circuit's own operating point would pass if that operating point were
+itself a latched state, so the operating point and the last sample of each record are also
+held to absolute windows (check_absolute): a column near another (VCM and the TIA output
+common mode near vref, |v_a - v_b| <= d) and a column inside a range (VG - VS inside the
+kappa window, lo <= v <= hi). A state outside one is "a wrong absolute state", a failure.
 """
 
 import collections
@@ -79,11 +85,35 @@ def settle_time(t, values, targets, t_ramp, tol):
     return SettleResult(per_column[worst], worst, per_column)
 
 
-def from_tables(record, targets, t_ramp, tol):
+Near = collections.namedtuple("Near", "name ref dist")
+Within = collections.namedtuple("Within", "name lo hi")
+
+
+def check_absolute(state, checks, where):
+    """Hold one state (column name -> value) to absolute windows: Near(name, ref, dist) asks
+    |state[name] - state[ref]| <= dist, Within(name, lo, hi) asks lo <= state[name] <= hi.
+    Raises MeasurementError naming the first window missed and `where` the state comes from."""
+    for c in checks:
+        names = (c.name, c.ref) if isinstance(c, Near) else (c.name,)
+        missing = [n for n in names if n not in state]
+        if missing:
+            raise MeasurementError("%s: no column %s for an absolute check" % (where, ", ".join(missing)))
+        v = float(state[c.name])
+        if isinstance(c, Near):
+            r = float(state[c.ref])
+            if not abs(v - r) <= c.dist:
+                raise MeasurementError("%s: a wrong absolute state: %s = %.6g V is %.4g V from %s = %.6g V "
+                                       "(at most %g V)" % (where, c.name, v, v - r, c.ref, r, c.dist))
+        elif not c.lo <= v <= c.hi:
+            raise MeasurementError("%s: a wrong absolute state: %s = %.6g V, outside %g to %g V"
+                                   % (where, c.name, v, c.lo, c.hi))
+
+
+def from_tables(record, targets, t_ramp, tol, checks=()):
     """settle_time on a record table (time and node columns) and a targets table (one
-    row under the same names). Every node column of the record needs a target; columns
-    of the targets table that the record lacks (e.g. the scale of an .op plot) are
-    ignored."""
+    row under the same names), after check_absolute on the operating point and on the
+    record's last sample. Every node column of the record needs a target; columns of the
+    targets table that the record lacks (e.g. the scale of an .op plot) are ignored."""
     if len(targets) != 1:
         raise MeasurementError("%s: %d rows, the operating point is one row" % (targets.path, len(targets)))
     names = [n for n in record.names if n.lower() != "time"]
@@ -94,6 +124,8 @@ def from_tables(record, targets, t_ramp, tol):
         raise MeasurementError("%s: no target for %s" % (targets.path, ", ".join(missing)))
     values = {n: record.column(n) for n in names}
     goal = {n: float(targets.column(n)[0]) for n in names}
+    check_absolute(goal, checks, "%s (operating point)" % targets.path)
+    check_absolute({n: v[-1] for n, v in values.items()}, checks, "%s (end of the record)" % record.path)
     try:
         return settle_time(record.column("time"), values, goal, t_ramp, tol)
     except MeasurementError as exc:

@@ -116,3 +116,58 @@ def test_zero_target_fails():
     t = time_base()
     with pytest.raises(MeasurementError, match="too close to zero"):
         settle.settle_time(t, {"vss": np.zeros_like(t)}, {"vss": 0.0}, T_RAMP, TOL)
+
+
+# ---- absolute windows (a record settled on a latched operating point must fail) -------------
+
+def write_latch(tmp_path, vcm_final, vref=0.60, vgs=0.71):
+    """A record that settles exactly on its own operating point, with vref and VG - VS beside it."""
+    t = time_base()
+    names = ["time", "vg", "vcm", "vref", "vgs"]
+    cols = [t, exponential(t, 1.27, 1e-6), exponential(t, vcm_final, 1e-6),
+            exponential(t, vref, 0.2e-6), exponential(t, vgs, 1e-6)]
+    write_table(tmp_path / "rec.txt", names, cols)
+    write_table(tmp_path / "op.txt", names[1:], [[1.27], [vcm_final], [vref], [vgs]])
+    return read_table(str(tmp_path / "rec.txt")), read_table(str(tmp_path / "op.txt"))
+
+
+CHECKS = [settle.Near("vcm", "vref", 0.05), settle.Within("vgs", 0.55, 0.9)]
+
+
+def test_settled_on_a_latched_point_fails(tmp_path):
+    # the first circuit's latch: VCM near 0.14 V; the record settles on that operating point
+    rec, tgt = write_latch(tmp_path, 0.14)
+    assert settle.from_tables(rec, tgt, T_RAMP, TOL).t_settle > 0          # relative settling passes
+    with pytest.raises(MeasurementError, match=r"operating point\): a wrong absolute state: vcm = 0\.14 V "
+                                               r"is -0\.46 V from vref"):
+        settle.from_tables(rec, tgt, T_RAMP, TOL, CHECKS)
+
+
+def test_near_window_edges(tmp_path):
+    rec, tgt = write_latch(tmp_path, 0.60 + 0.049)
+    settle.from_tables(rec, tgt, T_RAMP, TOL, CHECKS)
+    rec, tgt = write_latch(tmp_path, 0.60 - 0.051)
+    with pytest.raises(MeasurementError, match="vcm = 0.549 V is -0.051 V from vref"):
+        settle.from_tables(rec, tgt, T_RAMP, TOL, CHECKS)
+
+
+@pytest.mark.parametrize("vgs, ok", [(0.56, True), (0.89, True), (0.54, False), (0.91, False)])
+def test_within_window_both_sides(tmp_path, vgs, ok):
+    rec, tgt = write_latch(tmp_path, 0.60, vgs=vgs)
+    if ok:
+        settle.from_tables(rec, tgt, T_RAMP, TOL, CHECKS)
+    else:
+        with pytest.raises(MeasurementError, match="vgs = %g V, outside 0.55 to 0.9 V" % vgs):
+            settle.from_tables(rec, tgt, T_RAMP, TOL, CHECKS)
+
+
+def test_end_of_record_checked_apart_from_the_operating_point():
+    state_ok = {"vcm": 0.60, "vref": 0.60, "vgs": 0.7}
+    settle.check_absolute(state_ok, CHECKS, "here")
+    with pytest.raises(MeasurementError, match="there: a wrong absolute state: vgs = 1.2 V"):
+        settle.check_absolute(dict(state_ok, vgs=1.2), CHECKS, "there")
+
+
+def test_absolute_check_of_a_missing_column_fails():
+    with pytest.raises(MeasurementError, match="no column vref for an absolute check"):
+        settle.check_absolute({"vcm": 0.6, "vgs": 0.7}, CHECKS, "op")

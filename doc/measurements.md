@@ -199,8 +199,9 @@ modes and both phases (livmix_meas loop).
 VDD ramps linearly from 0 to vdd in 1 us with IREF on, both generators connected at zero
 amplitude and the mode pad's high level ramping with vdd; the transient runs 15 us at time steps
 of at most 1 ns, and is run in both modes. The targets are the DC operating point of the same
-circuit at the full supply (as the conversion benches start from it): VG, VCM and the TIA
-output common mode (outp + outn)/2. A node c is within tolerance when
+circuit at the full supply (as the conversion benches start from it): VG, VCM, the TIA
+output common mode tcm = (outp + outn)/2, rbias's reference vref and VG - VS (vgs, VS the mean
+of the quad's sources s_p, s_n). A node c is within tolerance when
 
     |v_c(t) - target_c| <= 1 % |target_c|,
 
@@ -213,6 +214,15 @@ in us, the larger of the two modes (livmix_meas settle). Failures: a node whose 
 outside its band "settled in a wrong state" (named with both values); a node that enters its
 band only in the last 10 % of the record after the ramp (not shown to stay); fewer than 10
 samples after the ramp; a target within 1 uV of zero.
+
+Settling against the circuit's own operating point would pass if that operating point were a
+latched state, so the operating point and the last sample of each record are also held to
+absolute windows: |VCM - vref| <= 50 mV (the VCM driver holds VCM at vref within its pair's
+offset, a few mV; the first circuit's latch had VCM at 0.14 V), |tcm - vref| <= 100 mV (the
+CMFB holds the TIA outputs at vref within its integrator's copy error; 100 mV is a third of
+their 0.3 V swing) and 0.55 V <= VG - VS <= 0.90 V (the kappa^2/gds optimum lies at 0.62 to
+0.78 V over the corners, section 9; outside this window the quad is far from any corner's
+optimum). A state outside one is "a wrong absolute state", a failure.
 
 ## 9. Kappa penalty
 
@@ -264,7 +274,23 @@ absolute difference of the two conversion gains (section 2).
 
 ## 12. Mode switch
 
-Defined with the mode_switch bench.
+With RF and LO on (the RF tone 10 MHz above the LO, 2 mV EMF, so that one IF period is
+0.1 us), the mode pad steps at t_e = 0.8 us with a 2 ns edge: narrow to wide (up = 1) or wide
+to narrow (up = 0), each direction its own run starting from the DC operating point of the
+mode it leaves; the record runs to 1.8 us at steps of at most 15 ps. Over a sliding window of
+one IF period T ending at t (every T/20), the IF amplitude A(t) is the fit of DC and the IF
+tone to ifp - ifn, and the output common mode C(t) the mean of (ifp + ifn)/2. The settled
+values (A_s, C_s) are those of the last window of the record; a window is inside when
+
+    |A(t) - A_s| <= 1 % A_s   and   |C(t) - C_s| <= 1 % |C_s|,
+
+and recover_us is the end of the first window from which every later window up to the settled
+one is inside, less t_e, in us (livmix_meas modesw). It includes the window's own IF period (a
+perfect step recovers in 0.1 us). Failures: less than one IF period of windows inside before
+the settled window ("does not recover"; the longest time the record can show is
+1.8 - 0.8 - 2 x 0.1 = 0.8 us); no IF signal at the end (a latch); a settled common mode more than
+5 % from the window before the edge ("settled in a wrong state": the IF outputs' common mode is
+set by the CMFB to the same vref in both modes). The row holds the worse direction.
 
 ## 13. Benches
 
@@ -357,12 +383,13 @@ Row startup.
 
 1. The whole circuit, vdd a ramp from 0 to vdd in 1 us (DC value vdd), IREF 10 uA, both
    generators at zero amplitude, the mode pad's level ramping with vdd (0 for narrow).
-2. Narrow mode: .op (the full-supply operating point) writes op_narrow.txt (vg, vcm, tcm); a
+2. Narrow mode: .op (the full-supply operating point) writes op_narrow.txt (vg, vcm, tcm, vref, vgs); a
    transient of 15 us at steps of at most 1 ns from the supply at 0 V writes start_narrow.txt.
 3. Wide mode (alterparam mode_on = 1, reset): the same, op_wide.txt and start_wide.txt.
 4. Post: `livmix_meas settle start_narrow.txt start_wide.txt --targets op_narrow.txt op_wide.txt
-   --t-ramp 1e-6 --tol 0.01` prints `settle_us`, the worse of the two modes, or no figure if a
-   record settled in a wrong state (section 8).
+   --t-ramp 1e-6 --tol 0.01 --near vcm=vref:0.05 --near tcm=vref:0.1 --within vgs=0.55:0.9`
+   prints `settle_us`, the worse of the two modes, or no figure if a record settled in a wrong
+   state or an operating point or record end lies outside an absolute window (section 8).
 
 ### 13.7 kappa
 
@@ -379,3 +406,15 @@ Project row kappa.
    vgs_rep.txt (VG - VS).
 4. Post: benches/kappa_post.sh passes VG - VS to `livmix_meas kappa kappa.txt --vgs VALUE`,
    which prints `penalty_db` (section 9).
+
+### 13.8 mode_switch
+
+Project row mode_switch, at up = 0 and up = 1.
+
+1. The whole circuit (livmix) with both baluns, RF 2 mV EMF at 2.450 GHz, LO 300 mV at
+   2.440 GHz, the next-stage load; the mode pad at (1 - up) vdd, stepping to up x vdd at 0.8 us
+   in 2 ns, through 1 kohm.
+2. From the DC operating point, a transient of 1.8 us at steps of at most 15 ps writes
+   modesw.txt (ifp, ifn).
+3. Post: `livmix_meas modesw modesw.txt --f-if 10e6 --t-edge 0.8e-6 --tol 0.01` prints
+   `recover_us` (section 12).

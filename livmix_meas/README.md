@@ -15,9 +15,9 @@ Complex AC values are two real vectors, `NAME_re` and `NAME_im`.
 
 | command | columns | figure |
 |---|---|---|
-| `conv FILE --f-if 1e6 --v-emf 2e-3 --t0 0.3e-6 --t1 1.3e-6 [--name cg_db]` | `time ifp ifn` | `cg_db` = 20 log10(V_IF / V_EMF) |
-| `bw FILE --tones 1e6,3e6,...,31e6 --t0 0.3e-6 --t1 1.3e-6 [--ref 1e6] [--name bw_mhz]` | `time ifp ifn` | `bw_mhz`, -3 dB against the ref tone |
-| `nf --tran FILE --if-noise FILE --rf-noise FILE --f-if 1e6 --v-emf 2e-3 --t0 0.3e-6 --t1 1.3e-6 --temp C [--f-rf 2.441e9] [--name nf_ssb_db]` | tran: `time ifp ifn`; if-noise: `phase s` (V^2/Hz, one row a phase, >= 8); rf-noise: `inoise_sq` (V^2/Hz; one row, or a sweep with `frequency`) | `nf_ssb_db` |
+| `conv FILE --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6 [--name cg_db]` | `time ifp ifn` | `cg_db` = 20 log10(V_IF / V_EMF) |
+| `bw FILE --tones 1e6,3e6,...,31e6 --t0 0.8e-6 --t1 1.8e-6 [--ref 1e6] [--name bw_mhz]` | `time ifp ifn` | `bw_mhz`, -3 dB against the ref tone |
+| `nf --tran FILE --if-noise FILE --rf-noise FILE --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6 --temp C [--f-rf 2.441e9] [--name nf_ssb_db]` | tran: `time ifp ifn`; if-noise: `phase s` (V^2/Hz, one row a phase, >= 8); rf-noise: `inoise_sq` (V^2/Hz; one row, or a sweep with `frequency`) | `nf_ssb_db` |
 | `loop --name NAME FILE [FILE ...]` | `frequency v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im` | `NAME`, least phase margin over the files, deg |
 | `settle FILE [FILE ...] --targets FILE [FILE ...] --t-ramp 1e-6 --tol 0.01 [--name settle_us]` | record: `time` and node columns; targets: one row, a target for every node column | `settle_us`, largest over the pairs |
 | `kappa FILE --vgs VALUE [--name penalty_db]` | `vgs gds` | `penalty_db` |
