@@ -33,7 +33,7 @@ T {CM with the CMFB held: input-CM to output-CM gain A = 1.3..2.0 (2.9..4.3 with
 T {Noise (narrow, 1 MHz): pair 4.0 nV; loads (degenerated) 2.2; CM actuators 1.9; total 5.5 nV/rtHz} -400 -986 0 0 0.18 0.18 {}
 T {Headroom ss 1.62 V -20 C: vin 0.50 + VSG 0.63 = tail 1.13 V: MT1 VSD 0.49 V > VDSAT 0.2 + 0.05; MTEb VSD - VDSAT 0.14 V} -400 -964 0 0 0.18 0.18 {}
 T {Output 0.54 +/- 0.3 V: sink VDS 0.24 V > VDSAT 0.1 + 0.05; source VSD 0.78 V > 0.2 + 0.05} -400 -942 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -834 0 0 {name=MPref L=1.0 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -834 0 0 {name=MPref L=1.0 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} -380 -864 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -420 -834 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} -380 -804 0 0 {name=l3 lab=ibias}
 C {devices/lab_pin.sym} -380 -834 0 1 {name=l4 lab=vdd}
-T {MPref: diode reference for the 10 uA ibias sink; 8/1 um finger, VDSAT 0.2 V; the second-stage sources copy this finger; tail and MPB use L = 4 fingers, the error-amp sources L = 2 (lower output conductance)} -460 -789 0 0 0.15 0.15 {}
+T {MPref: diode reference for the 40 uA ibias sink, 4 fingers of 8/1 um (10 uA a finger), VDSAT 0.2 V; 40 uA, not 10, so that ibias (about 41 pF of gates) recovers from a mode change's drain-switch kicks in 0.26 us, not 1 us (gm 0.4 mS); the second-stage sources copy this finger; tail and MPB use L = 4 fingers, the error-amp sources L = 2 (lower output conductance)} -460 -789 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -834 0 0 {name=MSWt L=0.35 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -53,6 +53,18 @@ that showed it; figures are from schematic simulations unless a line says otherw
   output common mode and the replica still drift after 0.4 us (the CMFB's slow integrator,
   tau about 0.4 us). Fix: the window starts after 0.8 us of settling (0.8 to 1.8 us).
 
+- **Mismatch samples 5 and 7 unsettled in conv_narrow** (.ci/run of commit b03211b: the IF
+  amplitude of the two halves of the window 1.1 % and 1.5 % apart). Cause, read from the
+  records (dev runs of conv_narrow at tt, samples 5 and 7, with VCM, the quad's sources, VG and
+  the CMFB integrator saved): VCM stepped by 4 to 7 mV within 6 ns at isolated times (0.7 us in
+  sample 5, 1.38 us in sample 7) and then stayed put; 4.5 mV on VCM's 29 pF in 6 ns is about
+  20 mA, which nothing in the circuit can supply. With reltol 1e-4 the steps moved to other
+  times (0.9 and 1.5 us); with `method=gear` they were gone and sample 7 settled (halves 0.5 %
+  apart, 16.65 dB). The trapezoidal rule rang on the LO balun's centre tap (tightly coupled
+  halves, k = 0.999). Fix: every bench runs with Gear integration (signoff/livmix.toml
+  [spice] options); at tt the narrow gain is 17.38 dB with Gear and 17.36 dB with the
+  trapezoidal rule.
+
 ## tia
 
 - **Model check rejected some finger splits** (TIA bench): nfet_01v8 at L = 1 um with 4 um or 6 um
@@ -82,6 +94,32 @@ that showed it; figures are from schematic simulations unless a line says otherw
 - **Differential loop 54.6 deg at ff_hot -20 C.** Fix: nulling resistor 1.5 kohm.
 - **Narrow gain 15.75 dB at tt** (signoff sim conv_narrow --corner tt, target 17.5 dB). Fix: Rf
   3.7 kohm, Cf 17.1 pF: 17.36 dB (.ci/run of commit a2a0954).
+
+- **A mode change collapsed the TIA's bias** (design review V1; dev transient at tt, LO on,
+  mode stepped narrow to wide: the input pair's VSG fell from 0.437 to 0.33 V). Cause: the
+  mode switch tied the wide-mode devices' gates (about 15 pF) to ibias (about 26 pF), fed by
+  10 uA. Fix: the wide devices keep their gates on ibias and are switched in their drains
+  (MSWt, MSWb, MSW7/MSW8). ibias then moved 13 mV instead of 0.24 V.
+- **Outputs fell to 0.09 V at a mode change** (same dev transient with the drain switches). Cause:
+  the tail increment arrived before the load increment, which follows vb3 through MB3 and
+  5 pF of load gates (about 36 ns); 73 uA a side of imbalance is twice the CMFB's fast
+  authority. Tried and dropped (TIA-alone mode-change bench at tt, 2 s a run): RC-slowed switch
+  gates (150 kohm, 0.8 pF: the switches still snap through their threshold; recovery 0.44 /
+  0.75 us against 0.32 / 0.49 us without), a bleed across the Cf2 switch (no change), and a
+  separate drain-switched wide load M3w/M4w instead of the vb3 step (worse: 0.52 / 0.58 us,
+  outputs to 0.02 V). Kept: sharp switching, with the recovery made fast instead: the CMFB
+  integrator cut to 0.83 pF (0.32 / 0.49 us against 0.53 / 0.64 us), and the next entry.
+- **IF gain still 8 % off 0.4 us after a mode change** (signoff sim mode_switch at tt: the
+  amplitude drifted 8.6 to 7.9 mV over 0.6 us). Cause: the drain switches kick ibias by 12 to
+  15 mV through their gate-drain capacitance, and ibias (41 pF of gates on an 8/1 diode at
+  10 uA, gm 0.1 mS) recovered with tau 0.4 us (within 1 mV only after 1.0 us). Fix: the
+  reference diode MPref is four 8/1 fingers at 40 uA (rbias MN1 x 4): within 1 mV after 0.26 /
+  0.28 us (TIA-alone bench).
+- **Gain 4 to 8 % off for 0.3 us after a mode change, with ibias fixed** (dev transients of
+  mode_switch at tt). Cause: the replica followed the quad's sources through a 0.11 us filter
+  (RS1/RS2 with CSA 1.8 pF), so VG - VS, which sets the quad's kappa (about 1 % of gain per mV),
+  carried the sources' 0.1 V common-mode swing for a few tenths of a us. Fix: CSA 0.2 pF
+  (12 ns): narrow to wide within 0.3 % of the settled amplitude 0.4 us after the edge.
 
 ## layout
 
