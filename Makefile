@@ -41,9 +41,12 @@ demo: netlists
 	@mkdir -p build/demo
 	$(PYTHON) tools/plot_if.py build/signoff/livmix.sim.conv_narrow/spec/conv_narrow/tt build/demo/demo_if.png
 
-# What CI runs: netlists, layouts, the measurement tests, then the whole sign-off.
+# What CI runs: netlists, layouts, the measurement tests, then the whole sign-off of each
+# configuration in signoff/ (each drawn block alone, then the whole circuit, whose verdict is
+# the last); every configuration runs even when one before it fails.
+CONFIGS := quad livmix
 check: netlists layout test
-	signoff run signoff/livmix.toml
+	@status=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml || status=1; done; exit $$status
 
 # The kappa sweep and the transistor two-tone (recorded in doc/, not in CI).
 sweep: netlists

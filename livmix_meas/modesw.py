@@ -10,12 +10,16 @@ A window is inside when
     |A(t) - A_s| <= tol A_s   and   |C(t) - C_s| <= tol |C_s|,
 
 and the recovery time is the end of the first window from which every later window up to
-the settled one is inside, less t_e; it includes the window's own IF period (a perfect step
-recovers in T). The measurement fails when fewer than one IF period of windows inside
-precede the settled window ("does not recover"), when the record holds no IF signal
-after the edge, and when the settled common mode lies more than WRONG_STATE (5 %) from the
-common mode of the window before the edge ("settled in a wrong state": the IF outputs' common
-mode is set by the CMFB to the same reference in both modes, so a latch shows here).
+the settled one is inside, less t_e; it includes up to one IF period of the window (a perfect
+step recovers in T less one window step). The measurement fails when fewer than one IF period
+of windows inside precede the settled window ("does not recover"); when the window one IF
+period before the settled one differs from it by more than STILL_MOVING (a quarter of tol) in
+amplitude or common mode ("still moving at the end": the settled window is no steady state);
+when the record holds no IF signal at its end; and when the settled common mode lies more than
+WRONG_STATE (5 %) from the common mode of the window before the edge ("settled in a wrong
+state": the IF outputs' common mode is set by the CMFB to the same reference in both modes,
+so a latch shows here). A drift slower than a quarter of tol per IF period at the end of the
+record is not seen.
 """
 
 import collections
@@ -29,6 +33,7 @@ ModeSwitchResult = collections.namedtuple("ModeSwitchResult", "t_recover before 
 
 WINDOW_STEP_SHARE = 0.05      # windows every 1/20 of an IF period
 WRONG_STATE = 0.05
+STILL_MOVING = 0.25          # of tol, between the last two IF periods
 
 
 def window(t, ifp, ifn, f_if, end):
@@ -60,6 +65,12 @@ def recovery(t, ifp, ifn, f_if, t_edge, tol=0.01):
     if abs(settled[1] - before[1]) > WRONG_STATE * abs(before[1]):
         raise MeasurementError("settled in a wrong state: output common mode %.6g V at the end, %.6g V "
                                "before the edge (more than %g %% apart)" % (settled[1], before[1], 100 * WRONG_STATE))
+    prev = window(t, ifp, ifn, f_if, t_end - period)
+    if (abs(prev[0] - settled[0]) > STILL_MOVING * tol * settled[0]
+            or abs(prev[1] - settled[1]) > STILL_MOVING * tol * abs(settled[1])):
+        raise MeasurementError("still moving at the end: IF amplitude %.6g then %.6g V, common mode %.6g then "
+                               "%.6g V over the last two IF periods (more than %g %% apart)"
+                               % (prev[0], settled[0], prev[1], settled[1], 100 * STILL_MOVING * tol))
     step = WINDOW_STEP_SHARE * period
     last = t_end - period                      # the last judged window ends where the settled one starts
     ends = t_edge + step * np.arange(1, int(np.floor((last - t_edge) / step + 1e-9)) + 1)

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -1170 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -20 -1200 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 20 -1200 0 1 {name=l4 lab=vss}
 T {MN0 diode 10 uA: W/L=2x2/2, VOV about 0.15 V; L=2 for mirror accuracy; VGS 0.75 V tt} 90 -1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MN1 L=2 W=16 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MN1 L=2 W=4 nf=2 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 -1030 0 1 {name=l5 lab=ibias_tia}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l7 lab=iref}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l8 lab=vss}
-T {MN1 sinks 40 uA (4 x MN0, 8 fingers) from the TIA pfet diode: the TIA's bias line recovers 4x faster from a mode change; VDS about 0.8 V, VDSAT 0.12 V} 90 -1020 0 0 0.2 0.2 {}
+T {MN1 sinks 40 uA (4 copies of MN0's unit, m = 4: the kit bins an nf device by its total width, so W 16 nf 8 against MN0's W 4 nf 2 gave 50 uA) from the TIA pfet diode: the TIA's bias line recovers 4x faster from a mode change; VDS about 0.8 V, VDSAT 0.12 V} 90 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MN2 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,10 +151,10 @@ C {devices/lab_pin.sym} 1500 -330 0 1 {name=l56 lab=vs_n}
 C {devices/lab_pin.sym} 1500 -270 0 1 {name=l57 lab=vsavg}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l58 lab=vss}
 T {RS2 matched to RS1} 1590 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=CSA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=CSA model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -130 0 1 {name=l59 lab=vsavg}
 C {devices/lab_pin.sym} 1500 -70 0 1 {name=l60 lab=vss}
-T {CSA 0.2 pF: 60 kohm x 0.2 pF = 12 ns, filters LO residue at vsavg (45 dB more at 2.44 GHz, on top of the TIA's input capacitors) while VG follows the quad's source within 12 ns: with 0.11 us the replica lagged the sources' common-mode swing at a mode change and the gain settled with it} 1590 -120 0 0 0.2 0.2 {}
+T {CSA 0.5 pF: 60 kohm x 0.5 pF = 31 ns (0.2 pF cost the VS copy loop 8 deg at ff_hot -20 C through MP7's gate), filters LO residue at vsavg (45 dB more at 2.44 GHz, on top of the TIA's input capacitors) while VG follows the quad's source within 31 ns: with 0.11 us the replica lagged the sources' common-mode swing at a mode change and the gain settled with it} 1590 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=MP6 L=2 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

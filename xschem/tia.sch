@@ -42,24 +42,6 @@ C {devices/lab_pin.sym} -420 -834 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} -380 -804 0 0 {name=l3 lab=ibias}
 C {devices/lab_pin.sym} -380 -834 0 1 {name=l4 lab=vdd}
 T {MPref: diode reference for the 40 uA ibias sink, 4 fingers of 8/1 um (10 uA a finger), VDSAT 0.2 V; 40 uA, not 10, so that ibias (about 41 pF of gates) recovers from a mode change's drain-switch kicks in 0.26 us, not 1 us (gm 0.4 mS); the second-stage sources copy this finger; tail and MPB use L = 4 fingers, the error-amp sources L = 2 (lower output conductance)} -460 -789 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -834 0 0 {name=MSWt L=0.35 W=40 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -80 -864 0 0 {name=l5 lab=tw}
-C {devices/lab_pin.sym} -120 -834 0 0 {name=l6 lab=modeb}
-C {devices/lab_pin.sym} -80 -804 0 0 {name=l7 lab=tail}
-C {devices/lab_pin.sym} -80 -834 0 1 {name=l8 lab=vdd}
-T {MSWt: MT1w's drain switch, on in wide (gate modeb = 0, VSG = tail voltage 1.13 V at ss_cold): W 40 L 0.35, about 0.3 kohm, 45 mV at 147 uA. The wide devices keep their gates on ibias in both modes and are switched in their drains, so a mode change moves no gate charge on ibias} -160 -789 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -834 0 0 {name=MSWb L=0.35 W=16 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -864 0 0 {name=l9 lab=pbx}
-C {devices/lab_pin.sym} 180 -834 0 0 {name=l10 lab=modeb}
-C {devices/lab_pin.sym} 220 -804 0 0 {name=l11 lab=vb3}
-C {devices/lab_pin.sym} 220 -834 0 1 {name=l12 lab=vdd}
-T {MSWb: MPBw's drain switch, on in wide: W 16 L 0.35, VSG = vb3 (0.9 V at ss_cold), about 60 mV at 24 uA} 140 -789 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -834 0 0 {name=MIp L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -94,16 +76,7 @@ C {devices/lab_pin.sym} -380 -614 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} -420 -584 0 0 {name=l28 lab=ibias}
 C {devices/lab_pin.sym} -380 -554 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} -380 -584 0 1 {name=l30 lab=vdd}
-T {MT1: 25 fingers of 37.2/4 = 245 uA tail (narrow); L = 4: output conductance 7 uS (31 uS at L = 1), so the input common mode barely moves the n1 current (see hand calculation)} -460 -539 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -584 0 0 {name=MT1w L=4.0 W=558 nf=15 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -80 -614 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} -120 -584 0 0 {name=l32 lab=ibias}
-C {devices/lab_pin.sym} -80 -554 0 0 {name=l33 lab=tw}
-C {devices/lab_pin.sym} -80 -584 0 1 {name=l34 lab=vdd}
-T {MT1w: 15 fingers of 37.2/4 = +147 uA in wide (392 uA), through MSWt; in narrow its drain rests at vdd with no current} -160 -539 0 0 0.15 0.15 {}
+T {MT1: 25 fingers of 37.2/4 = 245 uA tail in both modes (the first stage is not switched: a switched tail outran its load step at a mode change); L = 4: output conductance 7 uS (31 uS at L = 1), so the input common mode barely moves the n1 current (see hand calculation)} -460 -539 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -584 0 0 {name=M1 L=0.5 W=384 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,7 +119,7 @@ C {devices/lab_pin.sym} 220 -414 0 0 {name=l51 lab=n1n}
 C {devices/lab_pin.sym} 180 -384 0 0 {name=l52 lab=vb3}
 C {devices/lab_pin.sym} 220 -354 0 0 {name=l53 lab=s3}
 C {devices/lab_pin.sym} 220 -384 0 1 {name=l54 lab=vss}
-T {M3/M4: fixed loads, 3 x MB3 = 100 / 171 uA; W 60 L 4.0: VOV 0.25 V, 240 um2 against flicker; same 2 um finger and L as MB3} 140 -339 0 0 0.15 0.15 {}
+T {M3/M4: fixed loads, 3 x MB3 = 100 uA in both modes; W 60 L 4.0: VOV 0.25 V, 240 um2 against flicker; same 2 um finger and L as MB3} 140 -339 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -384 0 0 {name=M4 L=4.0 W=60 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,40 +128,104 @@ C {devices/lab_pin.sym} 520 -414 0 0 {name=l55 lab=n1p}
 C {devices/lab_pin.sym} 480 -384 0 0 {name=l56 lab=vb3}
 C {devices/lab_pin.sym} 520 -354 0 0 {name=l57 lab=s4}
 C {devices/lab_pin.sym} 520 -384 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -184 0 0 {name=M3c L=2.0 W=8 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -184 0 0 {name=M3ca L=2.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 -214 0 0 {name=l59 lab=n1n}
-C {devices/lab_pin.sym} 180 -184 0 0 {name=l60 lab=cmi}
-C {devices/lab_pin.sym} 220 -154 0 0 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 220 -184 0 1 {name=l62 lab=vss}
-T {M3c/M4c: CM actuators, gate cmi = MD2's gate: 4 fingers of 2/2 lvt = MD2, 19 uA nominal, 0..39 uA range (full authority); 16 um2 against flicker} 140 -139 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -184 0 0 {name=M4c L=2.0 W=8 nf=4 mult=1
+C {devices/lab_pin.sym} 220 -214 0 0 {name=l59a lab=n1n}
+C {devices/lab_pin.sym} 180 -184 0 0 {name=l60a lab=cmi}
+C {devices/lab_pin.sym} 220 -154 0 0 {name=l61a lab=vss}
+C {devices/lab_pin.sym} 220 -184 0 1 {name=l62a lab=vss}
+T {M3c/M4c: CM actuators, gate cmi = MD2's gate: 4 instances of 2/2 lvt = MD2, 19 uA nominal, 0..39 uA range (full authority); 16 um2 against flicker} 140 -139 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 -1500 0 0 {name=M3cb L=2.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 -214 0 0 {name=l63 lab=n1p}
-C {devices/lab_pin.sym} 480 -184 0 0 {name=l64 lab=cmi}
-C {devices/lab_pin.sym} 520 -154 0 0 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 520 -184 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 16 0 0 {name=M3d L=4.0 W=4 nf=2 mult=1
+C {devices/lab_pin.sym} 4320 -1530 0 0 {name=l59b lab=n1n}
+C {devices/lab_pin.sym} 4280 -1500 0 0 {name=l60b lab=cmi}
+C {devices/lab_pin.sym} 4320 -1470 0 0 {name=l61b lab=vss}
+C {devices/lab_pin.sym} 4320 -1500 0 1 {name=l62b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -1500 0 0 {name=M3cc L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 -1530 0 0 {name=l59c lab=n1n}
+C {devices/lab_pin.sym} 4580 -1500 0 0 {name=l60c lab=cmi}
+C {devices/lab_pin.sym} 4620 -1470 0 0 {name=l61c lab=vss}
+C {devices/lab_pin.sym} 4620 -1500 0 1 {name=l62c lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4900 -1500 0 0 {name=M3cd L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4920 -1530 0 0 {name=l59d lab=n1n}
+C {devices/lab_pin.sym} 4880 -1500 0 0 {name=l60d lab=cmi}
+C {devices/lab_pin.sym} 4920 -1470 0 0 {name=l61d lab=vss}
+C {devices/lab_pin.sym} 4920 -1500 0 1 {name=l62d lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -184 0 0 {name=M4ca L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 -214 0 0 {name=l63a lab=n1p}
+C {devices/lab_pin.sym} 480 -184 0 0 {name=l64a lab=cmi}
+C {devices/lab_pin.sym} 520 -154 0 0 {name=l65a lab=vss}
+C {devices/lab_pin.sym} 520 -184 0 1 {name=l66a lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5200 -1500 0 0 {name=M4cb L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -1530 0 0 {name=l63b lab=n1p}
+C {devices/lab_pin.sym} 5180 -1500 0 0 {name=l64b lab=cmi}
+C {devices/lab_pin.sym} 5220 -1470 0 0 {name=l65b lab=vss}
+C {devices/lab_pin.sym} 5220 -1500 0 1 {name=l66b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5500 -1500 0 0 {name=M4cc L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5520 -1530 0 0 {name=l63c lab=n1p}
+C {devices/lab_pin.sym} 5480 -1500 0 0 {name=l64c lab=cmi}
+C {devices/lab_pin.sym} 5520 -1470 0 0 {name=l65c lab=vss}
+C {devices/lab_pin.sym} 5520 -1500 0 1 {name=l66c lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 -1500 0 0 {name=M4cd L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5820 -1530 0 0 {name=l63d lab=n1p}
+C {devices/lab_pin.sym} 5780 -1500 0 0 {name=l64d lab=cmi}
+C {devices/lab_pin.sym} 5820 -1470 0 0 {name=l65d lab=vss}
+C {devices/lab_pin.sym} 5820 -1500 0 1 {name=l66d lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 16 0 0 {name=M3da L=4.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -14 0 0 {name=l67 lab=n1n}
-C {devices/lab_pin.sym} 180 16 0 0 {name=l68 lab=n1c}
-C {devices/lab_pin.sym} 220 46 0 0 {name=l69 lab=vss}
-C {devices/lab_pin.sym} 220 16 0 1 {name=l70 lab=vss}
-T {M3d/M4d: CM-only load, 2 fingers of 2/4 each, gates at the n1 average: 3.5 / 5.6 uA, gm 39 / 50 uS; DM sees only RA; with the L = 4 tail it keeps the TIA from looking like a negative CM resistance to the VCM driver when the CMFB is held} 140 61 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 16 0 0 {name=M4d L=4.0 W=4 nf=2 mult=1
+C {devices/lab_pin.sym} 220 -14 0 0 {name=l67a lab=n1n}
+C {devices/lab_pin.sym} 180 16 0 0 {name=l68a lab=n1c}
+C {devices/lab_pin.sym} 220 46 0 0 {name=l69a lab=vss}
+C {devices/lab_pin.sym} 220 16 0 1 {name=l70a lab=vss}
+T {M3d/M4d: CM-only load, 2 instances of 2/4 each, gates at the n1 average: 3.5 / 5.6 uA, gm 39 / 50 uS; DM sees only RA; with the L = 4 tail it keeps the TIA from looking like a negative CM resistance to the VCM driver when the CMFB is held} 140 61 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -1300 0 0 {name=M3db L=4.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -14 0 0 {name=l71 lab=n1p}
-C {devices/lab_pin.sym} 480 16 0 0 {name=l72 lab=n1c}
-C {devices/lab_pin.sym} 520 46 0 0 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 520 16 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 4920 -1330 0 0 {name=l67b lab=n1n}
+C {devices/lab_pin.sym} 4880 -1300 0 0 {name=l68b lab=n1c}
+C {devices/lab_pin.sym} 4920 -1270 0 0 {name=l69b lab=vss}
+C {devices/lab_pin.sym} 4920 -1300 0 1 {name=l70b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 16 0 0 {name=M4da L=4.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -14 0 0 {name=l71a lab=n1p}
+C {devices/lab_pin.sym} 480 16 0 0 {name=l72a lab=n1c}
+C {devices/lab_pin.sym} 520 46 0 0 {name=l73a lab=vss}
+C {devices/lab_pin.sym} 520 16 0 1 {name=l74a lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -1300 0 0 {name=M4db L=4.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -1330 0 0 {name=l71b lab=n1p}
+C {devices/lab_pin.sym} 5180 -1300 0 0 {name=l72b lab=n1c}
+C {devices/lab_pin.sym} 5220 -1270 0 0 {name=l73b lab=vss}
+C {devices/lab_pin.sym} 5220 -1300 0 1 {name=l74b lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 16 0 0 {name=RA1 W=0.35 L=198 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -14 0 0 {name=l75 lab=n1n}
 C {devices/lab_pin.sym} 800 46 0 0 {name=l76 lab=n1c}
@@ -206,16 +243,7 @@ C {devices/lab_pin.sym} 820 -414 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 780 -384 0 0 {name=l82 lab=ibias}
 C {devices/lab_pin.sym} 820 -354 0 0 {name=l83 lab=vb3}
 C {devices/lab_pin.sym} 820 -384 0 1 {name=l84 lab=vdd}
-T {MPB: 7 fingers of 19.7/4 = 36 uA into vb3 (narrow); L = 4 like the tail, so tail and load track} 740 -339 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -384 0 0 {name=MPBw L=4.0 W=91 nf=5 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -414 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 1080 -384 0 0 {name=l86 lab=ibias}
-C {devices/lab_pin.sym} 1120 -354 0 0 {name=l87 lab=pbx}
-C {devices/lab_pin.sym} 1120 -384 0 1 {name=l88 lab=vdd}
-T {MPBw: 5 fingers of 18.2/4 = +24 uA in wide (60 uA) through MSWb; sized so that M3c sits at 19 uA in both modes} 1040 -339 0 0 0.15 0.15 {}
+T {MPB: 7 fingers of 19.7/4 = 36 uA into vb3 in both modes; L = 4 like the tail, so tail and load track} 740 -339 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -184 0 0 {name=MB3 L=4.0 W=20 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -252,11 +280,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2150 -584 0 0 {name=M7w L=1.0 W=112 nf=14 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2170 -614 0 0 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 2170 -614 0 0 {name=l106 lab=s7w}
 C {devices/lab_pin.sym} 2130 -584 0 0 {name=l107 lab=ibias}
-C {devices/lab_pin.sym} 2170 -554 0 0 {name=l108 lab=o7w}
+C {devices/lab_pin.sym} 2170 -554 0 0 {name=l108 lab=outp}
 C {devices/lab_pin.sym} 2170 -584 0 1 {name=l109 lab=vdd}
-T {M7w/M8w: 14 fingers, +150 uA a side in wide, through MSW7/MSW8} 2090 -539 0 0 0.15 0.15 {}
+T {M7w/M8w: 14 fingers, +150 uA a side in wide, their sources through MSW7/MSW8} 2090 -539 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -584 0 0 {name=M8 L=1.0 W=112 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -269,9 +297,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2650 -584 0 0 {name=M8w L=1.0 W=112 nf=14 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2670 -614 0 0 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 2670 -614 0 0 {name=l114 lab=s8w}
 C {devices/lab_pin.sym} 2630 -584 0 0 {name=l115 lab=ibias}
-C {devices/lab_pin.sym} 2670 -554 0 0 {name=l116 lab=o8w}
+C {devices/lab_pin.sym} 2670 -554 0 0 {name=l116 lab=outn}
 C {devices/lab_pin.sym} 2670 -584 0 1 {name=l117 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -384 0 0 {name=M5 L=0.3 W=40 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -345,32 +373,88 @@ C {devices/lab_pin.sym} 520 36 0 0 {name=l151 lab=te2}
 C {devices/lab_pin.sym} 480 66 0 0 {name=l152 lab=cms}
 C {devices/lab_pin.sym} 520 96 0 0 {name=l153 lab=cmo}
 C {devices/lab_pin.sym} 520 66 0 1 {name=l154 lab=te2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 266 0 0 {name=MD1 L=2.0 W=8 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 266 0 0 {name=MD1a L=2.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 236 0 0 {name=l155 lab=dm}
-C {devices/lab_pin.sym} 180 266 0 0 {name=l156 lab=dm}
-C {devices/lab_pin.sym} 220 296 0 0 {name=l157 lab=vss}
-C {devices/lab_pin.sym} 220 266 0 1 {name=l158 lab=vss}
-T {MD1/MD2: diode loads 4 fingers of 2/2 lvt; MD2 (cmo) is the mirror input of M3c/M4c and MXI: no high-impedance node, no PI cap} 140 311 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 266 0 0 {name=MD2 L=2.0 W=8 nf=4 mult=1
+C {devices/lab_pin.sym} 220 236 0 0 {name=l155a lab=dm}
+C {devices/lab_pin.sym} 180 266 0 0 {name=l156a lab=dm}
+C {devices/lab_pin.sym} 220 296 0 0 {name=l157a lab=vss}
+C {devices/lab_pin.sym} 220 266 0 1 {name=l158a lab=vss}
+T {MD1/MD2: diode loads 4 instances of 2/2 lvt; MD2 (cmo) is the mirror input of M3c/M4c and MXI: no high-impedance node, no PI cap} 140 311 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6100 -1500 0 0 {name=MD1b L=2.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 236 0 0 {name=l159 lab=cmo}
-C {devices/lab_pin.sym} 480 266 0 0 {name=l160 lab=cmo}
-C {devices/lab_pin.sym} 520 296 0 0 {name=l161 lab=vss}
-C {devices/lab_pin.sym} 520 266 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 266 0 0 {name=MXI L=2.0 W=4 nf=2 mult=1
+C {devices/lab_pin.sym} 6120 -1530 0 0 {name=l155b lab=dm}
+C {devices/lab_pin.sym} 6080 -1500 0 0 {name=l156b lab=dm}
+C {devices/lab_pin.sym} 6120 -1470 0 0 {name=l157b lab=vss}
+C {devices/lab_pin.sym} 6120 -1500 0 1 {name=l158b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 -1500 0 0 {name=MD1c L=2.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 236 0 0 {name=l163 lab=cmi2}
-C {devices/lab_pin.sym} 780 266 0 0 {name=l164 lab=cmi}
-C {devices/lab_pin.sym} 820 296 0 0 {name=l165 lab=vss}
-C {devices/lab_pin.sym} 820 266 0 1 {name=l166 lab=vss}
-T {MXI: 2 fingers of 2/2 lvt = MD2/2: copies ME2/2 (9.8 uA) out of cmi2} 740 311 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 6420 -1530 0 0 {name=l155c lab=dm}
+C {devices/lab_pin.sym} 6380 -1500 0 0 {name=l156c lab=dm}
+C {devices/lab_pin.sym} 6420 -1470 0 0 {name=l157c lab=vss}
+C {devices/lab_pin.sym} 6420 -1500 0 1 {name=l158c lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6700 -1500 0 0 {name=MD1d L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 6720 -1530 0 0 {name=l155d lab=dm}
+C {devices/lab_pin.sym} 6680 -1500 0 0 {name=l156d lab=dm}
+C {devices/lab_pin.sym} 6720 -1470 0 0 {name=l157d lab=vss}
+C {devices/lab_pin.sym} 6720 -1500 0 1 {name=l158d lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 266 0 0 {name=MD2a L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 236 0 0 {name=l159a lab=cmo}
+C {devices/lab_pin.sym} 480 266 0 0 {name=l160a lab=cmo}
+C {devices/lab_pin.sym} 520 296 0 0 {name=l161a lab=vss}
+C {devices/lab_pin.sym} 520 266 0 1 {name=l162a lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 -1300 0 0 {name=MD2b L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4020 -1330 0 0 {name=l159b lab=cmo}
+C {devices/lab_pin.sym} 3980 -1300 0 0 {name=l160b lab=cmo}
+C {devices/lab_pin.sym} 4020 -1270 0 0 {name=l161b lab=vss}
+C {devices/lab_pin.sym} 4020 -1300 0 1 {name=l162b lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 -1300 0 0 {name=MD2c L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -1330 0 0 {name=l159c lab=cmo}
+C {devices/lab_pin.sym} 4280 -1300 0 0 {name=l160c lab=cmo}
+C {devices/lab_pin.sym} 4320 -1270 0 0 {name=l161c lab=vss}
+C {devices/lab_pin.sym} 4320 -1300 0 1 {name=l162c lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -1300 0 0 {name=MD2d L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 -1330 0 0 {name=l159d lab=cmo}
+C {devices/lab_pin.sym} 4580 -1300 0 0 {name=l160d lab=cmo}
+C {devices/lab_pin.sym} 4620 -1270 0 0 {name=l161d lab=vss}
+C {devices/lab_pin.sym} 4620 -1300 0 1 {name=l162d lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 266 0 0 {name=MXIa L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 236 0 0 {name=l163a lab=cmi2}
+C {devices/lab_pin.sym} 780 266 0 0 {name=l164a lab=cmi}
+C {devices/lab_pin.sym} 820 296 0 0 {name=l165a lab=vss}
+C {devices/lab_pin.sym} 820 266 0 1 {name=l166a lab=vss}
+T {MXI: 2 instances of 2/2 lvt = MD2/2: copies ME2/2 (9.8 uA) out of cmi2} 740 311 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5500 -1300 0 0 {name=MXIb L=2.0 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5520 -1330 0 0 {name=l163b lab=cmi2}
+C {devices/lab_pin.sym} 5480 -1300 0 0 {name=l164b lab=cmi}
+C {devices/lab_pin.sym} 5520 -1270 0 0 {name=l165b lab=vss}
+C {devices/lab_pin.sym} 5520 -1300 0 1 {name=l166b lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 66 0 0 {name=MTI L=2.0 W=18 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -527,20 +611,54 @@ C {devices/capa.sym} 1250 866 0 0 {name=Cw_ibias value=10f}
 C {devices/lab_pin.sym} 1250 836 0 0 {name=l254 lab=ibias}
 C {devices/lab_pin.sym} 1250 896 0 0 {name=l255 lab=vss}
 T {Cw_*: estimated wire loads, removed when the block is drawn} -400 916 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -1434 0 0 {name=MSW7 L=0.15 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -1234 0 0 {name=M5w L=0.3 W=40 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -1264 0 0 {name=l361 lab=outp}
+C {devices/lab_pin.sym} 1880 -1234 0 0 {name=l362 lab=n1p}
+C {devices/lab_pin.sym} 1920 -1204 0 0 {name=l363 lab=s5w}
+C {devices/lab_pin.sym} 1920 -1234 0 1 {name=l364 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 -1234 0 0 {name=M6w L=0.3 W=40 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2170 -1264 0 0 {name=l365 lab=outn}
+C {devices/lab_pin.sym} 2130 -1234 0 0 {name=l366 lab=n1n}
+C {devices/lab_pin.sym} 2170 -1204 0 0 {name=l367 lab=s6w}
+C {devices/lab_pin.sym} 2170 -1234 0 1 {name=l368 lab=vss}
+T {M5w/M6w: wide-mode driver increment, a copy of M5/M6 on the same gate, source through MSW5/MSW6: with M7w/M8w it adds 150 uA a side sourced and sunk together, so a mode change leaves the output stage balanced} 1840 -1189 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -1434 0 0 {name=MSW7 L=0.35 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -1464 0 0 {name=l401 lab=vdd}
+C {devices/lab_pin.sym} 1880 -1434 0 0 {name=l402 lab=modeb}
+C {devices/lab_pin.sym} 1920 -1404 0 0 {name=l403 lab=s7w}
+C {devices/lab_pin.sym} 1920 -1434 0 1 {name=l404 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2150 -1434 0 0 {name=MSW8 L=0.35 W=40 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2170 -1464 0 0 {name=l405 lab=vdd}
+C {devices/lab_pin.sym} 2130 -1434 0 0 {name=l406 lab=modeb}
+C {devices/lab_pin.sym} 2170 -1404 0 0 {name=l407 lab=s8w}
+C {devices/lab_pin.sym} 2170 -1434 0 1 {name=l408 lab=vdd}
+T {MSW7/MSW8: M7w/M8w's source switches, on in wide (gate modeb = 0, VSG = vdd): pfet_01v8_lvt W 40 L 0.35, about 0.15 kohm, 25 mV at 150 uA at ss_cold; in the source, not the drain, so that their drive does not fall with the output level (a drain switch at the output passed only 37 uA at 0.84 V at ss_cold)} 1840 -1389 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -1434 0 0 {name=MSW5 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -1464 0 0 {name=l301 lab=o7w}
-C {devices/lab_pin.sym} 1880 -1434 0 0 {name=l302 lab=mode}
-C {devices/lab_pin.sym} 1920 -1404 0 0 {name=l303 lab=outp}
-C {devices/lab_pin.sym} 1920 -1434 0 1 {name=l304 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2150 -1434 0 0 {name=MSW8 L=0.15 W=20 nf=4 mult=1
+C {devices/lab_pin.sym} 2420 -1464 0 0 {name=l409 lab=s5w}
+C {devices/lab_pin.sym} 2380 -1434 0 0 {name=l410 lab=mode}
+C {devices/lab_pin.sym} 2420 -1404 0 0 {name=l411 lab=vss}
+C {devices/lab_pin.sym} 2420 -1434 0 1 {name=l412 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2650 -1434 0 0 {name=MSW6 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2170 -1464 0 0 {name=l305 lab=o8w}
-C {devices/lab_pin.sym} 2130 -1434 0 0 {name=l306 lab=mode}
-C {devices/lab_pin.sym} 2170 -1404 0 0 {name=l307 lab=outn}
-C {devices/lab_pin.sym} 2170 -1434 0 1 {name=l308 lab=vss}
-T {MSW7/MSW8: M7w/M8w's drain switches, on in wide (gate mode): nfet_01v8_lvt W 20 L 0.15, VGS = vdd - out >= 0.78 V, about 80 ohm, 12 mV at 150 uA; a PMOS here would have VSG = the output voltage, below its VT at ss_cold} 1840 -1389 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2670 -1464 0 0 {name=l413 lab=s6w}
+C {devices/lab_pin.sym} 2630 -1434 0 0 {name=l414 lab=mode}
+C {devices/lab_pin.sym} 2670 -1404 0 0 {name=l415 lab=vss}
+C {devices/lab_pin.sym} 2670 -1434 0 1 {name=l416 lab=vss}
+T {MSW5/MSW6: M5w/M6w's source switches, on in wide (gate mode, VGS = vdd): nfet_01v8_lvt W 10 L 0.15, about 60 ohm, 9 mV at 150 uA} 2340 -1389 0 0 0.15 0.15 {}

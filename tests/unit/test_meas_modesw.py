@@ -25,7 +25,7 @@ def record(amp, cm, t_end=1.8e-6, step=1e-9, seed=5):
 def test_a_clean_step_recovers_in_one_period():
     t, p, n = record(lambda t: np.where(t < T_EDGE, 4e-3, 9e-3), lambda t: np.full_like(t, 0.71))
     res = modesw.recovery(t, p, n, F_IF, T_EDGE)
-    assert res.t_recover == pytest.approx(PERIOD, abs=0.05 * PERIOD + 1e-12)
+    assert PERIOD - 0.05 * PERIOD - 1e-12 <= res.t_recover <= PERIOD + 1e-12
     assert res.before[0] == pytest.approx(4e-3, rel=1e-3)
     assert res.settled[0] == pytest.approx(9e-3, rel=1e-3)
 
@@ -58,10 +58,32 @@ def test_slower_recovery_gives_the_longer_time():
     assert times[0] > times[1] * 1.5
 
 
-def test_still_moving_at_the_end_does_not_recover():
-    amp = lambda t: 5e-3 * (1 + 0.5 * np.clip(t - T_EDGE, 0, None) / 1e-6)      # grows to the end
+def test_still_moving_at_the_end_fails():
+    amp = lambda t: 5e-3 * (1 + 0.5 * np.clip(t - T_EDGE, 0, None) / 1e-6)      # 5 % an IF period
     t, p, n = record(amp, lambda t: np.full_like(t, 0.71))
-    with pytest.raises(MeasurementError, match="does not recover"):
+    with pytest.raises(MeasurementError, match="still moving at the end"):
+        modesw.recovery(t, p, n, F_IF, T_EDGE)
+
+
+def test_slow_drift_just_above_the_limit_fails_and_below_is_timed():
+    # common mode drifting linearly after the edge: 0.3 % and 0.2 % of 0.71 V an IF period
+    for per_period, fails in ((0.003, True), (0.002, False)):
+        cm = lambda t, k=per_period: 0.71 * (1 + k * np.clip(t - T_EDGE, 0, None) / PERIOD)
+        t, p, n = record(lambda t: np.full_like(t, 5e-3), cm)
+        if fails:
+            with pytest.raises(MeasurementError, match="still moving"):
+                modesw.recovery(t, p, n, F_IF, T_EDGE)
+        else:
+            # within 1 % of the last window from five periods before it: 1.8 - 0.5 - 0.8 us
+            res = modesw.recovery(t, p, n, F_IF, T_EDGE)
+            assert res.t_recover == pytest.approx(0.5e-6, abs=0.06e-6)
+
+
+def test_late_recovery_does_not_recover():
+    # recovers only 0.1 us before the end: less than one IF period inside before the settled window
+    amp = lambda t: np.where(t < 1.65e-6, 3e-3, 5e-3)
+    t, p, n = record(amp, lambda t: np.full_like(t, 0.71))
+    with pytest.raises(MeasurementError, match="does not recover|still moving"):
         modesw.recovery(t, p, n, F_IF, T_EDGE)
 
 

@@ -285,12 +285,15 @@ values (A_s, C_s) are those of the last window of the record; a window is inside
     |A(t) - A_s| <= 1 % A_s   and   |C(t) - C_s| <= 1 % |C_s|,
 
 and recover_us is the end of the first window from which every later window up to the settled
-one is inside, less t_e, in us (livmix_meas modesw). It includes the window's own IF period (a
-perfect step recovers in 0.1 us). Failures: less than one IF period of windows inside before
-the settled window ("does not recover"; the longest time the record can show is
-1.8 - 0.8 - 2 x 0.1 = 0.8 us); no IF signal at the end (a latch); a settled common mode more than
-5 % from the window before the edge ("settled in a wrong state": the IF outputs' common mode is
-set by the CMFB to the same vref in both modes). The row holds the worse direction.
+one is inside, less t_e, in us (livmix_meas modesw). It includes up to one IF period of the
+window (a perfect step recovers in 0.095 to 0.1 us). Failures: less than one IF period of
+windows inside before the settled window ("does not recover"; the longest time the record can
+show is 1.8 - 0.8 - 2 x 0.1 = 0.8 us); the window one IF period before the settled one more than
+0.25 % from it in amplitude or common mode ("still moving at the end": the settled window is no
+steady state); no IF signal at the end (a latch); a settled common mode more than 5 % from the
+window before the edge ("settled in a wrong state": the IF outputs' common mode is set by the
+CMFB to the same vref in both modes). A drift slower than 0.25 % an IF period at the end of the
+record is not seen by this bench. The row holds the worse direction.
 
 ## 13. Benches
 
