@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := quad tia rbias buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout demo check test sweep signoff clean
+.PHONY: all netlists layout demo check test sweep corners signoff clean
 
 all: netlists
 
@@ -48,6 +48,10 @@ check: netlists layout test
 # The kappa sweep and the transistor two-tone (recorded in doc/, not in CI).
 sweep: netlists
 	$(MAKE) -C sweep
+
+# The crossed corners (doc/corners.md; not in CI).
+corners: netlists layout
+	$(MAKE) -C sweep corners
 
 clean:
 	rm -rf build
