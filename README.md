@@ -83,7 +83,8 @@ commit a2a0954 (schematic), CG 17.36 dB as its title says, plotted by tools/plot
 
 Other targets: `make netlists` (xschem netlists of the leaves into build/xschem/), `make test`
 (pytest of livmix_meas), `make sweep` (the kappa sweep, recorded in doc/kappa_sweep_results.md
-and doc/kappa_sweep.png; not in CI). One bench at one corner while designing:
+and doc/kappa_sweep.png; not in CI), `make corners` (each block's shortest bench at eight crossed
+corners, doc/corners.md; not in CI). One bench at one corner while designing:
 `signoff sim signoff/livmix.toml conv_narrow --corner tt --samples 0`.
 
 ## Layout of the repository
@@ -95,7 +96,8 @@ and doc/kappa_sweep.png; not in CI). One bench at one corner while designing:
 | benches/ | plain ngspice decks, one a bench, and their harness |
 | livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling, kappa penalty), with tests in tests/unit |
 | doc/measurements.md | the definition of every figure, and what each bench runs and prints |
+| doc/corners.md | the crossed corners: each block's shortest bench, figures against the limits |
 | signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), pending |
 | tests/faults/ | planted circuit faults (patches applied by signoff to a copy) |
-| sweep/ | the kappa sweep (make sweep) |
+| sweep/ | the kappa sweep and two-tone (make sweep), the crossed corners (make corners) |
 | doc/ | design review, failures, kappa note, plots |

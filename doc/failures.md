@@ -83,6 +83,16 @@ that showed it; figures are from schematic simulations unless a line says otherw
 - **Narrow gain 15.75 dB at tt** (signoff sim conv_narrow --corner tt, target 17.5 dB). Fix: Rf
   3.7 kohm, Cf 17.1 pF: 17.36 dB (.ci/run of commit a2a0954).
 
+- **Narrow gain 7.67 dB at fs 1.8 V 85 C and 9.89 dB at ff 1.62 V 85 C** (crossed corners,
+  `make corners`, conv_narrow; doc/corners.md). The differential loop has no gain at lo0 at the
+  same corners. Cause: the input pair M1/M2 is in triode (VSD 66 to 86 mV against Vdsat 140 to
+  160 mV). A fast, hot pfet_01v8_lvt needs only 0.26 to 0.29 V of VSG, so the tail sits below the
+  pair's drains plus Vdsat, and those drains are held one VGS of M5 (0.67 to 0.72 V) above
+  ground, with the inputs at VS (0.47 to 0.53 V). Fix: none yet. Open.
+- **Wide CMFB margin unreadable at ss 1.62 V, res/cap low, -20 C** (crossed corners, loop, lo90).
+  Cause: a right-half-plane pole pair of T near 2.3 MHz with the CMFB cut (the phase turns +180
+  degrees through the peak); 56 degrees if read modulo 360. Fix: none yet. Open.
+
 ## layout
 
 - **Via enclosure errors in the first quad drawing** (`signoff run signoff/quad.toml`, drc: 56
