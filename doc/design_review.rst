@@ -169,28 +169,33 @@ assumptions (first-order device constants, res_high_po +/-15 %):
        (inputs above about 0.79 V) before the clamp takes over, so the clamp may not act at
        ss_cold.
      - medium
-     - Suggested: gate at about 0.42 vdd and a clamp four times wider. Not done yet: the
-       startup bench settles at ss_cold (2.27 us worst, both modes, .ci/run of commit a2a0954), so
-       the case did not arise there.
-     - startup at ss_cold (met); a start-up case forced to VCM and TIA inputs near 1.2 V: not
-       run (pending review_T1)
+     - None needed, shown by a run: sweep/forced_start.sp pulls VCM and both TIA inputs to
+       1.2 V through 1 ohm for 1 us at ss_cold (VCM 1.19 V, inputs 1.20 V, TIA outputs 1.53 V
+       while forced); after release the bias nodes return to the same operating point, inside
+       the startup bench's absolute windows, in 0.63 us (narrow) and 0.67 us (wide)
+       (`signoff sim sweep/forced.toml forced_start --corner ss_cold --at wide=0,1`, schematic
+       with the extracted quad, commit acfe3ea; the TIA's first stage has not changed since).
+     - startup at every corner; sweep/forced_start.sp at ss_cold (recorded, not in CI)
    * - T2
      - The slow CMFB integrator balances two half-size copies; a 2 % current error is about
        30 mV (sigma) of output common mode against vref. In wide mode at ff, with the LO off,
        about 61 mV of offset would exhaust the VCM driver's standing current.
      - medium
-     - Suggested: feed the integrator from its own undegenerated pair comparing the sensed
-       output common mode with vref. Not done yet.
-     - mismatch rows at tt (cg_narrow_mismatch, nf_narrow_mismatch); loop and startup under
-       mismatch at ff: not run (pending review_T2)
+     - No change to the integrator's input; shown by runs. The systematic part was real and
+       larger than estimated once matched devices were drawn as nf fingers (W2 below: 171 mV);
+       with them as separate unit instances the DC error is the copy mismatch alone. Loop and
+       startup at ff 1.98 V, 8 mismatch samples, 85 and -20 C: see the fifth round's T2 run.
+     - mismatch rows at tt (cg_narrow_mismatch, nf_narrow_mismatch); startup's absolute window
+       |TCM - vref| <= 100 mV at every corner
    * - T3
      - The startup bench compares the transient only with the same circuit's operating point;
        if that operating point were itself the latched state, the row would pass.
      - low
-     - Suggested: absolute checks (|VCM - vref|, |TIA CM - vref|, VG - VS in the kappa
-       window). Not done yet; the conversion benches start from the same operating point and
-       would fail in that state.
-     - pending review_T3
+     - Fixed: the operating point and the end of each start-up record are held to
+       |VCM - vref| <= 50 mV, |TCM - vref| <= 100 mV and 0.55 <= VG - VS <= 0.90 V
+       (doc/measurements.md, section 8).
+     - bench startup (livmix_meas settle --near/--within); tests/unit/test_meas_settle.py (a
+       record settled on a latched operating point fails; both sides of each window)
    * - T4
      - The plan still states VCM = 0.60 V; with VCM = vdd/3 it is 0.54 V at 1.62 V, which takes
        60 mV from the margins that R2 set (TIA output stage, buffer).
@@ -198,3 +203,107 @@ assumptions (first-order device constants, res_high_po +/-15 %):
      - The budget line is restated here: VCM = vdd/3 (0.54, 0.60, 0.66 V at 1.62, 1.8,
        1.98 V).
      - cg_narrow, func_wide and the TIA's own swing bench at ss_cold
+
+Fourth round: review of the first circuit (V1, V2)
+--------------------------------------------------
+
+One reviewer with the specification, the netlists and the design notes, by reading, hand
+arithmetic and two tt transients of its own, once the first circuit had landed and before
+anything was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A mode change while running collapses the TIA bias: on narrow to wide the mode switch
+       tied the wide devices' gates (about 15 pF) to ibias (about 26 pF); at tt with the LO on
+       the input pair's VSG fell from 0.437 to 0.33 V within 30 ns, VCM went to 0.22 V and then
+       0.80 V, and the CMFB integrator was still recovering 1.4 us later.
+     - medium
+     - No gate is switched: the first stage runs at one current in both modes, and the wide
+       increment is the output stage alone, M7w/M8w sourced and M5w/M6w sunk together through
+       source switches, their gates on ibias and n1 in both modes; the TIA's reference is 40 uA
+       (ibias recovers from the switches' kicks with tau 0.1 us); the replica's source filter is
+       31 ns (doc/failures.md, tia).
+     - project row mode_switch (both directions, every corner, bench mode_switch)
+   * - V2
+     - Mismatch samples 5 and 7 print no conversion figure: the differential output drifts
+       0.37 and -0.32 mV/us after 0.8 us; the reviewer traced it to VG - VS still moving.
+     - high
+     - The drift was found to be numerical: with the trapezoidal rule VCM stepped 4 to 7 mV
+       within 6 ns at isolated times (about 20 mA into 29 pF), and with Gear integration the
+       steps are gone and sample 7 settles; every bench now runs with Gear (the narrow gain at tt
+       moves 0.02 dB). The circuit settles faster too: CMFB integrator 0.83 pF, VS filter 31 ns.
+     - cg_narrow_mismatch and nf_narrow_mismatch at all eight samples
+
+Fifth round: the changes that close V1 and V2 (W1 to W6)
+--------------------------------------------------------
+
+One reviewer who had no part in them, with the specification, the locked limits and the
+project at commit acfe3ea (the changes since b03211b: drain-switched wide devices, matched
+devices as nf fingers, the 0.83 pF integrator, the 40 uA reference, the 12 ns VS filter, Gear
+integration, the mode_switch bench, the startup windows, the drawn quad), by reading, hand
+arithmetic and short simulations of its own (operating points, one 0.4 us transient).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - rbias MN1 as W 16 nf 8 against MN0's W 4 nf 2 sinks 49.9 uA, not 40 uA: the kit bins an
+       nf device by its total width. Every TIA mirror ran 22 % high; power_wide 3.09 mW at tt.
+     - high
+     - MN1 is four m copies of MN0's unit.
+     - power_wide (conv_wide at tt)
+   * - W2
+     - MXI (W 4 nf 2) against MD2 (W 8 nf 4) copies 0.436, not 0.5: the slow integrator drove
+       the TIA output common mode 171 mV below vref at tt (253 mV at ss_cold); VCM left vref.
+     - high
+     - M3c/M4c, MD1/MD2, M3d/M4d and MXI are separate instances of the 2 um unit (each its own
+       mismatch draw, as in silicon; m copies share one draw).
+     - startup's absolute windows at every corner; mismatch rows
+   * - W3
+     - MSW7/MSW8, nfet drain switches at the outputs with gate at vdd, pass 37 uA of M7w's 150 uA
+       with the output at 0.84 V at ss_cold (body effect): the wide pull-up collapses at the top
+       of the swing.
+     - medium
+     - The output-stage switches sit in the sources (pfet MSW7/MSW8 to vdd, nfet MSW5/MSW6 to
+       vss), where VGS is the whole supply.
+     - func_wide, bw_wide at ss_cold and ss_hot; mode_switch
+   * - W4
+     - mode_switch ran only narrow to wide, and no row held it.
+     - high
+     - Project row mode_switch at up = 0 and up = 1 (signoff/livmix.toml).
+     - the row
+   * - W5
+     - The settled reference is the last IF period of the record, 0.9 us after the edge; a
+       slow drift would pass, and a perfect step reads 0.095 us, not the 0.1 us documented.
+     - medium
+     - The window one IF period before the settled one must agree with it within 0.25 %
+       ("still moving at the end"); doc/measurements.md section 12 states the floor and that
+       slower drifts are not seen by this bench.
+     - tests/unit/test_meas_modesw.py (drift above and below the limit; late recovery)
+   * - W6
+     - signoff/pending still said the startup's absolute checks were not added.
+     - low
+     - Row removed.
+     - signoff/pending
+
+The same reviewer found sound: the drain and source switches' headroom once biased correctly;
+the off-state nodes (no start-up hazard); the pfet reference as nf fingers (same current as m
+copies); the integrator's 0.83 pF against the CM loop (about 4 to 5 deg); the 12 ns VS filter
+(45 dB at 2.44 GHz, outside the VS loop; it then proved to cost the VS loop 8 deg at ff_hot
+-20 C through MP7's gate, and is 31 ns now); Gear's numerical damping at 15 ps (Q 183 at 2.44 GHz
+against the baluns' 10); and the quad's substrate node, which signoff ties to ground through
+1 milliohm in every extracted netlist.
