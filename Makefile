@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := quad tia rbias buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout demo check test sweep corners signoff clean
+.PHONY: all netlists layout extract demo check test sweep corners signoff clean
 
 all: netlists
 
@@ -29,6 +29,15 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log >&2; exit 1; }
 	@grep -q 'bounding box' build/layout/$*.log && test -s $@ || { echo "Magic wrote no layout for $*" >&2; tail -20 build/layout/$*.log >&2; exit 1; }
+
+# The drawn TIA as the whole-circuit benches simulate it: Magic's extraction (signoff extract)
+# with each multi-finger device's fingers merged back into it (tools/merge_fingers.py; 636
+# devices become about 170, and a whole-circuit transient runs in its budget). Generated.
+build/extracted/tia_merged.spice: build/layout/tia.gds build/xschem/tia.spice tools/merge_fingers.py
+	signoff extract signoff/tia.toml tia
+	$(PYTHON) tools/merge_fingers.py build/extracted/tia.spice build/xschem/tia.spice $@
+
+extract: build/extracted/tia_merged.spice
 
 # The measurement code's own tests.
 test:

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Merge the per-finger MOSFETs of a Magic extraction into the schematic's multi-finger devices.
+
+Magic extracts each finger of a kit generator's device as a device of its own (the drawn TIA:
+636 devices where its schematic has 70), which makes a whole-circuit transient several times
+slower. Fingers in parallel (same model, length, gate and bulk, and the same two diffusion nets
+in either order) whose schematic device is one multi-finger device are merged back into it:
+
+    w = sum of the fingers' w,  nf = number of fingers,
+    ad, as, pd, ps = sums, each finger's drain-side values taken on the merged device's drain.
+
+The kit bins a device with nf fingers by its total width, so only fingers whose schematic
+device has nf > 1 with the same total are merged (a schematic of several single-finger
+instances stays as single fingers: merging them would move their bin). Every other element,
+capacitors included, is copied unchanged. Usage:
+
+    merge_fingers.py EXTRACTED.spice SCHEMATIC.spice OUT.spice
+
+Fails (exit 1, reason on stderr) on a line it cannot read or a merged group that matches no
+schematic device.
+"""
+
+import collections
+import re
+import sys
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$", re.I)
+PARAM = re.compile(r"(\w+)\s*=\s*('[^']*'|\S+)")
+SUFFIX = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+class MergeError(Exception):
+    pass
+
+
+def number(text):
+    t = text.strip("'").lower()
+    try:
+        return float(t)
+    except ValueError:
+        if t and t[-1] in SUFFIX:
+            return float(t[:-1]) * SUFFIX[t[-1]]
+        raise MergeError("cannot read the number %r" % text) from None
+
+
+def params(text):
+    return {k.lower(): v for k, v in PARAM.findall(text)}
+
+
+def schematic_devices(path):
+    """(model, l, total w) -> nf of each schematic MOSFET with nf > 1; xschem's W, L, nf."""
+    found = {}
+    text = open(path).read().replace("\n+", " ")
+    for line in text.splitlines():
+        m = MOS.match(line.strip())
+        if not m:
+            continue
+        p = params(m.group(7))
+        if "nf" not in p or "w" not in p or "l" not in p:
+            continue
+        nf = int(round(number(p["nf"])))
+        mult = int(round(number(p.get("m", "1"))))
+        if nf > 1 and mult == 1:
+            found[(m.group(6).lower(), round(number(p["l"]), 4), round(number(p["w"]), 4))] = nf
+    return found
+
+
+def merge(lines, multi):
+    """Merged netlist lines from the extraction's lines and the schematic's multi-finger devices."""
+    groups = collections.OrderedDict()
+    out = []
+    for line in lines:
+        s = line.rstrip("\n")
+        m = MOS.match(s.strip())
+        if not m:
+            out.append(s)
+            continue
+        name, d, g, src, b, model, rest = m.groups()
+        p = params(rest)
+        for k in ("w", "l", "ad", "as", "pd", "ps"):
+            if k not in p:
+                raise MergeError("%s: no %s= in %r" % (name, k, s))
+        key = (model.lower(), round(number(p["l"]), 4), g, b, tuple(sorted((d, src))))
+        groups.setdefault(key, []).append((name, d, src, p))
+        out.append(key)
+    merged = {}
+    for key, fingers in groups.items():
+        model, l, g, b, (n0, n1) = key
+        total = sum(number(p["w"]) for _, _, _, p in fingers)
+        nf = len(fingers)
+        if nf > 1 and multi.get((model, l, round(total, 4))) == nf:
+            drain = fingers[0][1]
+            src = n1 if drain == n0 else n0
+            sums = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            for _, d, _, p in fingers:
+                same = d == drain
+                sums["ad"] += number(p["ad" if same else "as"])
+                sums["pd"] += number(p["pd" if same else "ps"])
+                sums["as"] += number(p["as" if same else "ad"])
+                sums["ps"] += number(p["ps" if same else "pd"])
+            merged[key] = "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g nf=%d" % (
+                fingers[0][0], drain, g, src, b, model, sums["ad"], sums["pd"], sums["as"], sums["ps"],
+                total, l, nf)
+        else:
+            merged[key] = "\n".join("%s %s %s %s %s %s ad=%s pd=%s as=%s ps=%s w=%s l=%s" % (
+                nm, d, g, s_, b, model, p["ad"], p["pd"], p["as"], p["ps"], p["w"], p["l"])
+                for nm, d, s_, p in fingers)
+    done, result = set(), []
+    for item in out:
+        if isinstance(item, tuple):
+            if item not in done:
+                done.add(item)
+                result.append(merged[item])
+        else:
+            result.append(item)
+    return result
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__.split("Usage:")[1].strip(), file=sys.stderr)
+        return 2
+    try:
+        multi = schematic_devices(argv[2])
+        lines = open(argv[1]).read().replace("\n+", " ").splitlines()
+        if not any(MOS.match(ln.strip()) for ln in lines):
+            raise MergeError("%s: no MOSFET lines" % argv[1])
+        result = merge(lines, multi)
+    except (OSError, MergeError) as exc:
+        print("merge_fingers: %s" % exc, file=sys.stderr)
+        return 1
+    with open(argv[3], "w") as f:
+        f.write("* merged by tools/merge_fingers.py from %s (generated; do not edit)\n" % argv[1])
+        f.write("\n".join(result) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
