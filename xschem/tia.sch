@@ -490,43 +490,7 @@ T {CINp/CINn: 1.5 pF to vss: shunts RF and LO residue; counted in Cf/(Cf + Cin +
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 516 0 0 {name=CINn model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 486 0 0 {name=l230 lab=inn}
 C {devices/lab_pin.sym} 2200 546 0 0 {name=l231 lab=vss}
-C {devices/capa.sym} -400 866 0 0 {name=Cw_outp value=20f}
-C {devices/lab_pin.sym} -400 836 0 0 {name=l232 lab=outp}
-C {devices/lab_pin.sym} -400 896 0 0 {name=l233 lab=vss}
-C {devices/capa.sym} -250 866 0 0 {name=Cw_outn value=20f}
-C {devices/lab_pin.sym} -250 836 0 0 {name=l234 lab=outn}
-C {devices/lab_pin.sym} -250 896 0 0 {name=l235 lab=vss}
-C {devices/capa.sym} -100 866 0 0 {name=Cw_inp value=20f}
-C {devices/lab_pin.sym} -100 836 0 0 {name=l236 lab=inp}
-C {devices/lab_pin.sym} -100 896 0 0 {name=l237 lab=vss}
-C {devices/capa.sym} 50 866 0 0 {name=Cw_inn value=20f}
-C {devices/lab_pin.sym} 50 836 0 0 {name=l238 lab=inn}
-C {devices/lab_pin.sym} 50 896 0 0 {name=l239 lab=vss}
-C {devices/capa.sym} 200 866 0 0 {name=Cw_fbp value=20f}
-C {devices/lab_pin.sym} 200 836 0 0 {name=l240 lab=fbp}
-C {devices/lab_pin.sym} 200 896 0 0 {name=l241 lab=vss}
-C {devices/capa.sym} 350 866 0 0 {name=Cw_fbn value=20f}
-C {devices/lab_pin.sym} 350 836 0 0 {name=l242 lab=fbn}
-C {devices/lab_pin.sym} 350 896 0 0 {name=l243 lab=vss}
-C {devices/capa.sym} 500 866 0 0 {name=Cw_n1p value=10f}
-C {devices/lab_pin.sym} 500 836 0 0 {name=l244 lab=n1p}
-C {devices/lab_pin.sym} 500 896 0 0 {name=l245 lab=vss}
-C {devices/capa.sym} 650 866 0 0 {name=Cw_n1n value=10f}
-C {devices/lab_pin.sym} 650 836 0 0 {name=l246 lab=n1n}
-C {devices/lab_pin.sym} 650 896 0 0 {name=l247 lab=vss}
-C {devices/capa.sym} 800 866 0 0 {name=Cw_tail value=10f}
-C {devices/lab_pin.sym} 800 836 0 0 {name=l248 lab=tail}
-C {devices/lab_pin.sym} 800 896 0 0 {name=l249 lab=vss}
-C {devices/capa.sym} 950 866 0 0 {name=Cw_cmo value=10f}
-C {devices/lab_pin.sym} 950 836 0 0 {name=l250 lab=cmo}
-C {devices/lab_pin.sym} 950 896 0 0 {name=l251 lab=vss}
-C {devices/capa.sym} 1100 866 0 0 {name=Cw_cmi value=10f}
-C {devices/lab_pin.sym} 1100 836 0 0 {name=l252 lab=cmi}
-C {devices/lab_pin.sym} 1100 896 0 0 {name=l253 lab=vss}
-C {devices/capa.sym} 1250 866 0 0 {name=Cw_ibias value=10f}
-C {devices/lab_pin.sym} 1250 836 0 0 {name=l254 lab=ibias}
-C {devices/lab_pin.sym} 1250 896 0 0 {name=l255 lab=vss}
-T {Cw_*: estimated wire loads, removed when the block is drawn} -400 916 0 0 0.15 0.15 {}
+T {Wire loads: none drawn here; the drawn cell (layout/tia.tcl) gets them from extraction (signoff/tia.toml, parasitics c)} -400 916 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -1434 0 0 {name=MSW7 L=0.15 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
