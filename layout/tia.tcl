@@ -1,0 +1,522 @@
+# tia: layout of the livmix transimpedance amplifier (xschem/tia.sch), drawn by Magic in batch
+# from the kit's device generators, with explicit placement and explicit wires. Units: um.
+# The cell is mirror-symmetric about x = 0: the p side (inp, n1p, outp, fbp) on the left, the
+# n side on the right; a device on the centre line serves both sides.
+source [file join [file dirname [info script]] common.tcl]
+
+set out build/layout/tia.gds
+if {[info exists env(LAYOUT_OUT)]} { set out $env(LAYOUT_OUT) }
+
+load tia
+snap internal
+
+# ---- Helpers -------------------------------------------------------------------------------
+
+# Round to the 5 nm grid.
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# A kit MOS cell NAME (MODEL without its sky130_fd_pr__ prefix; W and L of one finger, NF
+# fingers) centred at (X, Y). The generator draws every finger with its own source/drain
+# strip (metal 1, 0.23 um wide, the diffusion's height) and gate contacts above and below.
+proc mos {name model w l nf x y} {
+    global D
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0
+    select cell $name
+    set b [box values]
+    set bw [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
+    set bh [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}]
+    move to [g [expr {$x - $bw / 2.0}]]um [g [expr {$y - $bh / 2.0}]]um
+    select clear
+    if {$l < 0.2} { set p 0.48 } else { set p [expr {$l + 0.29}] }
+    if {$nf == 1} { set p [expr {$l + 0.29}] }
+    if {[string match p* $model]} { set gy 0.32 } else { set gy 0.275 }
+    set D($name) [list $x $y $w $l $nf $p $gy]
+}
+proc par {name i} { global D; return [lindex $D($name) $i] }
+# x of strip K (0 .. nf, left to right) and of gate K (0 .. nf-1)
+proc sx {name k} {
+    return [g [expr {[par $name 0] + ($k - [par $name 4] / 2.0) * [par $name 5]}]]
+}
+proc gx {name k} {
+    return [g [expr {[par $name 0] + ($k + 0.5 - [par $name 4] / 2.0) * [par $name 5]}]]
+}
+# y of the top and bottom gate-contact rows
+proc gtop {name} { return [g [expr {[par $name 1] + [par $name 2] / 2.0 + [par $name 6]}]] }
+proc gbot {name} { return [g [expr {[par $name 1] - [par $name 2] / 2.0 - [par $name 6]}]] }
+# strips of one parity: even (0, 2, ...) or odd (1, 3, ...)
+proc strips {name parity} {
+    set r {}
+    for {set k $parity} {$k <= [par $name 4]} {incr k 2} { lappend r $k }
+    return $r
+}
+
+# Horizontal and vertical wires: LAYER, centre line, half width HW.
+proc hw {layer x1 x2 y hw} { rect $layer [expr {min($x1,$x2)}] [expr {$y - $hw}] [expr {max($x1,$x2)}] [expr {$y + $hw}] }
+proc vw {layer x y1 y2 hw} { rect $layer [expr {$x - $hw}] [expr {min($y1,$y2)}] [expr {$x + $hw}] [expr {max($y1,$y2)}] }
+
+# Via1 with a metal-1 pad long enough for the via's end enclosure: along a vertical (v) or a
+# horizontal (h) metal-1 wire.
+proc v1v {x y} { rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]; via1 $x $y }
+proc v1h {x y} { rect metal1 [expr {$x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]; via1 $x $y }
+# Via2 where a horizontal metal-2 track (0.3 um) meets a vertical metal-3 strap (0.3 um): the
+# contact fits the track's width, the track and the strap carry the end enclosures.
+proc v2 {x y} {
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.25}] [expr {$x + 0.17}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Via1 on strips KS of device NAME at height Y.
+proc sv {name ks y} { foreach k $ks { v1v [sx $name $k] $y } }
+
+# Metal-1 bar joining the gate contacts of NAME along its top (t) or bottom (b) row.
+proc gbar {name {side t}} {
+    set l [par $name 3]
+    if {$l < 0.33} { set h 0.145 } else { set h [expr {$l / 2.0 - 0.02}] }
+    set y [expr {$side eq "t" ? [gtop $name] : [gbot $name]}]
+    set x1 [expr {[gx $name 0] - $h}]
+    set x2 [expr {[gx $name [expr {[par $name 4] - 1}]] + $h}]
+    if {$x2 - $x1 < 0.4} { set xm [expr {($x1 + $x2) / 2.0}]; set x1 [expr {$xm - 0.2}]; set x2 [expr {$xm + 0.2}] }
+    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+# Dummy: every strip and the gates of NAME joined by metal 1 along its top edge.
+proc dummy {name} {
+    set y [par $name 1]
+    set t [expr {$y + [par $name 2] / 2.0}]
+    rect metal1 [expr {[sx $name 0] - 0.115}] [expr {$t - 0.1}] [expr {[sx $name [par $name 4]] + 0.115}] [expr {[gtop $name] + 0.115}]
+}
+
+# A straight tap strip (DIFF with contacts CONT, li, mcon, metal 1) over (x1, y1)-(x2, y2).
+proc tap {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    set m 0.165
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect $cont [expr {$x1 + $m}] [expr {($y1 + $y2) / 2.0 - 0.085}] [expr {$x2 - $m}] [expr {($y1 + $y2) / 2.0 + 0.085}]
+        rect mcon [expr {$x1 + $m}] [expr {($y1 + $y2) / 2.0 - 0.085}] [expr {$x2 - $m}] [expr {($y1 + $y2) / 2.0 + 0.085}]
+    } else {
+        rect $cont [expr {($x1 + $x2) / 2.0 - 0.085}] [expr {$y1 + $m}] [expr {($x1 + $x2) / 2.0 + 0.085}] [expr {$y2 - $m}]
+        rect mcon [expr {($x1 + $x2) / 2.0 - 0.085}] [expr {$y1 + $m}] [expr {($x1 + $x2) / 2.0 + 0.085}] [expr {$y2 - $m}]
+    }
+}
+
+# ---- Input pair: M1/M2 (and the clamps MK1/MK2) in the tail well ---------------------------
+# A = M1 (gate inp, drain n1n), B = M2 (gate inn, drain n1p). Units of 8 fingers (W 32 um);
+# each device has 12 units in four rows, ABBAAB over BAABBA twice: the two devices have the same
+# centroid (the array's centre), and the mirror about x = 0 maps every A unit on a B unit.
+# Row 0: MK1 (A) / MK2 (B), units of 4 fingers, ABBAAB. Dummies (2 fingers, tied to tail) end
+# every row. In each row: tail tracks at yr -/+ 1.55, drain tracks at yr -/+ 0.5, gate tracks
+# at yr + 2.32 (the contact row) and yr + 2.95; alternate rows swap the two drains and the two
+# gates, so each net sits as often on either track.
+set YP 70.0                ;# centre of row 0
+set RP 6.4                 ;# row pitch
+set UP 7.12                ;# unit pitch
+set pat {{A B B A A B} {B A A B B A}}
+array set pgate {A inp B inn}
+array set pdrain {A n1n B n1p}
+array set kgate {A vk B vk}
+set unitx {}
+for {set i 0} {$i < 6} {incr i} { lappend unitx [g [expr {($i - 2.5) * $UP + ($i < 3 ? -0.6 : 0.6)}]] }
+
+# strap x (metal 3) of each net on the left and on the right of the array
+array set pstrapL {n1p -26.0 n1n -26.8 inp -27.6 inn -28.4 vk -29.2}
+array set pstrapR {n1n 26.0 n1p 26.8 inn 27.6 inp 28.4 vk 29.2}
+
+# track heights of row R (relative to the row centre) by net
+proc ptracks {r} {
+    if {$r % 2 == 1} {
+        return {tail_lo -1.55 n1p -0.5 n1n 0.5 tail_hi 1.55 inp 2.32 inn 2.95}
+    } else {
+        return {tail_lo -1.55 n1n -0.5 n1p 0.5 tail_hi 1.55 inn 2.32 inp 2.95}
+    }
+}
+
+for {set r 0} {$r < 5} {incr r} {
+    set yr [g [expr {$YP + $r * $RP}]]
+    array set tr [ptracks $r]
+    if {$r == 0} { set nf 4; set row [lindex $pat 0]; set pre k } else { set nf 8; set row [lindex $pat [expr {($r - 1) % 2}]]; set pre p }
+    for {set i 0} {$i < 6} {incr i} {
+        set u [lindex $row $i]
+        set n x${pre}${r}_$i
+        mos $n pfet_01v8_lvt 4 0.5 $nf [lindex $unitx $i] $yr
+        if {$r == 0} { set gnet vk } else { set gnet $pgate($u) }
+        set dnet $pdrain($u)
+        sv $n [strips $n 0] [expr {$yr + $tr(tail_lo)}]
+        sv $n [strips $n 0] [expr {$yr + $tr(tail_hi)}]
+        sv $n [strips $n 1] [expr {$yr + $tr($dnet)}]
+        gbar $n t
+        if {$r == 0} {
+            v1h [lindex $unitx $i] [expr {$yr + 2.32}]
+        } else {
+            set gy [expr {$yr + $tr($gnet)}]
+            if {$gy > $yr + 2.5} {
+                vw metal1 [lindex $unitx $i] [expr {$yr + 2.32}] $gy 0.13
+                v1v [lindex $unitx $i] $gy
+            } else {
+                v1h [lindex $unitx $i] $gy
+            }
+        }
+    }
+    # dummies
+    set half [expr {[lindex $unitx 5] + ($nf * 0.79 + 0.29) / 2.0 + 0.5 + 0.935}]
+    foreach s {-1 1} {
+        set n xpd${r}_$s
+        mos $n pfet_01v8_lvt 4 0.5 2 [g [expr {$s * $half}]] $yr
+        sv $n {0 1 2} [expr {$yr + $tr(tail_lo)}]
+        sv $n {0 1 2} [expr {$yr + $tr(tail_hi)}]
+        dummy $n
+    }
+    # tracks: tail to the tap ring, the others to the straps outside it
+    foreach t {tail_lo tail_hi} {
+        hw metal2 -25.2 25.2 [expr {$yr + $tr($t)}] 0.15
+        via1 -24.95 [expr {$yr + $tr($t)}]
+        via1 24.95 [expr {$yr + $tr($t)}]
+    }
+    if {$r == 0} { set nets {n1n n1p vk} ; set tr(vk) 2.32 } else { set nets {n1n n1p inp inn} }
+    foreach net $nets {
+        set y [expr {$yr + $tr($net)}]
+        hw metal2 [expr {$pstrapL($net) - 0.25}] [expr {$pstrapR($net) + 0.25}] $y 0.15
+        v2 $pstrapL($net) $y
+        v2 $pstrapR($net) $y
+    }
+}
+# the tail well: one n-well over the array and its tap ring (tail)
+tapring nsd nsc -24.7 67.0 24.7 99.2 0.5
+tap nsd nsc -0.25 67.0 0.25 99.2
+rect nwell -25.38 66.32 25.38 99.88
+# straps (metal 3) joining each net's tracks at both ends of the rows
+foreach net {n1p n1n inp inn vk} {
+    vw metal3 $pstrapL($net) 67.0 99.2 0.15
+    vw metal3 $pstrapR($net) 67.0 99.2 0.15
+}
+
+
+# ---- First-stage loads: M3/M4 with M3c/M4c, M3d/M4d and the replica MB3 --------------------
+# Rows of nfet_01v8 (and lvt) fingers 2 um wide, top to bottom: six rows of M3 (A) / M4 (B),
+# units of 5 fingers, AB over BA (a checkerboard: one centroid, and the mirror maps A on B);
+# two rows M3c/M4c (units of 2 lvt fingers, AB / BA); two rows M3d/M4d (single fingers, AB /
+# BA); one row MB3 (two units of 5 fingers, the loads' finger and length). Dummies (tied to vss)
+# end each row; a p-tap column at x = 0 and a ring around (vss). In each row the four tracks at
+# yr -0.69, -0.23, 0.23, 0.69 carry the two sources and the two drains; the gate track at
+# yr + 1.275 lies over the gate bars.
+set YL 61.4                ;# centre of the top row
+set LP 3.4                 ;# row pitch
+array set lstrapL {n1p -29.6 n1n -30.4 s4 -31.2 s3 -32.0 vb3 -32.8 cmi -33.6 n1c -34.4}
+array set lstrapR {n1n 29.6 n1p 30.4 s3 31.2 s4 32.0 vb3 32.8 cmi 33.6 n1c 34.4}
+# rows: kind, left unit, right unit
+set lrows {{L A B} {L B A} {L A B} {L B A} {L A B} {L B A} {C A B} {C B A} {E A B} {E B A} {M M M}}
+array set lsrc {L,A s3 L,B s4 C,A vss C,B vss E,A vss E,B vss M,M sb3}
+array set ldrn {L,A n1n L,B n1p C,A n1n C,B n1p E,A n1n E,B n1p M,M vb3}
+array set lgate {L vb3 C cmi E n1c M vb3}
+for {set r 0} {$r < [llength $lrows]} {incr r} {
+    set yr [g [expr {$YL - $r * $LP}]]
+    lassign [lindex $lrows $r] kind ul ur
+    switch $kind {
+        L - M { set model nfet_01v8; set l 4; set nf 5; set dl 1; set dnf 1 }
+        C { set model nfet_01v8_lvt; set l 2; set nf 2; set dl 2; set dnf 1 }
+        E { set model nfet_01v8; set l 4; set nf 1; set dl 4; set dnf 1 }
+    }
+    set hd [expr {($nf * ($l + 0.29) + 0.29) / 2.0}]      ;# half the unit's diffusion
+    set xc [g [expr {0.85 + $hd}]]
+    set dp [expr {$dl + 0.29}]
+    set xd [g [expr {0.85 + 2 * $hd + 0.6 + ($dp + 0.29) / 2.0}]]
+    # source/drain tracks: alternate rows swap them
+    if {$r % 2 == 0} { set tk {-0.69 -0.23 0.23 0.69} } else { set tk {0.69 0.23 -0.23 -0.69} }
+    set tracks {}
+    foreach {side u x} [list L $ul [expr {-$xc}] R $ur $xc] {
+        set n xl${r}$side
+        if {$kind eq "E"} { set model nfet_01v8 }
+        mos $n $model 2 $l $nf $x $yr
+        gbar $n t
+        v1h $x [gtop $n]
+        lappend tracks $lsrc($kind,$u) $ldrn($kind,$u)
+        set S($n) $lsrc($kind,$u)
+        set Dn($n) $ldrn($kind,$u)
+    }
+    # track heights: left source, left drain, right drain, right source
+    set ty [dict create]
+    set nets [list [lindex $tracks 0] [lindex $tracks 1] [lindex $tracks 3] [lindex $tracks 2]]
+    set i 0
+    foreach net $nets {
+        if {![dict exists $ty $net]} { dict set ty $net [expr {$yr + [lindex $tk $i]}] }
+        incr i
+    }
+    foreach side {L R} {
+        set n xl${r}$side
+        sv $n [strips $n 0] [dict get $ty $S($n)]
+        sv $n [strips $n 1] [dict get $ty $Dn($n)]
+    }
+    # dummies, tied to vss through the ring
+    foreach s {-1 1} {
+        set n xld${r}_$s
+        mos $n $model 2 $dl 1 [g [expr {$s * $xd}]] $yr
+        dummy $n
+        set xo [expr {$s * ($xd + $dp / 2.0 + 0.3)}]
+        rect metal1 [expr {min($xo, [sx $n [expr {$s > 0 ? 1 : 0}]])}] [expr {[gtop $n] - 0.115}] [expr {max($xo, [sx $n [expr {$s > 0 ? 1 : 0}]])}] [expr {[gtop $n] + 0.115}]
+    }
+    # tracks to the straps (vss to the ring; a row's own nets end at the row)
+    dict for {net y} $ty {
+        if {$net eq "vss"} {
+            hw metal2 -28.9 28.9 $y 0.15
+            via1 -28.65 $y
+            via1 28.65 $y
+        } elseif {[info exists lstrapL($net)]} {
+            hw metal2 [expr {$lstrapL($net) - 0.25}] [expr {$lstrapR($net) + 0.25}] $y 0.15
+            v2 $lstrapL($net) $y
+            v2 $lstrapR($net) $y
+        } else {
+            hw metal2 [expr {-$xc - $hd - 0.2}] [expr {$xc + $hd + 0.2}] $y 0.15
+        }
+    }
+    set gy [gtop xl${r}L]
+    set gnet $lgate($kind)
+    hw metal2 [expr {$lstrapL($gnet) - 0.25}] [expr {$lstrapR($gnet) + 0.25}] $gy 0.15
+    v2 $lstrapL($gnet) $gy
+    v2 $lstrapR($gnet) $gy
+}
+set ylb [expr {$YL - ([llength $lrows] - 1) * $LP - 2.0}]
+tapring psd psc -28.4 $ylb 28.4 [expr {$YL + 2.1}] 0.5
+tap psd psc -0.25 $ylb 0.25 [expr {$YL + 2.1}]
+foreach net {n1p n1n s4 s3 vb3 cmi n1c} {
+    vw metal3 $lstrapL($net) $ylb [expr {$YL + 2.1}] 0.15
+    vw metal3 $lstrapR($net) $ylb [expr {$YL + 2.1}] 0.15
+}
+
+
+# ---- Feedback and input capacitors (cap_mim_m3_1), over the bias mirror ----------------------
+# Each side two columns of units (the n side the mirror image, its units flipped): rows 1-2
+# CF1 (4 units, 30 x 19), row 3 CF2 (outer) and CIN (inner), rows 4-6 CF2 (6 units, 30 x 29.5).
+# Bottom plates (metal 3) of one net are bridged across the 1.2 um gaps; the top plates of CF1
+# and CF2 (fbp) are joined by metal 5 to a spine at the outer edge. CF1's bottom plate (inp)
+# sits on the input pair's inp strap; CIN's top plate (inp) reaches CF1's bottom-plate contact
+# (metal 4) across the gap between them; CIN's bottom plate (vss) goes to the centre channel.
+proc cap {name w l x y flip} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    select cell $name
+    set b [box values]
+    set bw [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
+    set bh [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}]
+    move to [g [expr {$x - $bw / 2.0}]]um [g [expr {$y - $bh / 2.0}]]um
+    if {$flip} { sideways }
+    select clear
+}
+# Via4 on a top plate with a metal-5 pad
+proc v4 {x y} {
+    rect metal5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+# Via3 (metal 3 to metal 4), 0.32 um
+proc v3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+set XI 28.43
+set XO 61.49
+set CY {111.2 131.8 157.65 188.75 219.85 250.95}
+foreach {s side} {-1 p 1 n} {
+    set fl [expr {$s > 0}]
+    set xi [expr {$s * $XI}]
+    set xo [expr {$s * $XO}]
+    lassign $CY y1 y2 y3 y4 y5 y6
+    cap xcf1${side}_1 30 19 $xo $y1 $fl
+    cap xcf1${side}_2 30 19 $xi $y1 $fl
+    cap xcf1${side}_3 30 19 $xo $y2 $fl
+    cap xcf1${side}_4 30 19 $xi $y2 $fl
+    cap xcf2${side}_1 30 29.5 $xo $y3 $fl
+    cap xcin${side} 27 27 $xi 156.4 $fl
+    set k 2
+    foreach y [list $y4 $y5 $y6] {
+        cap xcf2${side}_$k 30 29.5 $xo $y $fl
+        incr k
+        cap xcf2${side}_$k 30 29.5 $xi $y $fl
+        incr k
+    }
+    # bottom-plate bridges: CF1 (rows 1, 2), CF2 (row 3 outer, rows 4 to 6)
+    set gx1 [expr {$s * ($XO + 15.93)}]
+    set gx2 [expr {$s * ($XI - 15.93)}]
+    foreach {y h} [list $y1 9.7 $y2 9.7 $y4 14.95 $y5 14.95 $y6 14.95] {
+        rect metal3 [expr {min($gx1,$gx2)}] [expr {$y - $h}] [expr {max($gx1,$gx2)}] [expr {$y + $h}]
+    }
+    foreach x [list $xo $xi] {
+        rect metal3 [expr {$x - 15.93}] [expr {$y1 + 9.7}] [expr {$x + 15.93}] [expr {$y2 - 9.7}]
+    }
+    rect metal3 [expr {$xo - 15.93}] [expr {$y3 + 14.95}] [expr {$xo + 15.93}] [expr {$y4 - 14.95}]
+    foreach x [list $xo $xi] {
+        rect metal3 [expr {$x - 15.93}] [expr {$y4 + 14.95}] [expr {$x + 15.93}] [expr {$y5 - 14.95}]
+        rect metal3 [expr {$x - 15.93}] [expr {$y5 + 14.95}] [expr {$x + 15.93}] [expr {$y6 - 14.95}]
+    }
+    # CIN top plate (inp) to CF1's bottom-plate contact strip below it
+    set xa [expr {$s * ($XI - 12.13)}]
+    set xb [expr {$s * ($XI - 15.43 - 0.24)}]
+    rect metal4 [expr {min($xa, $xa - $s * 0.34)}] 141.85 [expr {max($xa, $xa - $s * 0.34)}] 143.3
+    rect metal4 [expr {min($xa - $s * 0.34, $xb + $s * 0.24)}] 141.85 [expr {max($xa - $s * 0.34, $xb + $s * 0.24)}] 142.25
+    rect metal4 [expr {$xb - 0.24}] 141.3 [expr {$xb + 0.24}] 142.25
+    # fbp: the top plates (metal 4) joined through the gaps between rows: a bridge from unit
+    # to unit up each column (none to or from CIN), bars in the gaps to a spine at the outer edge
+    set xsp [expr {$s * 78.7}]
+    set gaps [list [expr {($y1 + $y2) / 2.0}] [expr {($y2 + 9.7 + $y3 - 14.95) / 2.0}] [expr {($y3 + $y4) / 2.0}] [expr {($y4 + $y5) / 2.0}] [expr {($y5 + $y6) / 2.0}]]
+    set ys [list $y1 $y2 $y3 $y4 $y5 $y6]
+    set hs {9.305 9.305 14.555 14.555 14.555 14.555}
+    for {set k 0} {$k < 5} {incr k} {
+        set ya [expr {[lindex $ys $k] + [lindex $hs $k] - 0.1}]
+        set yb [expr {[lindex $ys [expr {$k + 1}]] - [lindex $hs [expr {$k + 1}]] + 0.1}]
+        set xc [expr {$xo - $s * 0.73}]
+        rect metal4 [expr {$xc - 0.3}] $ya [expr {$xc + 0.3}] $yb
+        set xe $xc
+        if {$k == 0 || $k >= 3} {
+            set xc2 [expr {$xi - $s * 0.73}]
+            rect metal4 [expr {$xc2 - 0.3}] $ya [expr {$xc2 + 0.3}] $yb
+            set xe $xc2
+        }
+        set yg [lindex $gaps $k]
+        rect metal4 [expr {min($xsp, $xe) - 0.3}] [expr {$yg - 0.2}] [expr {max($xsp, $xe) + 0.3}] [expr {$yg + 0.2}]
+    }
+    rect metal4 [expr {$xsp - 0.3}] 92.0 [expr {$xsp + 0.3}] [lindex $gaps 4]
+}
+
+
+# ---- Bias mirror (vdd well, under the capacitors): MT1, MT1w, MSWt; MPB, MSWb, MPBw; ---------
+# ---- MTEa, MTEb, MTI, MPref, MIp in the centre channel ---------------------------------------
+# Fingers of 37.2 um need n-taps within 15 um: MT1 (25 fingers) is drawn as five units of 5 and
+# MT1w (15) as three, with a tap column between units. Source rails (vdd) and drain rails
+# alternate inside the fingers; the gate bars (ibias) run along the tops.
+proc rails {name parity net ys {hw 0.15}} {
+    foreach y $ys {
+        sv $name [strips $name $parity] $y
+        hw metal2 [expr {[sx $name 0] - 0.3}] [expr {[sx $name [par $name 4]] + 0.3}] $y $hw
+    }
+}
+set xu {-46.88 -23.44 0 23.44 46.88}
+for {set i 0} {$i < 5} {incr i} {
+    mos xmt1_$i pfet_01v8_lvt 37.2 4 5 [lindex $xu $i] 120.6
+}
+foreach x {-58.6 -35.16 -11.72 11.72 35.16 58.6} { tap nsd nsc [expr {$x - 0.25}] 102.0 [expr {$x + 0.25}] 139.2 }
+for {set i 0} {$i < 5} {incr i} {
+    foreach y {104.2 113.0 122.0 131.0} { sv xmt1_$i [strips xmt1_$i 0] $y }
+    foreach y {108.5 117.5 126.5 135.5} { sv xmt1_$i [strips xmt1_$i 1] $y }
+    sv xmt1_$i [strips xmt1_$i 1] 102.6
+}
+# tail: the lowest tail rail drops onto the pair's tap ring (tail) at six places
+hw metal2 -57.9 57.9 102.6 0.3
+foreach x {-20.0 -12.0 -4.0 4.0 12.0 20.0} {
+    vw metal2 $x 99.1 102.6 0.15
+    via1 $x 99.45
+}
+foreach y {104.2 113.0 122.0 131.0} {
+    hw metal2 -58.85 58.85 $y 0.3
+    foreach x {-58.6 -35.16 -11.72 11.72 35.16 58.6} { via1 $x $y }
+}
+foreach y {108.5 117.5 126.5 135.5} { hw metal2 -57.9 57.9 $y 0.3 }
+rect metal1 -57.8 [expr {[gtop xmt1_0] - 0.115}] 57.8 [expr {[gtop xmt1_0] + 0.115}]
+
+set xw {-23.44 0 23.44}
+for {set i 0} {$i < 3} {incr i} { mos xmt1w_$i pfet_01v8_lvt 37.2 4 5 [lindex $xw $i] 159.2 }
+foreach x {-35.16 -11.72 11.72 35.16} { tap nsd nsc [expr {$x - 0.25}] 140.6 [expr {$x + 0.25}] 177.8 }
+for {set i 0} {$i < 3} {incr i} {
+    foreach y {142.8 152.0 161.0 170.0} { sv xmt1w_$i [strips xmt1w_$i 0] $y }
+    foreach y {147.5 156.5 165.5 174.5} { sv xmt1w_$i [strips xmt1w_$i 1] $y }
+}
+foreach y {142.8 152.0 161.0 170.0} {
+    hw metal2 -35.41 35.41 $y 0.3
+    foreach x {-35.16 -11.72 11.72 35.16} { via1 $x $y }
+}
+foreach y {147.5 165.5 174.5} { hw metal2 -34.4 34.4 $y 0.3 }
+hw metal2 -34.4 38.9 156.5 0.3
+rect metal1 -34.3 [expr {[gtop xmt1w_0] - 0.115}] 34.3 [expr {[gtop xmt1w_0] + 0.115}]
+# MSWt beside MT1w: tw (odd strips) on MT1w's tw rail, tail (even) from MT1's top tail rail
+mos xmswt pfet_01v8_lvt 10 0.35 4 37.435 159.2
+sv xmswt [strips xmswt 1] 156.5
+rails xmswt 0 tail 162.5
+hw metal2 36.8 39.75 162.5 0.15
+vw metal2 39.6 135.2 162.65 0.15
+gbar xmswt t
+gbar xmswt b
+
+# row 3: MPB, MSWb, MPBw on the left; the small devices in the centre channel
+mos xmpb pfet_01v8_lvt 19.7 4 7 -28.66 190.0
+mos xmswb pfet_01v8_lvt 8 0.35 2 -46.3 190.0
+mos xmpbw pfet_01v8_lvt 18.2 4 5 -59.66 190.0
+mos xmtea pfet_01v8_lvt 18 2 2 -8.0 190.0
+mos xmteb pfet_01v8_lvt 18 2 2 8.0 190.0
+mos xmti pfet_01v8_lvt 18 2 1 0 190.0
+mos xmpref pfet_01v8_lvt 8 1 1 -3.9 190.0
+mos xmip pfet_01v8 2 0.15 1 3.5 190.0
+foreach n {xmswb xmip} { gbar $n t; gbar $n b }
+foreach x {-71.38 -44.9 -12.6 12.6} { tap nsd nsc [expr {$x - 0.25}] 180.0 [expr {$x + 0.25}] 200.0 }
+# the well's tap ring: sides and top (the bottom side would meet MT1's gate contacts)
+foreach x {-71.38 71.38} { tap nsd nsc [expr {$x - 0.25}] 101.8 [expr {$x + 0.25}] 200.5 }
+tap nsd nsc -71.63 200.5 71.63 201.0
+rect nwell -72.31 101.3 72.31 201.18
+
+
+# row 3 wiring. MPB: vdd (even) 182.0 / 191.0, vb3 (odd) 186.5 / 195.5; MSWb vb3 (even) on
+# 186.5, pbx (odd) 193.0 to MPBw's drains; MPBw vdd 183.5. Centre: vdd 187.0 (MTEa, MTI,
+# MPref) and 190.5 (MIp, MTEb); te1, te2 195.0; cmi2 193.0; the gates on an ibias rail at 199.8.
+sv xmpb [strips xmpb 0] 182.0
+sv xmpb [strips xmpb 0] 191.0
+sv xmpb [strips xmpb 1] 186.5
+sv xmpb [strips xmpb 1] 195.5
+foreach y {182.0 191.0} { hw metal2 -45.1 -12.4 $y 0.15; via1 -44.9 $y; via1 -12.6 $y }
+hw metal2 -47.2 -13.2 186.5 0.15
+hw metal2 -44.2 -13.2 195.5 0.15
+sv xmswb {0 2} 186.5
+sv xmswb {1} 193.0
+sv xmpbw [strips xmpbw 1] 193.0
+hw metal2 -70.6 -46.0 193.0 0.15
+sv xmpbw [strips xmpbw 0] 183.5
+hw metal2 -71.6 -48.7 183.5 0.15
+via1 -71.38 183.5
+# modeb: MSWb's gate to MIp's drain along 197.0
+vw metal1 -46.3 [gtop xmswb] 197.0 0.13
+v1v -46.3 197.0
+hw metal2 -46.5 3.5 197.0 0.15
+sv xmip {0} 189.5
+vw metal2 [sx xmip 0] 189.3 197.15 0.15
+sv xmip {1} 190.5
+hw metal2 [expr {[sx xmip 1] - 0.13}] 12.85 190.5 0.2
+via1 12.6 190.5
+sv xmteb {0 2} 190.5
+sv xmtea {0 2} 187.0
+sv xmti {0} 187.0
+sv xmpref {0} 187.0
+hw metal2 -12.85 -0.9 187.0 0.15
+via1 -12.6 187.0
+sv xmtea {1} 195.0
+hw metal2 -8.3 -7.0 195.0 0.15
+sv xmteb {1} 195.0
+hw metal2 7.0 8.3 195.0 0.15
+sv xmti {1} 193.0
+hw metal2 0.7 1.6 193.0 0.15
+# MPref: diode (drain strip to its gate contact), gate up to the joined gate bar
+rect metal1 [expr {[gx xmpref 0] + 0.45}] 193.9 [expr {[sx xmpref 1] + 0.115}] [expr {[gtop xmpref] + 0.115}]
+vw metal1 [gx xmpref 0] [gtop xmpref] [gtop xmtea] 0.13
+rect metal1 [expr {[sx xmtea 0] - 0.2}] [expr {[gtop xmtea] - 0.115}] [expr {[sx xmteb 2] + 0.2}] [expr {[gtop xmtea] + 0.115}]
+# ibias rail: MPB, MPBw and the centre gates
+hw metal2 -59.9 0.2 199.8 0.15
+foreach n {xmpb xmpbw} {
+    gbar $n t
+    vw metal1 [par $n 0] [gtop $n] 199.8 0.13
+    v1v [par $n 0] 199.8
+}
+vw metal1 0 [gtop xmti] 199.8 0.13
+v1v 0 199.8
+
+select top cell
+puts "tia: bounding box [box values] (internal units of 5 nm)"
+if {[info exists env(LAYOUT_DRC)]} {
+    drc euclidean on
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    puts "DRC errors: $n"
+    foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
+}
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
