@@ -311,7 +311,7 @@ proc v4 {x y} {
 }
 # Via3 (metal 3 to metal 4), 0.32 um
 proc v3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
     rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
@@ -505,6 +505,153 @@ foreach n {xmpb xmpbw} {
 }
 vw metal1 0 [gtop xmti] 199.8 0.13
 v1v 0 199.8
+
+
+# ---- Flanks: input switches and feedback resistors; output stage ----------------------------
+# A kit res_high_po cell (width W, length L), vertical, centred at (X, Y); its metal-1 terminal
+# pads are at [rtop ...] and [rbot ...].
+proc res {name w l x y} {
+    global R
+    box 0 0 0 0
+    if {$w < 0.5} { set c sky130_fd_pr__res_high_po_0p35 } else { set c sky130_fd_pr__res_high_po_1p41 }
+    magic::gencell sky130::$c $name w $w l $l guard 0
+    select cell $name
+    set b [box values]
+    set bw [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
+    set bh [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}]
+    move to [g [expr {$x - $bw / 2.0}]]um [g [expr {$y - $bh / 2.0}]]um
+    select clear
+    set R($name) [list $x $y $w $l]
+}
+proc rtop {name} { global R; lassign $R($name) x y w l; return [g [expr {$y + $l / 2.0 + 1.0}]] }
+proc rbot {name} { global R; lassign $R($name) x y w l; return [g [expr {$y - $l / 2.0 - 1.0}]] }
+proc rx {name} { global R; return [lindex $R($name) 0] }
+# Via stack from metal 1 up to metal 3 (M3) or metal 4 (M4) at (x, y)
+proc up3 {x y} { v1v $x $y; v2 $x $y }
+proc up4 {x y} { v1v $x $y; v2 $x $y; v3 $x $y; rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}] }
+# Gate bars of an L = 0.15 um device (contacts alternate top and bottom) joined at both ends
+proc gjoin {name} {
+    gbar $name t
+    gbar $name b
+    set x1 [expr {[gx $name 0] - 0.145}]
+    set x2 [expr {[gx $name [expr {[par $name 4] - 1}]] + 0.145}]
+    set d [expr {([par $name 4] * [par $name 5] + 0.29) / 2.0 + 0.45}]
+    foreach xe [list [expr {[par $name 0] - $d}] [expr {[par $name 0] + $d}]] {
+        vw metal1 $xe [expr {[gbot $name] - 0.115}] [expr {[gtop $name] + 0.115}] 0.13
+    }
+    rect metal1 [expr {[par $name 0] - $d - 0.13}] [expr {[gtop $name] - 0.115}] [expr {[par $name 0] + $d + 0.13}] [expr {[gtop $name] + 0.115}]
+    rect metal1 [expr {[par $name 0] - $d - 0.13}] [expr {[gbot $name] - 0.115}] [expr {[par $name 0] + $d + 0.13}] [expr {[gbot $name] + 0.115}]
+}
+
+proc flank {s side} {
+    global pstrapL pstrapR lstrapL lstrapR
+    if {$side eq "p"} {
+        array set n {in inp cs csp rs rsp fb fbp out outp ow o7w n1 n1p z zp sl s4 m7 m7 m5 m5 msw msw7}
+    } else {
+        array set n {in inn cs csn rs rsn fb fbn out outn ow o8w n1 n1n z zn sl s3 m7 m8 m5 m6 msw msw8}
+    }
+    # parity of the strips that face the same way on both sides (odd finger counts flip)
+    proc sp {name parity s} { if {$s > 0 && [par $name 4] % 2 == 1} { return [expr {1 - $parity}] } else { return $parity } }
+    # -- inputs: MSC (csp-inp, gate modeb), MSR (rsp-inp, gate mode), RF1 (inp-fbp), RF2 (rsp-fbp)
+    set xmsc [expr {$s * 49.0}]
+    set xmsr [expr {$s * 42.0}]
+    mos xmsc$side nfet_01v8_lvt 4 0.15 15 $xmsc 92.0
+    mos xmsr$side nfet_01v8_lvt 4 0.15 5 $xmsr 92.0
+    res xrf1$side 1.41 14.86 [expr {$s * 56.0}] 83.0
+    res xrf2$side 1.41 14.86 [expr {$s * 59.0}] 85.0
+    # inp: the pair's row-3 gate track (91.52) continued out to the switches and RF1
+    sv xmsc$side [strips xmsc$side [sp xmsc$side 0 $s]] 91.52
+    sv xmsr$side [strips xmsr$side [sp xmsr$side 0 $s]] 91.52
+    hw metal2 [expr {$s * 27.6}] [expr {$s * 56.2}] 91.52 0.15
+    v1v [expr {$s * 56.0}] 91.52
+    # csp: from the outer edge (metal 3 down from CF2) to MSC's other strips
+    sv xmsc$side [strips xmsc$side [sp xmsc$side 1 $s]] 92.9
+    hw metal2 [expr {$s * 79.55}] [expr {$xmsc - $s * 3.9}] 92.9 0.15
+    v2 [expr {$s * 79.3}] 92.9
+    vw metal3 [expr {$s * 79.3}] 92.65 160.0 0.15
+    hw metal3 [expr {$s * 79.3}] [expr {$s * 77.0}] 160.0 0.3
+    # rsp: MSR's other strips to RF2's top
+    sv xmsr$side [strips xmsr$side [sp xmsr$side 1 $s]] 93.5
+    hw metal2 [expr {$xmsr - $s * 1.4}] [expr {$s * 59.2}] 93.5 0.15
+    v1v [expr {$s * 59.0}] 93.5
+    # fbp: RF1 and RF2 bottoms joined, to the spine (metal 4) at the outer edge
+    rect metal1 [expr {min($s * 56.0, $s * 59.0)}] 75.2 [expr {max($s * 56.0, $s * 59.0)}] 75.6
+    v1v [expr {$s * 59.0}] 76.6
+    hw metal2 [expr {$s * 58.8}] [expr {$s * 78.9}] 76.6 0.15
+    v2 [expr {$s * 78.7}] 76.6
+    v3 [expr {$s * 78.7}] 76.6
+    vw metal4 [expr {$s * 78.7}] 76.4 92.3 0.3
+    # gates: bars joined; mode and modeb come on metal 4 from the centre channel
+    gjoin xmsc$side
+    gjoin xmsr$side
+    foreach {nm x y} [list xmsr$side $xmsr 99.2 xmsc$side $xmsc 99.9] {
+        vw metal1 $x [gtop $nm] $y 0.13
+        up4 $x $y
+        hw metal4 [expr {$s * 3.0}] $x $y 0.15
+    }
+    # -- output stage: M7 (outp) over M7w (o7w) in a vdd well; MSW7 over M5; RZ below M5
+    mos x$n(m7) pfet_01v8_lvt 8 1 14 [expr {$s * 58.0}] 58.0
+    mos x$n(m7)w pfet_01v8_lvt 8 1 14 [expr {$s * 58.0}] 46.0
+    mos x$n(msw) nfet_01v8_lvt 5 0.15 4 [expr {$s * 41.0}] 53.5
+    mos x$n(m5) nfet_01v8 4 0.3 10 [expr {$s * 41.0}] 47.525
+    res xrz$side 1.41 5.3 [expr {$s * 41.0}] 36.0
+    foreach x [list [expr {$s * 68.0}] [expr {$s * 48.0}]] { tap nsd nsc [expr {$x - 0.25}] 41.7 [expr {$x + 0.25}] 62.3 }
+    rect nwell [expr {min($s * 68.43, $s * 47.57)}] 41.3 [expr {max($s * 68.43, $s * 47.57)}] 62.7
+    tap psd psc [expr {$s * 36.3 - 0.25}] 40.0 [expr {$s * 36.3 + 0.25}] 58.0
+    set m7 x$n(m7)
+    set m7w x$n(m7)w
+    foreach y {55.0 61.0} { rails $m7 0 vdd $y }
+    rails $m7 1 out 58.0
+    foreach y {43.0 49.0} { rails $m7w 0 vdd $y }
+    rails $m7w 1 ow 46.0
+    foreach y {43.0 49.0 55.0 61.0} {
+        hw metal2 [expr {$s * 68.25}] [expr {$s * 47.75}] $y 0.15
+        via1 [expr {$s * 68.0}] $y
+        via1 [expr {$s * 48.0}] $y
+    }
+    gbar $m7 t; gbar $m7 b; gbar $m7w t
+    vw metal1 [gx $m7 7] [gtop $m7w] [gbot $m7] 0.13
+    # outp: M7's rail, M5's and MSW7's joined by a metal-3 vertical at 46.5
+    set xo [expr {$s * 46.5}]
+    hw metal2 [expr {$s * 48.8}] $xo 58.0 0.15
+    v2 $xo 58.0
+    set msw x$n(msw)
+    set m5 x$n(m5)
+    rails $msw 0 out 52.0
+    hw metal2 [expr {[par $msw 0] - $s * 1.3}] $xo 52.0 0.15
+    v2 $xo 52.0
+    rails $m5 1 out 48.5
+    hw metal2 [expr {[par $m5 0] - $s * 3.2}] $xo 48.5 0.15
+    v2 $xo 48.5
+    vw metal3 $xo 30.0 58.25 0.15
+    # o7w: MSW7's other strips to M7w's drain rail by a metal-3 vertical at 48.0 (well tap column
+    # below it is metal 1 only)
+    set xw [expr {$s * 49.2}]
+    rails $msw 1 ow 54.5
+    hw metal2 [expr {[par $msw 0] - $s * 1.3}] $xw 54.5 0.15
+    v2 $xw 54.5
+    hw metal2 [expr {$s * 49.0}] $xw 46.0 0.15
+    v2 $xw 46.0
+    vw metal3 $xw 45.75 54.75 0.15
+    # M5: sources to the p-tap column (vss), gates n1p (bars), RZ's top pad up to the bottom bar
+    rails $m5 0 vss 46.5
+    hw metal2 [par $m5 0] [expr {$s * 28.4}] 46.5 0.15
+    via1 [expr {$s * 36.3}] 46.5
+    via1 [expr {$s * 28.65}] 46.5
+    # p-tap under the switches (vss), joined to the output stage's tap column
+    tap psd psc [expr {min($s * 53.0, $s * 38.0)}] 87.6 [expr {max($s * 53.0, $s * 38.0)}] 88.1
+    vw metal1 [expr {$s * 38.25}] 58.0 87.8 0.25
+    gbar $m5 t; gbar $m5 b
+    vw metal1 [par $m5 0] [rtop xrz$side] [gbot $m5] 0.13
+    # n1p: the loads' n1p strap to M5's top gate bar, on a track between two load rows
+    hw metal2 [expr {$s * 29.35}] [expr {[gx $m5 [expr {$s < 0 ? [par $m5 4] / 2 - 1 : [par $m5 4] / 2}]] + $s * 0.3}] 49.8 0.15
+    v2 [expr {$s * 29.6}] 49.8
+    set j [expr {$s < 0 ? [par $m5 4] / 2 - 1 : [par $m5 4] / 2}]
+    v1h [gx $m5 $j] 49.8
+    gjoin $msw
+}
+flank -1 p
+flank 1 n
 
 select top cell
 puts "tia: bounding box [box values] (internal units of 5 nm)"
