@@ -640,7 +640,8 @@ proc flank {s side} {
     via1 [expr {$s * 28.65}] 46.5
     # p-tap under the switches (vss), joined to the output stage's tap column
     tap psd psc [expr {min($s * 53.0, $s * 38.0)}] 87.6 [expr {max($s * 53.0, $s * 38.0)}] 88.1
-    vw metal1 [expr {$s * 38.25}] 58.0 87.8 0.25
+    vw metal1 [expr {$s * 38.25}] 57.75 87.8 0.25
+    rect metal1 [expr {min($s * 36.05, $s * 38.5)}] 57.75 [expr {max($s * 36.05, $s * 38.5)}] 58.25
     gbar $m5 t; gbar $m5 b
     vw metal1 [par $m5 0] [rtop xrz$side] [gbot $m5] 0.13
     # n1p: the loads' n1p strap to M5's top gate bar, on a track between two load rows
@@ -649,9 +650,264 @@ proc flank {s side} {
     set j [expr {$s < 0 ? [par $m5 4] / 2 - 1 : [par $m5 4] / 2}]
     v1h [gx $m5 $j] 49.8
     gjoin $msw
+    # -- CC (outp-zp) and CS (outp-cms) stacked at 58, flipped so that their bottom-plate strips
+    # face outwards; RS (outp-cms) as three series segments at the outer edge; RL (s4-vss)
+    set fl [expr {$s < 0}]
+    cap xcc$side 14.2 14.2 [expr {$s * 58.0}] 30.0 $fl
+    cap xcs$side 7 7 [expr {$s * 58.0}] 14.0 $fl
+    # zp: RZ's bottom pad to CC's bottom plate
+    up3 [par $m5 0] [rbot xrz$side]
+    hw metal3 [par $m5 0] [expr {$s * 50.5}] [rbot xrz$side] 0.15
+    # outp: the metal-3 vertical to CC's top plate; CC's top to CS's top
+    v3 $xo 34.3
+    hw metal4 $xo [expr {$s * 50.8}] 34.3 0.2
+    vw metal4 [expr {$s * 58.0}] 16.8 23.6 0.3
+    # RS: A (cms at its bottom), B, C (outp at its top)
+    set ya 34.0
+    foreach {k x} {a 71.0 b 72.6 c 74.2} { res xrs${side}$k 0.35 21.335 [expr {$s * $x}] $ya }
+    rect metal1 [expr {min($s * 71.0, $s * 72.6) - 0.125}] [expr {[rtop xrs${side}a] - 0.3}] [expr {max($s * 71.0, $s * 72.6) + 0.125}] [expr {[rtop xrs${side}a] + 0.3}]
+    rect metal1 [expr {min($s * 72.6, $s * 74.2) - 0.125}] [expr {[rbot xrs${side}a] - 0.3}] [expr {max($s * 72.6, $s * 74.2) + 0.125}] [expr {[rbot xrs${side}a] + 0.3}]
+    up4 [expr {$s * 74.2}] [rtop xrs${side}c]
+    hw metal4 [expr {$s * 74.2}] [expr {$s * 58.0}] [rtop xrs${side}c] 0.2
+    vw metal4 [expr {$s * 58.0}] 36.5 [rtop xrs${side}c] 0.3
+    # cms: RS A's bottom to CS's bottom plate (metal 3), CS's plate to the centre on metal 4
+    up3 [expr {$s * 71.0}] [rbot xrs${side}a]
+    vw metal3 [expr {$s * 71.0}] 7.8 [rbot xrs${side}a] 0.15
+    hw metal3 [expr {$s * 71.15}] [expr {$s * 62.0}] 14.0 0.15
+    v3 [expr {$s * 71.0}] 8.0
+    hw metal4 [expr {$s * 71.0}] 0 8.0 0.2
+    # RL: the loads' source strap down to RL's top; RL's bottom to the loads' ring (vss)
+    res xrl$side 1.41 4.0 [expr {$s * 31.2}] 19.0
+    vw metal3 [expr {$s * 31.2}] [rtop xrl$side] 25.0 0.15
+    up3 [expr {$s * 31.2}] [rtop xrl$side]
+    hw metal1 [expr {$s * 31.2}] [expr {$s * 28.65}] [rbot xrl$side] 0.3
+    vw metal1 [expr {$s * 28.65}] [rbot xrl$side] 25.0 0.25
 }
 flank -1 p
 flank 1 n
+hw metal4 -3.2 3.2 99.2 0.15
+hw metal4 -3.2 3.2 99.9 0.15
+
+
+# ---- Resistor bank (res_high_po 0.35 um, segments in series) under the loads ------------------
+# 38 segments at a 1.6 um pitch, x = -29.6 .. 29.6: RA2 (n1p-n1c), RK1 (vdd-vk), RQ (two and
+# two), RDE (te1-te2), RK2 (vk-vss), RA1 (n1c-n1n); the mirror maps RA2 on RA1 and RK1 on RK2.
+# RA and RK end at their tops, RQ and RDE at their bottoms.
+set YB -12.0
+proc bx {k} { return [g [expr {-29.6 + 1.6 * $k}]] }
+for {set k 0} {$k < 38} {incr k} {
+    if {$k >= 16 && $k <= 21} { set l 25.0 } else { set l 24.75 }
+    res xrb$k 0.35 $l [bx $k] $YB
+}
+# series joints: metal-1 bars between neighbouring pads
+proc rjoin {k1 k2 where} {
+    set y [expr {$where eq "t" ? [rtop xrb$k1] : [rbot xrb$k1]}]
+    rect metal1 [expr {[bx $k1] - 0.125}] [expr {$y - 0.3}] [expr {[bx $k2] + 0.125}] [expr {$y + 0.3}]
+}
+foreach base {0 8 22 30} {
+    for {set j 0} {$j < 7} {incr j} {
+        rjoin [expr {$base + $j}] [expr {$base + $j + 1}] [expr {$j % 2 == 0 ? "b" : "t"}]
+    }
+}
+rjoin 16 17 t
+rjoin 20 21 t
+rjoin 18 19 t
+# RQ: 17 and 20 joined at the bottom on metal 2 (under RDE)
+v1v [bx 17] -25.0
+v1v [bx 20] -25.0
+hw metal2 [expr {[bx 17] - 0.2}] [expr {[bx 20] + 0.2}] -25.0 0.15
+# tops: n1c (RA2 and RA1 to the loads' n1c straps), vk (RK1 and RK2, up to the pair's vk track)
+set yt [rtop xrb0]
+v1v [bx 7] 0.7
+v1v [bx 30] 0.7
+hw metal2 -34.65 34.65 0.7 0.15
+foreach x {-34.4 34.4} { v2 $x 0.7; vw metal3 $x 0.5 25.0 0.15 }
+v1v [bx 15] 1.3
+v1v [bx 22] 1.3
+hw metal2 [expr {[bx 15] - 0.2}] 6.65 1.3 0.15
+v2 6.4 1.3
+vw metal3 6.4 1.05 72.57 0.15
+v2 6.4 72.32
+# n1p / n1n: the end segments under the loads' straps
+foreach {k x} {0 -29.6 37 29.6} { up3 $x 1.6; vw metal3 $x 1.4 25.0 0.15 }
+# vdd (RK1) and vss (RK2) to the centre trunks
+v1v [bx 8] 2.0
+hw metal2 [expr {[bx 8] - 0.2}] -10.15 2.0 0.15
+v2 -10.4 2.0
+v1v [bx 29] 2.0
+hw metal2 5.35 [expr {[bx 29] + 0.2}] 2.0 0.15
+v2 5.6 2.0
+# RDE: te1 / te2 at the bottom to the trunks; RQ: sq to MQ, vss to the trunk
+v1v [bx 18] -26.0
+hw metal2 -9.05 [expr {[bx 18] + 0.2}] -26.0 0.15
+v2 -8.8 -26.0
+v1v [bx 19] -26.0
+hw metal2 [expr {[bx 19] - 0.2}] 9.05 -26.0 0.15
+v2 8.8 -26.0
+v1v [bx 21] -25.0
+hw metal2 [expr {[bx 21] - 0.2}] 5.85 -25.0 0.15
+v2 5.6 -25.0
+v1v [bx 16] -25.0
+hw metal2 -18.35 [expr {[bx 16] + 0.2}] -25.0 0.15
+# RLB (sb3) on the centre line between the bank and the loads
+res xrlb 1.41 14.4 0 14.0
+v1v 0 [expr {[rtop xrlb] - 0.3}]
+vw metal2 0 [expr {[rtop xrlb] - 0.5}] 26.71 0.15
+v1v 0 [expr {[rbot xrlb] + 0.2}]
+hw metal2 -0.3 5.85 [expr {[rbot xrlb] + 0.2}] 0.15
+v2 5.6 [expr {[rbot xrlb] + 0.2}]
+
+# ---- CMFB: error pair ME1/ME2 (own wells: te1, te2), diode loads MD1/MD2, MXI, MQ, CIa/CIb ---
+mos xme1 pfet_01v8_lvt 4 1 6 -6.0 -32.0
+mos xme2 pfet_01v8_lvt 4 1 6 6.0 -32.0
+foreach {s n t d} {-1 xme1 te1 dm 1 xme2 te2 cmo} {
+    set xt [expr {$s * 10.9}]
+    tap nsd nsc [expr {$xt - 0.25}] -34.0 [expr {$xt + 0.25}] -30.0
+    rect nwell [expr {min($xt + $s * 0.43, $s * 1.8)}] -34.505 [expr {max($xt + $s * 0.43, $s * 1.8)}] -29.495
+    rails $n 0 $t -33.0
+    hw metal2 [expr {$s * 8.55}] [expr {$s * 11.15}] -33.0 0.15
+    via1 $xt -33.0
+    rails $n 1 $d -31.0
+    hw metal2 [expr {$s * 1.0}] [expr {$s * 2.2}] -31.0 0.15
+    gbar $n t
+}
+v2 -8.8 -33.0
+v2 8.8 -33.0
+mos xmd1 nfet_01v8_lvt 2 2 4 -6.0 -38.0
+mos xmd2 nfet_01v8_lvt 2 2 4 6.0 -38.0
+mos xmxi nfet_01v8_lvt 2 2 2 -14.6 -38.0
+mos xmq nfet_01v8_lvt 2 2 1 -19.4 -38.0
+foreach {s n d} {-1 xmd1 dm 1 xmd2 cmo} {
+    rails $n 0 vss -38.6
+    rails $n 1 $d -37.4
+    hw metal2 [expr {$s * 1.0}] [expr {$s * 2.0}] -37.4 0.15
+    gbar $n t
+    rect metal1 [expr {$s * 1.0}] [expr {[gtop $n] - 0.115}] [expr {$s * 2.0}] [expr {[gtop $n] + 0.115}]
+    v1h [expr {$s * 1.2}] [gtop $n]
+    vw metal2 [expr {$s * 1.2}] -37.55 -30.85 0.15
+}
+hw metal2 -11.0 11.0 -38.6 0.15
+foreach x {-5.6 5.6} { v2 $x -38.6 }
+# MXI: vss (even), cmi2 (odd, to the trunk), gate cmi; MQ: vb3 (left strip), sq (right), gate cmi2
+rails xmxi 0 vss -38.6
+hw metal2 -16.0 -11.0 -38.6 0.15
+rails xmxi 1 cmi2 -38.0
+hw metal2 -14.9 -7.75 -38.0 0.15
+v2 -8.0 -38.0
+gbar xmxi t
+v1h -14.6 [gtop xmxi]
+hw metal2 -14.8 -6.15 [gtop xmxi] 0.15
+v2 -6.4 [gtop xmxi]
+sv xmq {1} -38.6
+vw metal2 -18.2 -38.75 -24.85 0.15
+hw metal2 [expr {[sx xmq 1] - 0.2}] -18.05 -38.6 0.15
+# MQ's drain (left strip) to vb3, above the row; its gate (bottom bar) to cmi2, below the row
+vw metal2 [sx xmq 0] -37.65 -35.85 0.15
+sv xmq {0} -37.4
+hw metal2 [expr {[sx xmq 0] - 0.15}] -10.95 -36.0 0.15
+v2 -11.2 -36.0
+gbar xmq t
+gbar xmq b
+vw metal1 [gx xmq 0] [gbot xmq] -39.9 0.13
+v1v [gx xmq 0] -39.9
+hw metal2 [expr {[gx xmq 0] - 0.2}] -7.75 -39.9 0.15
+v2 -8.0 -39.9
+# p-tap under the row (vss)
+tap psd psc -22.0 -40.75 12.0 -40.25
+foreach x {-5.6 5.6} { v1v $x -40.5; v2 $x -40.5 }
+
+
+# ---- Centre trunks (metal 3) from the bias mirror to the loads, the bank and the CMFB -----------
+# x: vb3 -11.2, vdd -10.4 and 10.4, ibias -9.6, te1 -8.8, cmi2 -8.0, cmi -6.4, vss -5.6 and 5.6,
+# vk 6.4, modeb 7.2, mode 8.0, te2 8.8. Between the loads and the pair (y 64 to 66.3) metal-2
+# jogs join the straps and take vb3 and cmi out to the loads' straps; metal-4 tracks take ibias,
+# mode and vdd out to the output stages.
+vw metal3 -11.2 -36.25 186.75 0.15
+hw metal2 -13.3 -10.95 186.5 0.15
+v2 -11.2 186.5
+foreach x {-10.4 10.4} { vw metal3 $x -42.2 190.75 0.15 }
+v2 -10.4 187.0
+v2 10.4 190.5
+vw metal3 -9.6 64.35 200.05 0.15
+v2 -9.6 199.8
+foreach y [list [gtop xmt1w_0] [gtop xmt1_0]] { v1h -9.6 $y; v2 -9.6 $y }
+hw metal2 -9.05 -7.9 195.0 0.15
+foreach x {-8.8 8.8} { vw metal3 $x -33.25 195.25 0.15; v2 $x 195.0 }
+hw metal2 7.9 9.05 195.0 0.15
+hw metal2 -8.25 0.8 193.0 0.15
+vw metal3 -8.0 -42.5 193.25 0.15
+v2 -8.0 193.0
+vw metal3 -6.4 -36.95 65.2 0.15
+foreach x {-5.6 5.6} {
+    vw metal3 $x -40.75 156.75 0.15
+    v3 $x 156.4
+    hw metal4 [expr {$x < 0 ? -14.3 : 5.6}] [expr {$x < 0 ? -5.6 : 14.3}] 156.4 0.2
+    v1v $x 25.15
+    v2 $x 25.15
+}
+vw metal3 5.6 156.4 203.25 0.15
+vw metal3 7.2 99.65 179.05 0.15
+v2 7.2 178.8
+v3 7.2 99.9
+vw metal3 8.0 65.05 204.0 0.15
+v3 8.0 99.2
+v3 8.0 65.3
+# modeb: MIp's and MIn's drains on a vertical at 2.4, out to MSWt at 178.8
+hw metal2 2.25 38.0 178.8 0.15
+vw metal2 2.4 178.65 203.15 0.15
+vw metal1 37.435 [gtop xmswt] 178.8 0.13
+v1v 37.435 178.8
+# mode: MIp's bottom gate bar, MIn's top bar
+v1h 3.5 [gbot xmip]
+hw metal2 3.3 8.25 [gbot xmip] 0.15
+v2 8.0 [gbot xmip]
+mos xmin nfet_01v8 1 0.15 1 3.5 203.0
+gbar xmin t
+gbar xmin b
+sv xmin {0} 202.85
+hw metal2 2.25 [sx xmin 0] 202.85 0.15
+v1h 3.5 [gtop xmin]
+hw metal2 3.3 8.25 [gtop xmin] 0.15
+v2 8.0 [gtop xmin]
+tap psd psc 5.35 202.3 5.85 203.7
+sv xmin {1} 203.15
+hw metal2 [expr {[sx xmin 1] - 0.13}] 5.85 203.15 0.2
+v1v 5.6 203.15
+v2 5.6 203.15
+vw metal3 5.6 202.3 203.4 0.15
+# the gap between the loads and the pair
+foreach {net y} {vb3 64.45 cmi 64.95} {
+    hw metal2 [expr {$lstrapL($net) - 0.25}] [expr {$lstrapR($net) + 0.25}] $y 0.15
+    foreach x [list $lstrapL($net) $lstrapR($net)] { v2 $x $y; vw metal3 $x 63.0 $y 0.15 }
+}
+v2 -11.2 64.45
+v2 -6.4 64.95
+foreach {net y} {n1p 65.45 n1n 65.95} {
+    foreach {xl xp} [list $lstrapL($net) $pstrapL($net) $lstrapR($net) $pstrapR($net)] {
+        hw metal2 [expr {min($xl, $xp) - 0.25}] [expr {max($xl, $xp) + 0.25}] $y 0.15
+        v2 $xl $y
+        v2 $xp $y
+        vw metal3 $xl 63.0 $y 0.15
+        vw metal3 $xp $y 67.2 0.15
+    }
+}
+hw metal4 -68.2 68.2 66.0 0.15
+hw metal4 -59.0 59.0 64.6 0.15
+hw metal4 -41.5 41.5 65.3 0.15
+v3 -10.4 66.0
+v3 10.4 66.0
+v3 -9.6 64.6
+foreach s {-1 1} {
+    if {$s < 0} { set m7 xm7; set msw xmsw7 } else { set m7 xm8; set msw xmsw8 }
+    set j [expr {$s < 0 ? 6 : 7}]
+    set x [gx $m7 $j]
+    v1h $x [gtop $m7]; v2 $x [gtop $m7]; vw metal3 $x [gtop $m7] 64.6 0.15; v3 $x 64.6
+    set j [expr {$s < 0 ? 1 : 2}]
+    set x [gx $msw $j]
+    v1h $x [gtop $msw]; v2 $x [gtop $msw]; vw metal3 $x [gtop $msw] 65.3 0.15; v3 $x 65.3
+    set x [expr {$s * 68.0}]
+    v1v $x 62.0; v2 $x 62.0; vw metal3 $x 62.0 66.0 0.15; v3 $x 66.0
+}
 
 select top cell
 puts "tia: bounding box [box values] (internal units of 5 nm)"
