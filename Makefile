@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # Layouts drawn by Magic in batch from layout/CELL.tcl (the kit's device generators, placement
 # and wires written out); each cell's GDS goes to build/layout/.
-LAYOUTS := quad
+LAYOUTS := quad tia
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/layout/%.gds)

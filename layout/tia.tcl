@@ -408,7 +408,9 @@ foreach x {-20.0 -12.0 -4.0 4.0 12.0 20.0} {
     via1 $x 99.45
 }
 foreach y {104.2 113.0 122.0 131.0} {
-    hw metal2 -58.85 58.85 $y 0.3
+    hw metal2 -71.6 71.6 $y 0.3
+    via1 -71.38 $y
+    via1 71.38 $y
     foreach x {-58.6 -35.16 -11.72 11.72 35.16 58.6} { via1 $x $y }
 }
 foreach y {108.5 117.5 126.5 135.5} { hw metal2 -57.9 57.9 $y 0.3 }
@@ -422,7 +424,8 @@ for {set i 0} {$i < 3} {incr i} {
     foreach y {147.5 156.5 165.5 174.5} { sv xmt1w_$i [strips xmt1w_$i 1] $y }
 }
 foreach y {142.8 152.0 161.0 170.0} {
-    hw metal2 -35.41 35.41 $y 0.3
+    hw metal2 -71.6 35.41 $y 0.3
+    via1 -71.38 $y
     foreach x {-35.16 -11.72 11.72 35.16} { via1 $x $y }
 }
 foreach y {147.5 165.5 174.5} { hw metal2 -34.4 34.4 $y 0.3 }
@@ -557,25 +560,27 @@ proc flank {s side} {
     set xmsr [expr {$s * 42.0}]
     mos xmsc$side nfet_01v8_lvt 4 0.15 15 $xmsc 92.0
     mos xmsr$side nfet_01v8_lvt 4 0.15 5 $xmsr 92.0
-    res xrf1$side 1.41 14.86 [expr {$s * 56.0}] 83.0
+    res xrf1$side 1.41 14.86 [expr {$s * 56.0}] 84.0
     res xrf2$side 1.41 14.86 [expr {$s * 59.0}] 85.0
-    # inp: the pair's row-3 gate track (91.52) continued out to the switches and RF1
-    sv xmsc$side [strips xmsc$side [sp xmsc$side 0 $s]] 91.52
-    sv xmsr$side [strips xmsr$side [sp xmsr$side 0 $s]] 91.52
-    hw metal2 [expr {$s * 27.6}] [expr {$s * 56.2}] 91.52 0.15
-    v1v [expr {$s * 56.0}] 91.52
+    # inp: from the pair's inp strap (inn on the right) out to the switches and RF1, between the
+    # pair's gate tracks of rows 3 and 4
+    sv xmsc$side [strips xmsc$side [sp xmsc$side 0 $s]] 93.1
+    sv xmsr$side [strips xmsr$side [sp xmsr$side 0 $s]] 93.1
+    hw metal2 [expr {$s * 27.35}] [expr {$s * 56.2}] 93.1 0.15
+    v2 [expr {$s * 27.6}] 93.1
+    v1v [expr {$s * 56.0}] 93.1
     # csp: from the outer edge (metal 3 down from CF2) to MSC's other strips
-    sv xmsc$side [strips xmsc$side [sp xmsc$side 1 $s]] 92.9
-    hw metal2 [expr {$s * 79.55}] [expr {$xmsc - $s * 3.9}] 92.9 0.15
-    v2 [expr {$s * 79.3}] 92.9
-    vw metal3 [expr {$s * 79.3}] 92.65 160.0 0.15
+    sv xmsc$side [strips xmsc$side [sp xmsc$side 1 $s]] 92.4
+    hw metal2 [expr {$s * 79.55}] [expr {$xmsc - $s * 3.9}] 92.4 0.15
+    v2 [expr {$s * 79.3}] 92.4
+    vw metal3 [expr {$s * 79.3}] 92.15 160.0 0.15
     hw metal3 [expr {$s * 79.3}] [expr {$s * 77.0}] 160.0 0.3
     # rsp: MSR's other strips to RF2's top
-    sv xmsr$side [strips xmsr$side [sp xmsr$side 1 $s]] 93.5
-    hw metal2 [expr {$xmsr - $s * 1.4}] [expr {$s * 59.2}] 93.5 0.15
-    v1v [expr {$s * 59.0}] 93.5
+    sv xmsr$side [strips xmsr$side [sp xmsr$side 1 $s]] 93.7
+    hw metal2 [expr {$xmsr - $s * 1.4}] [expr {$s * 59.2}] 93.7 0.15
+    v1v [expr {$s * 59.0}] 93.7
     # fbp: RF1 and RF2 bottoms joined, to the spine (metal 4) at the outer edge
-    rect metal1 [expr {min($s * 56.0, $s * 59.0)}] 75.2 [expr {max($s * 56.0, $s * 59.0)}] 75.6
+    rect metal1 [expr {min($s * 56.0, $s * 59.0)}] 75.8 [expr {max($s * 56.0, $s * 59.0)}] 76.4
     v1v [expr {$s * 59.0}] 76.6
     hw metal2 [expr {$s * 58.8}] [expr {$s * 78.9}] 76.6 0.15
     v2 [expr {$s * 78.7}] 76.6
@@ -623,7 +628,7 @@ proc flank {s side} {
     rails $m5 1 out 48.5
     hw metal2 [expr {[par $m5 0] - $s * 3.2}] $xo 48.5 0.15
     v2 $xo 48.5
-    vw metal3 $xo 30.0 58.25 0.15
+    vw metal3 $xo 33.9 58.25 0.15
     # o7w: MSW7's other strips to M7w's drain rail by a metal-3 vertical at 48.0 (well tap column
     # below it is metal 1 only)
     set xw [expr {$s * 49.2}]
@@ -678,7 +683,7 @@ proc flank {s side} {
     hw metal4 [expr {$s * 71.0}] 0 8.0 0.2
     # RL: the loads' source strap down to RL's top; RL's bottom to the loads' ring (vss)
     res xrl$side 1.41 4.0 [expr {$s * 31.2}] 19.0
-    vw metal3 [expr {$s * 31.2}] [rtop xrl$side] 25.0 0.15
+    vw metal3 [expr {$s * 31.2}] [rtop xrl$side] 25.7 0.15
     up3 [expr {$s * 31.2}] [rtop xrl$side]
     hw metal1 [expr {$s * 31.2}] [expr {$s * 28.65}] [rbot xrl$side] 0.3
     vw metal1 [expr {$s * 28.65}] [rbot xrl$side] 25.0 0.25
@@ -721,7 +726,7 @@ set yt [rtop xrb0]
 v1v [bx 7] 0.7
 v1v [bx 30] 0.7
 hw metal2 -34.65 34.65 0.7 0.15
-foreach x {-34.4 34.4} { v2 $x 0.7; vw metal3 $x 0.5 25.0 0.15 }
+foreach x {-34.4 34.4} { v2 $x 0.7; vw metal3 $x 0.5 25.7 0.15 }
 v1v [bx 15] 1.3
 v1v [bx 22] 1.3
 hw metal2 [expr {[bx 15] - 0.2}] 6.65 1.3 0.15
@@ -729,7 +734,7 @@ v2 6.4 1.3
 vw metal3 6.4 1.05 72.57 0.15
 v2 6.4 72.32
 # n1p / n1n: the end segments under the loads' straps
-foreach {k x} {0 -29.6 37 29.6} { up3 $x 1.6; vw metal3 $x 1.4 25.0 0.15 }
+foreach {k x} {0 -29.6 37 29.6} { up3 $x 1.6; vw metal3 $x 1.4 25.7 0.15 }
 # vdd (RK1) and vss (RK2) to the centre trunks
 v1v [bx 8] 2.0
 hw metal2 [expr {[bx 8] - 0.2}] -10.15 2.0 0.15
@@ -798,13 +803,13 @@ gbar xmxi t
 v1h -14.6 [gtop xmxi]
 hw metal2 -14.8 -6.15 [gtop xmxi] 0.15
 v2 -6.4 [gtop xmxi]
-sv xmq {1} -38.6
-vw metal2 -18.2 -38.75 -24.85 0.15
-hw metal2 [expr {[sx xmq 1] - 0.2}] -18.05 -38.6 0.15
-# MQ's drain (left strip) to vb3, above the row; its gate (bottom bar) to cmi2, below the row
-vw metal2 [sx xmq 0] -37.65 -35.85 0.15
-sv xmq {0} -37.4
-hw metal2 [expr {[sx xmq 0] - 0.15}] -10.95 -36.0 0.15
+# MQ: sq on its left strip (down to the sq line at -25.0), vb3 on its right strip (to the trunk)
+sv xmq {0} -38.6
+vw metal2 [sx xmq 0] -38.85 -24.85 0.15
+hw metal2 -18.35 [expr {[sx xmq 0] - 0.15}] -25.0 0.15
+sv xmq {1} -37.4
+vw metal2 [sx xmq 1] -37.65 -35.85 0.15
+hw metal2 [expr {[sx xmq 1] - 0.15}] -10.95 -36.0 0.15
 v2 -11.2 -36.0
 gbar xmq t
 gbar xmq b
@@ -865,7 +870,7 @@ mos xmin nfet_01v8 1 0.15 1 3.5 203.0
 gbar xmin t
 gbar xmin b
 sv xmin {0} 202.85
-hw metal2 2.25 [sx xmin 0] 202.85 0.15
+hw metal2 2.25 [expr {[sx xmin 0] + 0.13}] 202.85 0.2
 v1h 3.5 [gtop xmin]
 hw metal2 3.3 8.25 [gtop xmin] 0.15
 v2 8.0 [gtop xmin]
@@ -909,17 +914,61 @@ foreach s {-1 1} {
     v1v $x 62.0; v2 $x 62.0; vw metal3 $x 62.0 66.0 0.15; v3 $x 66.0
 }
 
+
+# the vdd trunks reach the well's tap ring at its top
+foreach x {-10.4 10.4} { vw metal3 $x 190.5 201.0 0.15; v1v $x 200.75; v2 $x 200.75 }
+# CF1's bottom plate sits on the pair's inp strap (inn on the right)
+vw metal3 -27.6 99.0 102.5 0.15
+vw metal3 27.6 99.0 102.5 0.15
+# ME1's gate (vcm) and ME2's gate (cms, from the metal-4 line at 8.0)
+foreach {x net} {-4.8 vcm 4.8 cms} {
+    v1h $x [gtop xme1]
+    v2 $x [gtop xme1]
+}
+vw metal3 -4.8 [gtop xme1] -27.5 0.15
+vw metal3 4.8 [gtop xme1] 8.2 0.15
+v3 4.8 8.0
+# CIa (vdd / cmi2) and CIb (cmi2 / vss) below the CMFB
+cap xcia 17 12 -11.0 -50.0 0
+cap xcib 17 12 11.0 -50.0 0
+v3 -10.4 -42.0
+vw metal4 -10.4 -44.5 -42.0 0.3
+v3 -8.0 -42.2
+hw metal4 -8.2 11.3 -42.2 0.2
+vw metal4 -1.83 -44.0 -42.0 0.24
+vw metal4 11.0 -44.5 -42.0 0.3
+vw metal3 5.6 -41.75 -40.25 0.2
+v3 5.6 -41.3
+hw metal4 5.4 20.41 -41.3 0.2
+vw metal4 20.17 -44.0 -41.1 0.24
+
+# ---- Ports (labels on metal in the top cell) ----------------------------------------------
+pin inp metal3 -27.6 80.0
+pin inn metal3 27.6 80.0
+pin outp metal3 -46.5 40.0
+pin outn metal3 46.5 40.0
+pin fbp metal4 -78.7 85.0
+pin fbn metal4 78.7 85.0
+pin cmo metal2 1.2 -34.0
+pin cmi metal3 -6.4 10.0
+pin vcm metal3 -4.8 -28.0
+pin ibias metal3 -9.6 150.0
+pin mode metal3 8.0 150.0
+pin vdd metal3 -10.4 150.0
+pin vss metal3 -5.6 150.0
+
 select top cell
 puts "tia: bounding box [box values] (internal units of 5 nm)"
+file mkdir [file dirname $out]
+gds write $out
+# Magic's own DRC while drawing (LAYOUT_DRC=1), after the GDS is written: a DRC style change
+# before `gds write` drops the resistors' rpm layer from the output
 if {[info exists env(LAYOUT_DRC)]} {
     drc euclidean on
     drc style drc(full)
     drc check
     drc catchup
-    set n [drc list count total]
-    puts "DRC errors: $n"
+    puts "DRC errors: [drc list count total]"
     foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
 }
-file mkdir [file dirname $out]
-gds write $out
 quit -noprompt
