@@ -2,6 +2,13 @@
 # from the kit's device generators, with explicit placement and explicit wires. Units: um.
 # The cell is mirror-symmetric about x = 0: the p side (inp, n1p, outp, fbp) on the left, the
 # n side on the right; a device on the centre line serves both sides.
+#
+# Floorplan, bottom to top (doc/layout.md): CIa/CIb, the CMFB, the resistor bank and RLB;
+# the first-stage loads (M3/M4 checkerboard) with the output stages and CC, CS, RS beside them;
+# the input pair (M1/M2 common centroid) in its tail well with the mode switches and RF beside
+# it; the bias mirror (MT1, MT1w, MPB, ...) under the feedback and input capacitors, whose two
+# halves leave a channel at the centre for the metal-3 trunks.
+# LAYOUT_DRC=1 runs Magic's DRC after the GDS is written (while drawing).
 source [file join [file dirname [info script]] common.tcl]
 
 set out build/layout/tia.gds
@@ -304,11 +311,6 @@ proc cap {name w l x y flip} {
     if {$flip} { sideways }
     select clear
 }
-# Via4 on a top plate with a metal-5 pad
-proc v4 {x y} {
-    rect metal5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
 # Via3 (metal 3 to metal 4), 0.32 um
 proc v3 {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
@@ -546,6 +548,10 @@ proc gjoin {name} {
     rect metal1 [expr {[par $name 0] - $d - 0.13}] [expr {[gbot $name] - 0.115}] [expr {[par $name 0] + $d + 0.13}] [expr {[gbot $name] + 0.115}]
 }
 
+# Parity of the strips that face the same way on both sides (an odd finger count flips it).
+proc sp {name parity s} { if {$s > 0 && [par $name 4] % 2 == 1} { return [expr {1 - $parity}] } else { return $parity } }
+
+# One flank: s = -1 (left, p side) or 1 (right, n side, the mirror image with its own nets).
 proc flank {s side} {
     global pstrapL pstrapR lstrapL lstrapR
     if {$side eq "p"} {
@@ -553,8 +559,6 @@ proc flank {s side} {
     } else {
         array set n {in inn cs csn rs rsn fb fbn out outn ow o8w n1 n1n z zn sl s3 m7 m8 m5 m6 msw msw8}
     }
-    # parity of the strips that face the same way on both sides (odd finger counts flip)
-    proc sp {name parity s} { if {$s > 0 && [par $name 4] % 2 == 1} { return [expr {1 - $parity}] } else { return $parity } }
     # -- inputs: MSC (csp-inp, gate modeb), MSR (rsp-inp, gate mode), RF1 (inp-fbp), RF2 (rsp-fbp)
     set xmsc [expr {$s * 49.0}]
     set xmsr [expr {$s * 42.0}]

@@ -91,3 +91,21 @@ that showed it; figures are from schematic simulations unless a line says otherw
   source-join vias sat 0.15 um from the metal-2 tracks' ends; a 0.15 um via needs 0.085 um of
   metal on two opposite sides. Fix: strips 0.26 um wide, running 0.165 um past each via's centre;
   tracks 0.3 um longer at each end. DRC then 0.
+- **tia: every resistor extracted as res_generic_po** (`signoff extract signoff/tia.toml tia`:
+  res_generic_po 16, res_high_po 0). Cause: the drawing script ran Magic's DRC (`drc style
+  drc(full)`, `drc check`) before `gds write`; the GDS then lacked the resistor cells' rpm layer
+  (86/20), without which a high-resistance poly reads back as generic poly. Fix: write the GDS
+  first, run Magic's DRC after it (layout/tia.tcl).
+- **tia: inp shorted to the n-side switches** (extraction: inp with two extra switch terminals and
+  an extra RF end, inn without them). Cause: both flanks continued the pair's row-3 gate track,
+  which is inp from strap to strap. Fix: each flank's input rail at 93.1 um, between two rows'
+  gate tracks, fed from its own side's strap by a via.
+- **tia: Miller capacitor shorted (outp = zp)** (extraction: CC with both plates on outp). Cause:
+  the outp metal-3 vertical ran down across the zp metal-3 line from RZ to CC. Fix: the vertical
+  starts at 33.9 um, above that line.
+- **tia: sq shorted to vb3 at MQ.** Cause: MQ's drain jog to the vb3 trunk (metal 2) crossed its
+  own source's metal-2 vertical. Fix: drain and source strips exchanged, the two wires on
+  opposite sides.
+- **tia: loads' sources, n1 ends of RA and n1c open** (LVS: s3, s4, n1c unmatched). Cause: the
+  metal-3 feeds from RL, RA and the bank ended at y = 25.0 um, the straps began at 25.4 um. Fix:
+  feeds to 25.7 um. LVS then matched (70 devices, 13 ports).

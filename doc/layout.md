@@ -83,3 +83,89 @@ Whole circuit with the drawn quad: `signoff sim build/try/livmix.toml conv_narro
 --samples 0`, where build/try/livmix.toml is signoff/livmix.toml with a `[[cell]]` entry giving
 the quad its layout (build/layout/quad.gds, parasitics "c"), gives a narrow conversion gain of
 17.95 dB at tt (limit 12 dB; 2 min 37 s), the quad extracted and the other blocks schematic.
+
+## tia
+
+![tia layout](layout_tia.png)
+
+Cell: 159.1 um x 322.1 um (51,246 um2, figure tia.area_um2), drawn by layout/tia.tcl (70 devices
+as 208 generator cells). The capacitors take 19,317 um2 of MIM (38 % of the cell); the cell's
+size is set by CF2 (7 units of 30 x 29.5 um a side), CF1 (4 units of 30 x 19 um a side) and CIN.
+
+Floorplan (y up; the p side, inp, n1p, outp and fbp, on the left, the n side its mirror image
+about x = 0 on the right):
+
+- y 101 to 266: the feedback and input capacitors, two columns a side (rows 1-2 CF1, row 3 CF2
+  and CIN, rows 4-6 CF2), the n side's units flipped so that their bottom-plate contacts face
+  the centre as on the p side. Under them, with metal 1 and 2 only, the bias mirror in one
+  n-well (vdd): MT1 (25 fingers as five units of 5), MT1w (15 as three units), MSWt; MPB, MSWb,
+  MPBw; in the 25 um channel between the two capacitor halves, MTEa, MTI, MPref, MIp, MTEb and
+  above them MIn. Fingers 37.2 um long need an n-tap within 15 um, hence the units with a tap
+  column between them.
+- y 66 to 100: the input pair in its tail well, with the mode switches (MSC, MSR) and the
+  feedback resistors (RF1, RF2) beside it on each side, under the edge of CF1 and CIN.
+- y 25 to 64: the first-stage loads; beside them on each side the output stage (M7 over M7w in
+  a vdd well, MSW7 over M5, RZ), CC and CS stacked, RS at the outer edge.
+- y -56 to 24: RLB and RL3/RL4, the resistor bank (38 segments of res_high_po 0.35 um at a
+  1.6 um pitch: RA2, RK1, RQ, RDE, RQ, RK2, RA1), the CMFB (ME1 and ME2 in their own wells,
+  MD1, MD2, MXI, MQ) and CIa/CIb.
+
+Symmetry and matching:
+
+- Input pair: M1 (A) and M2 (B) as 12 units of 8 fingers each (4/0.5 um), four rows
+  `A B B A A B` / `B A A B B A` / `A B B A A B` / `B A A B B A`: one centroid for both devices,
+  and the mirror about x = 0 maps every A unit on a B unit. MK1/MK2 in a fifth row (units of 4
+  fingers, `A B B A A B`). Two-finger dummies tied to tail end every row; an n-tap ring and a
+  centre tap column (tail). In each row the two drain tracks lie between the two tail tracks,
+  and the two gate tracks above the row; alternate rows swap n1p/n1n and inp/inn on their
+  tracks, so each net sits as often on either.
+- Loads: M3 (A) and M4 (B) as six rows of two 5-finger units, `A B` over `B A` (a checkerboard);
+  M3c/M4c (units of 2 lvt fingers) and M3d/M4d (single fingers) in two rows each, `A B` / `B A`,
+  beside them in the same array; MB3 (two 5-finger units, the loads' finger and length) in the
+  last row. One-finger dummies (vss) end every row; a p-tap ring and a centre tap column.
+- Mirror pairs: CF1, CF2, CIN; MSC, MSR, RF1, RF2; M7, M7w, MSW7, M5, RZ, CC, CS, RS, RL; RA1/RA2
+  and RK1/RK2 in the bank; ME1/ME2 and MD1/MD2. Not mirrored: the bias mirror's third row (MPB,
+  MSWb, MPBw on the left, MSWt on the right), MT1's odd finger count, MXI and MQ, CIa/CIb.
+- Virtual ground: CF1's bottom plate sits on the pair's inp strap (inn on the right), CIN's top
+  plate reaches CF1's bottom-plate contact across the 1.2 um gap between them, and one 29 um
+  metal-2 rail takes inp to MSC, MSR and RF1.
+
+Wiring: metal 1 and 2 in the devices (strips, rails and tracks), metal-3 straps at the ends of
+the two arrays, metal-3 trunks down the centre channel (vb3, vdd, ibias, te1, cmi2, cmi, vss, vk,
+modeb, mode, te2), metal-4 tracks out to the flanks (ibias, mode, vdd, mode and modeb to the
+switches, cms), the capacitors' top plates joined on metal 4 through the gaps between rows.
+Ports are labelled on metal: inp, inn (pair straps), outp, outn, fbp, fbn (feedback spines at
+the outer edges), cmo, cmi, vcm, ibias, mode, vdd, vss.
+
+Extraction (capacitance only, build/extracted/tia.spice): 6.79 pF in all (tia.wiring_fF), of
+which 1.76 pF is vdd to vss (the vdd wells), 0.58 pF a side csp-fbp and 0.21 pF a side inp-fbp
+(the capacitor arrays' fringes and the top-plate joins, in parallel with CF2 and CF1: +4.6 %
+each), and 0.79 pF on tail (its well). Signal nodes: inp/inn 0.56 pF each (0.08 pF of it to
+vss, CIN is 1.46 pF), n1p/n1n 0.31 pF each (0.10 pF between them), outp/outn 62 fF each.
+
+### Results
+
+`signoff run signoff/tia.toml` (38 to 55 s on this machine), on the extracted layout:
+
+| check | result |
+|---|---|
+| drc | 0 errors (KLayout deck and Magic's full rules) |
+| lvs | match (70 devices and 13 ports) |
+| pex | capacitance extracted, 6.79 pF |
+| verdict | SIGNOFF PASS |
+
+Row pm_dm (benches/tia_loop.sp): the TIA's differential loop phase margin with its own feedback
+network, each input fed from the LO-on quad (180 ohm and 30 fF to VS = vdd/3 - 40 mV), the loop
+broken at outp -> fbp, outn -> fbn by Tian's method, worst of the two modes; limit at least
+50 deg. Extracted layout (`signoff run signoff/tia.toml`) against the schematic (`signoff sim
+signoff/tia.toml tia_loop --corner C --schematic`), narrow / wide:
+
+| corner | extracted layout, deg | schematic, deg |
+|---|---|---|
+| tt (1.8 V, 27 C) | 93.6 (94.1 / 93.6) | 98.6 (98.6 / 100.0) |
+| ss_cold (1.62 V, -20 C) | 85.8 (90.8 / 85.8) | 90.5 (97.8 / 90.5) |
+| ss_hot (1.62 V, 85 C) | 104.1 (104.1 / 107.9) | 108.5 (108.5 / 114.0) |
+| ff_hot (1.98 V, 85 C) | 109.6 (109.6 / 115.2) | 111.3 (111.3 / 118.4) |
+
+The wiring lowers the crossover (narrow, tt: 76 MHz against 113 MHz) and the margin by 2 to 5
+deg; the worst case stays at ss_cold, wide.
