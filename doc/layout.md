@@ -169,3 +169,18 @@ signoff/tia.toml tia_loop --corner C --schematic`), narrow / wide:
 
 The wiring lowers the crossover (narrow, tt: 76 MHz against 113 MHz) and the margin by 2 to 5
 deg; the worst case stays at ss_cold, wide.
+
+Whole circuit with the drawn TIA (and the drawn quad): `signoff sim build/try/livmix.toml loop
+--corner tt --samples 0`, where build/try/livmix.toml is signoff/livmix.toml with `[[cell]]`
+entries giving quad and tia their layouts (parasitics "c"), at tt -20 C / 85 C: pm_narrow 63.7 /
+67.3 deg (schematic 72.7 / 74.2), pm_wide 58.2 / 66.7 (66.3 / 75.8), pm_cm_narrow 73.7 / 74.5
+(79.4 / 75.3), pm_cm_wide 42.1 / 50.5 (72.1 / 73.9), pm_vcm and pm_vs unchanged. pm_cm_wide
+misses its 50 deg limit at -20 C with the drawn TIA (doc/failures.md: the tail node's and csp's
+extracted capacitance). The narrow conversion transient (conv_narrow) with both drawn did not
+finish within signoff's 30 minutes on this machine (shared with other runs); the extracted TIA
+has 636 devices (every generator cell is a device) against the schematic's 70.
+
+Magic extracts the metal-3 to metal-4 overlap inside every MIM capacitor as wiring (0.093 fF/um2,
+about 4.6 % of the MIM's capacitance: fbp-csp 0.58 pF, fbp-inp 0.21 pF a side), on top of the
+capacitor device itself; removing those six capacitors from the extracted netlist changes the
+whole-circuit pm_cm_wide by -2 deg, so they are not what costs the margin.
