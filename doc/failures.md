@@ -112,12 +112,11 @@ that showed it; figures are from schematic simulations unless a line says otherw
 - **tia drawn: whole-circuit common-mode loop 42.1 deg, wide, tt -20 C** (`signoff sim` of the
   loop bench on a copy of signoff/livmix.toml giving quad and tia their layouts; 72.1 deg on the
   schematic, 72.2 deg with the quad alone drawn; limit 50). Cause, from plain-ngspice reruns of
-  that deck (cm wide, lo90 only: 44.4 deg with every extracted capacitor, 73.4 deg with none)
-  with groups of them removed: the tail node's 0.79 pF (its well
-  0.19 pF, MT1's strips beside its gates and vdd 0.22 pF, the pair's tracks 0.34 pF) is worth
-  13 deg, csp's and csn's 0.2 pF to ground (CF2's bottom plates over the bias mirror and the
-  substrate; in wide mode CF2 hangs on the output through the open MSC) 12 deg, the CMFB's own
-  nodes 6 deg, inp/inn 2 deg. The TIA-alone loop bench (180 ohm to a
-  fixed VS) does not see it: the input common mode is pinned there. Fix: not made in the layout
-  (open); the schematic lacks the tail well's diode and the MIM bottom-plate parasitics that set
-  this margin.
+  that deck (cm wide, lo90 only: 44.4 deg with every extracted capacitor, 73.4 deg with none) with
+  groups of them removed: the tail node's 0.79 pF (its well 0.19 pF, MT1's strips beside its gates
+  and vdd 0.22 pF, the pair's tracks 0.34 pF) is worth 13 deg, csp's and csn's 0.2 pF to ground
+  (CF2's bottom plates over the bias mirror and the substrate; in wide mode CF2 hangs on the
+  output through the open MSC) 12 deg, the CMFB's own nodes 6 deg, inp/inn 2 deg. The TIA-alone
+  loop bench (180 ohm to a fixed VS) does not see it: the input common mode is pinned there. Fix:
+  not made in the layout (open); the schematic lacks the tail well's diode and the MIM bottom-
+  plate parasitics that set this margin.
