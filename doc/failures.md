@@ -53,6 +53,18 @@ that showed it; figures are from schematic simulations unless a line says otherw
   output common mode and the replica still drift after 0.4 us (the CMFB's slow integrator,
   tau about 0.4 us). Fix: the window starts after 0.8 us of settling (0.8 to 1.8 us).
 
+- **Mismatch samples 5 and 7 unsettled in conv_narrow** (.ci/run of commit b03211b: the IF
+  amplitude of the two halves of the window 1.1 % and 1.5 % apart). Cause, read from the
+  records (dev runs of conv_narrow at tt, samples 5 and 7, with VCM, the quad's sources, VG and
+  the CMFB integrator saved): VCM stepped by 4 to 7 mV within 6 ns at isolated times (0.7 us in
+  sample 5, 1.38 us in sample 7) and then stayed put; 4.5 mV on VCM's 29 pF in 6 ns is about
+  20 mA, which nothing in the circuit can supply. With reltol 1e-4 the steps moved to other
+  times (0.9 and 1.5 us); with `method=gear` they were gone and sample 7 settled (halves 0.5 %
+  apart, 16.65 dB). The trapezoidal rule rang on the LO balun's centre tap (tightly coupled
+  halves, k = 0.999). Fix: every bench runs with Gear integration (signoff/livmix.toml
+  [spice] options); at tt the narrow gain is 17.38 dB with Gear and 17.36 dB with the
+  trapezoidal rule.
+
 ## tia
 
 - **Model check rejected some finger splits** (TIA bench): nfet_01v8 at L = 1 um with 4 um or 6 um
@@ -82,6 +94,55 @@ that showed it; figures are from schematic simulations unless a line says otherw
 - **Differential loop 54.6 deg at ff_hot -20 C.** Fix: nulling resistor 1.5 kohm.
 - **Narrow gain 15.75 dB at tt** (signoff sim conv_narrow --corner tt, target 17.5 dB). Fix: Rf
   3.7 kohm, Cf 17.1 pF: 17.36 dB (.ci/run of commit a2a0954).
+
+- **A mode change collapsed the TIA's bias** (design review V1; dev transient at tt, LO on,
+  mode stepped narrow to wide: the input pair's VSG fell from 0.437 to 0.33 V). Cause: the
+  mode switch tied the wide-mode devices' gates (about 15 pF) to ibias (about 26 pF), fed by
+  10 uA. First fix: the wide devices keep their gates on ibias and are switched in their drains;
+  ibias then moved 13 mV instead of 0.24 V.
+- **Outputs fell to 0.09 V at a mode change** (same transient with the drain switches; 0.04 V at
+  ss_cold). Cause: the tail increment (MT1w, 147 uA) arrived at once, the load increment only
+  through vb3 (MB3 with 5 pF of load gates, about 36 ns): 73 uA a side of imbalance, twice the
+  CMFB's fast authority. Tried and dropped (TIA-alone mode-change bench, 2 s a run): RC-slowed
+  switch gates (150 kohm, 0.8 pF: slower recovery, 0.44 / 0.75 us against 0.32 / 0.49 us), a
+  bleed across the Cf2 switch (no change), a separate drain-switched load increment M3w/M4w
+  (worse: its drain node charged from 0 V out of n1). Fix: the first stage is not switched
+  (245 uA in both modes); the wide increment is the output stage only, M7w/M8w sourced and
+  M5w/M6w sunk together (source switches): output common mode within 15 mV and back in 50 ns
+  (TIA-alone, tt and ss_cold).
+- **A drain switch at the output passed 37 uA of 150 at ss_cold** (design review W3: MSW7/MSW8,
+  nfet with gate at vdd and source at the output, 0.84 V at the top of the swing, body effect).
+  Fix: the output-stage switches sit in the sources (pfet MSW7/MSW8 to vdd, nfet MSW5/MSW6 to
+  vss), where their VGS is the whole supply.
+- **IF gain still 8 % off 0.4 us after a mode change** (signoff sim mode_switch at tt). Causes:
+  the switches kick ibias through their gate-drain capacitance, and ibias (41 pF of gates on an
+  8/1 diode at 10 uA, gm 0.1 mS) recovered with tau 0.4 us; and the replica followed the quad's
+  sources through a 0.11 us filter (RS1/RS2 with CSA 1.8 pF), so VG - VS, which sets the quad's
+  kappa (about 1 % of gain per mV), carried the sources' common-mode swing. Fixes: the reference
+  diode MPref is four 8/1 fingers at 40 uA (ibias within 1 mV 0.26 us after the edge, not
+  1.0 us); CSA 0.5 pF (31 ns; 0.2 pF, 12 ns, cost the VS copy loop 8 deg at ff_hot -20 C
+  through MP7's gate).
+- **Mirror ratios off by 13 to 25 % after drawing matched devices as nf fingers** (design
+  review W1, W2: MXI against MD2 0.436 instead of 0.5, rbias MN1 50 uA instead of 40 uA; the
+  TIA output common mode 171 mV below vref at tt, power_wide 3.09 mW). Cause: the kit's models
+  bin an nf device, and correct its VT, by its total width, so W = 8 nf = 4 is not four W = 2
+  units. Fix: the matched mirror devices (M3c/M4c, MD1/MD2, M3d/M4d, MXI) are separate
+  instances of the 2 um unit, each with its own mismatch draw; MN1 is four m copies of MN0's
+  unit.
+
+- **Narrow gain 7.67 dB at fs 1.8 V 85 C and 9.89 dB at ff 1.62 V 85 C** (crossed corners,
+  `make corners`, conv_narrow, on the circuit before the first stage stopped switching;
+  doc/corners.md). The differential loop had no gain at lo0 at the same corners. Cause: the input
+  pair M1/M2 was in triode (VSD 66 to 86 mV against Vdsat 140 to 160 mV): a fast, hot
+  pfet_01v8_lvt needs only 0.26 to 0.29 V of VSG, so the tail sat below the pair's drains plus
+  Vdsat, and those drains were held one VGS of M5 (0.67 to 0.72 V) above ground, with the inputs
+  at VS (0.47 to 0.53 V). Fix: the pair's body at vdd (the body effect lifts VSG, and the tail,
+  by about 0.1 V) and the drivers M5/M6 (and M5w/M6w) nfet_01v8_lvt (n1 0.1 V lower): pair VSD
+  0.31 V at fs 85 C and 0.34 V at ff 1.62 V 85 C (operating points, LO off); MT1 keeps 0.40 V at
+  ss 1.62 V -20 C.
+- **Wide CMFB margin unreadable at ss 1.62 V, res/cap low, -20 C** (crossed corners, loop, lo90,
+  same earlier circuit). Cause: a right-half-plane pole pair of T near 2.3 MHz with the CMFB cut
+  (the phase turns +180 degrees through the peak); 56 degrees if read modulo 360.
 
 ## layout
 
