@@ -176,11 +176,16 @@ for {set r 0} {$r < 5} {incr r} {
         sv $n {0 1 2} [expr {$yr + $tr(tail_hi)}]
         dummy $n
     }
-    # tracks: tail to the tap ring, the others to the straps outside it
+    # tracks: tail to the tail straps (metal 3) over the ring's sides; in row 0 also onto the
+    # clamp well's tap (tail)
     foreach t {tail_lo tail_hi} {
         hw metal2 -25.2 25.2 [expr {$yr + $tr($t)}] 0.15
-        via1 -24.95 [expr {$yr + $tr($t)}]
-        via1 24.95 [expr {$yr + $tr($t)}]
+        v2 -24.95 [expr {$yr + $tr($t)}]
+        v2 24.95 [expr {$yr + $tr($t)}]
+        if {$r == 0} {
+            via1 -24.95 [expr {$yr + $tr($t)}]
+            via1 24.95 [expr {$yr + $tr($t)}]
+        }
     }
     if {$r == 0} { set nets {n1n n1p vk} ; set tr(vk) 2.32 } else { set nets {n1n n1p inp inn} }
     foreach net $nets {
@@ -190,10 +195,26 @@ for {set r 0} {$r < 5} {incr r} {
         v2 $pstrapR($net) $y
     }
 }
-# the tail well: one n-well over the array and its tap ring (tail)
-tapring nsd nsc -24.7 67.0 24.7 99.2 0.5
-tap nsd nsc -0.25 67.0 0.25 99.2
-rect nwell -25.38 66.32 25.38 99.88
+# Two wells. Row 0 (the clamps MK1/MK2, body tail) in its own well, tapped by a U of n-tap
+# (bottom and sides, tail) and a centre column; rows 1-4 (M1/M2, body vdd) in a vdd well with a
+# tap ring (sides and top) and a centre column, fed from MT1's lowest vdd rail (104.2) by a
+# metal-3 drop at x = 0. The pair's body on vdd keeps the well's capacitance off the tail node.
+tap nsd nsc -25.2 66.5 25.2 67.0
+foreach x {-24.95 24.95} { tap nsd nsc [expr {$x - 0.25}] 66.5 [expr {$x + 0.25}] 72.0 }
+tap nsd nsc -0.25 67.0 0.25 72.0
+rect nwell -25.38 66.32 25.38 72.5
+tap nsd nsc -25.2 99.2 25.2 99.7
+foreach x {-24.95 24.95} { tap nsd nsc [expr {$x - 0.25}] 74.1 [expr {$x + 0.25}] 99.7 }
+tap nsd nsc -0.25 74.1 0.25 99.2
+rect nwell -25.38 73.85 25.38 99.88
+v1v 0 93.1
+v2 0 93.1
+vw metal3 0 92.85 104.45 0.15
+v2 0 104.2
+# tail straps (metal 3) over the ring's sides: every row's tail tracks, and the tail bus (metal 2,
+# 99.2) on which MT1's drain drops land
+foreach x {-24.95 24.95} { vw metal3 $x 68.2 99.45 0.15; v2 $x 99.2 }
+hw metal2 -25.2 25.2 99.2 0.15
 # straps (metal 3) joining each net's tracks at both ends of the rows
 foreach net {n1p n1n inp inn vk} {
     vw metal3 $pstrapL($net) 67.0 99.2 0.15
@@ -296,8 +317,9 @@ foreach net {n1p n1n s4 s3 vb3 cmi n1c} {
 # ---- Feedback and input capacitors (cap_mim_m3_1), over the bias mirror ----------------------
 # Each side two columns of units (the n side the mirror image, its units flipped): rows 1-2
 # CF1 (4 units, 30 x 19), row 3 CF2 (outer) and CIN (inner), rows 4-6 CF2 (6 units, 30 x 29.5).
-# Bottom plates (metal 3) of one net are bridged across the 1.2 um gaps; the top plates of CF1
-# and CF2 (fbp) are joined by metal 5 to a spine at the outer edge. CF1's bottom plate (inp)
+# Bottom plates (metal 3) of one net are bridged across the 1.2 um gaps. CF1: top fbp, bottom
+# inp; CF2: top csp, bottom fbp (on the output, so that the plate's own capacitance to the
+# substrate loads the output, not the switch node csp). CF1's bottom plate (inp)
 # sits on the input pair's inp strap; CIN's top plate (inp) reaches CF1's bottom-plate contact
 # (metal 4) across the gap between them; CIN's bottom plate (vss) goes to the centre channel.
 proc cap {name w l x y flip} {
@@ -358,15 +380,21 @@ foreach {s side} {-1 p 1 n} {
     rect metal4 [expr {min($xa, $xa - $s * 0.34)}] 141.85 [expr {max($xa, $xa - $s * 0.34)}] 143.3
     rect metal4 [expr {min($xa - $s * 0.34, $xb + $s * 0.24)}] 141.85 [expr {max($xa - $s * 0.34, $xb + $s * 0.24)}] 142.25
     rect metal4 [expr {$xb - 0.24}] 141.3 [expr {$xb + 0.24}] 142.25
-    # fbp: the top plates (metal 4) joined through the gaps between rows: a bridge from unit
-    # to unit up each column (none to or from CIN), bars in the gaps to a spine at the outer edge
+    # Top plates (metal 4) joined through the gaps between rows: a bridge from unit to unit up
+    # each column (none to or from CIN), bars in the gaps. CF1's tops (fbp) go to a spine at the
+    # outer edge (metal 4, up to 151); CF2's tops (csp) are joined among themselves (no bridge
+    # between CF1 and CF2), and the bar above row 3 takes them out past the spine's end to the
+    # csp line (metal 3 at 79.3, down to MSC). CF2's bottom plates (fbp, metal 3) reach the spine
+    # by a metal-3 stub at 150 and a via.
     set xsp [expr {$s * 78.7}]
     set gaps [list [expr {($y1 + $y2) / 2.0}] [expr {($y2 + 9.7 + $y3 - 14.95) / 2.0}] [expr {($y3 + $y4) / 2.0}] [expr {($y4 + $y5) / 2.0}] [expr {($y5 + $y6) / 2.0}]]
     set ys [list $y1 $y2 $y3 $y4 $y5 $y6]
     set hs {9.305 9.305 14.555 14.555 14.555 14.555}
     for {set k 0} {$k < 5} {incr k} {
+        set yg [lindex $gaps $k]
         set ya [expr {[lindex $ys $k] + [lindex $hs $k] - 0.1}]
         set yb [expr {[lindex $ys [expr {$k + 1}]] - [lindex $hs [expr {$k + 1}]] + 0.1}]
+        if {$k == 1} { set yb [expr {$yg + 0.2}] }
         set xc [expr {$xo - $s * 0.73}]
         rect metal4 [expr {$xc - 0.3}] $ya [expr {$xc + 0.3}] $yb
         set xe $xc
@@ -375,17 +403,23 @@ foreach {s side} {-1 p 1 n} {
             rect metal4 [expr {$xc2 - 0.3}] $ya [expr {$xc2 + 0.3}] $yb
             set xe $xc2
         }
-        set yg [lindex $gaps $k]
-        rect metal4 [expr {min($xsp, $xe) - 0.3}] [expr {$yg - 0.2}] [expr {max($xsp, $xe) + 0.3}] [expr {$yg + 0.2}]
+        switch $k {
+            0 - 1 { set xf $xsp }
+            2 { set xf [expr {$s * 79.6}] }
+            default { set xf $xc }
+        }
+        rect metal4 [expr {min($xf, $xe) - 0.3}] [expr {$yg - 0.2}] [expr {max($xf, $xe) + 0.3}] [expr {$yg + 0.2}]
     }
-    rect metal4 [expr {$xsp - 0.3}] 92.0 [expr {$xsp + 0.3}] [lindex $gaps 4]
+    rect metal4 [expr {$xsp - 0.3}] 92.0 [expr {$xsp + 0.3}] 151.0
+    hw metal3 [expr {$s * 77.0}] [expr {$s * 78.7}] 150.0 0.35
+    v3 [expr {$s * 78.5}] 150.0
+    v3 [expr {$s * 79.3}] [lindex $gaps 2]
 }
 
 
-# ---- Bias mirror (vdd well, under the capacitors): MT1, MT1w, MSWt; MPB, MSWb, MPBw; ---------
-# ---- MTEa, MTEb, MTI, MPref, MIp in the centre channel ---------------------------------------
-# Fingers of 37.2 um need n-taps within 15 um: MT1 (25 fingers) is drawn as five units of 5 and
-# MT1w (15) as three, with a tap column between units. Source rails (vdd) and drain rails
+# ---- Bias mirror (vdd well, under the capacitors): MT1; MPref, MPB; MTEa, MTEb, MTI, MIp -----
+# Fingers of 37.2 um need n-taps within 15 um: MT1 (25 fingers) is drawn as five units of 5,
+# with a tap column between units. Source rails (vdd) and drain rails
 # alternate inside the fingers; the gate bars (ibias) run along the tops.
 proc rails {name parity net ys {hw 0.15}} {
     foreach y $ys {
@@ -403,11 +437,10 @@ for {set i 0} {$i < 5} {incr i} {
     foreach y {108.5 117.5 126.5 135.5} { sv xmt1_$i [strips xmt1_$i 1] $y }
     sv xmt1_$i [strips xmt1_$i 1] 102.6
 }
-# tail: the lowest tail rail drops onto the pair's tap ring (tail) at six places
+# tail: the lowest tail rail drops onto the pair's tail bus (metal 2, 99.2) at six places
 hw metal2 -57.9 57.9 102.6 0.3
 foreach x {-20.0 -12.0 -4.0 4.0 12.0 20.0} {
-    vw metal2 $x 99.1 102.6 0.15
-    via1 $x 99.45
+    vw metal2 $x 99.05 102.6 0.15
 }
 foreach y {104.2 113.0 122.0 131.0} {
     hw metal2 -71.6 71.6 $y 0.3
@@ -418,40 +451,15 @@ foreach y {104.2 113.0 122.0 131.0} {
 foreach y {108.5 117.5 126.5 135.5} { hw metal2 -57.9 57.9 $y 0.3 }
 rect metal1 -57.8 [expr {[gtop xmt1_0] - 0.115}] 57.8 [expr {[gtop xmt1_0] + 0.115}]
 
-set xw {-23.44 0 23.44}
-for {set i 0} {$i < 3} {incr i} { mos xmt1w_$i pfet_01v8_lvt 37.2 4 5 [lindex $xw $i] 159.2 }
-foreach x {-35.16 -11.72 11.72 35.16} { tap nsd nsc [expr {$x - 0.25}] 140.6 [expr {$x + 0.25}] 177.8 }
-for {set i 0} {$i < 3} {incr i} {
-    foreach y {142.8 152.0 161.0 170.0} { sv xmt1w_$i [strips xmt1w_$i 0] $y }
-    foreach y {147.5 156.5 165.5 174.5} { sv xmt1w_$i [strips xmt1w_$i 1] $y }
-}
-foreach y {142.8 152.0 161.0 170.0} {
-    hw metal2 -71.6 35.41 $y 0.3
-    via1 -71.38 $y
-    foreach x {-35.16 -11.72 11.72 35.16} { via1 $x $y }
-}
-foreach y {147.5 165.5 174.5} { hw metal2 -34.4 34.4 $y 0.3 }
-hw metal2 -34.4 38.9 156.5 0.3
-rect metal1 -34.3 [expr {[gtop xmt1w_0] - 0.115}] 34.3 [expr {[gtop xmt1w_0] + 0.115}]
-# MSWt beside MT1w: tw (odd strips) on MT1w's tw rail, tail (even) from MT1's top tail rail
-mos xmswt pfet_01v8_lvt 10 0.35 4 37.435 159.2
-sv xmswt [strips xmswt 1] 156.5
-rails xmswt 0 tail 162.5
-hw metal2 36.8 39.75 162.5 0.15
-vw metal2 39.6 135.2 162.65 0.15
-gbar xmswt t
-gbar xmswt b
-
-# row 3: MPB, MSWb, MPBw on the left; the small devices in the centre channel
+# row 3: MPref (the ibias diode, four 8/1 fingers) and MPB on the left; the small devices in the
+# centre channel
 mos xmpb pfet_01v8_lvt 19.7 4 7 -28.66 190.0
-mos xmswb pfet_01v8_lvt 8 0.35 2 -46.3 190.0
-mos xmpbw pfet_01v8_lvt 18.2 4 5 -59.66 190.0
+mos xmpref pfet_01v8_lvt 8 1 4 -52.0 190.0
 mos xmtea pfet_01v8_lvt 18 2 2 -8.0 190.0
 mos xmteb pfet_01v8_lvt 18 2 2 8.0 190.0
 mos xmti pfet_01v8_lvt 18 2 1 0 190.0
-mos xmpref pfet_01v8_lvt 8 1 1 -3.9 190.0
 mos xmip pfet_01v8 2 0.15 1 3.5 190.0
-foreach n {xmswb xmip} { gbar $n t; gbar $n b }
+gbar xmip t; gbar xmip b
 foreach x {-71.38 -44.9 -12.6 12.6} { tap nsd nsc [expr {$x - 0.25}] 180.0 [expr {$x + 0.25}] 200.0 }
 # the well's tap ring: sides and top (the bottom side would meet MT1's gate contacts)
 foreach x {-71.38 71.38} { tap nsd nsc [expr {$x - 0.25}] 101.8 [expr {$x + 0.25}] 200.5 }
@@ -459,27 +467,24 @@ tap nsd nsc -71.63 200.5 71.63 201.0
 rect nwell -72.31 101.3 72.31 201.18
 
 
-# row 3 wiring. MPB: vdd (even) 182.0 / 191.0, vb3 (odd) 186.5 / 195.5; MSWb vb3 (even) on
-# 186.5, pbx (odd) 193.0 to MPBw's drains; MPBw vdd 183.5. Centre: vdd 187.0 (MTEa, MTI,
-# MPref) and 190.5 (MIp, MTEb); te1, te2 195.0; cmi2 193.0; the gates on an ibias rail at 199.8.
+# row 3 wiring. MPB: vdd (even) 182.0 / 191.0, vb3 (odd) 186.5 / 195.5; MPref vdd (even) 187.0
+# to the ring, ibias (odd) 193.0 up to the ibias rail. Centre: vdd 187.0 (MTEa, MTI) and 190.5
+# (MIp, MTEb); te1, te2 195.0; cmi2 193.0; the gates on an ibias rail at 199.8.
 sv xmpb [strips xmpb 0] 182.0
 sv xmpb [strips xmpb 0] 191.0
 sv xmpb [strips xmpb 1] 186.5
 sv xmpb [strips xmpb 1] 195.5
 foreach y {182.0 191.0} { hw metal2 -45.1 -12.4 $y 0.15; via1 -44.9 $y; via1 -12.6 $y }
-hw metal2 -47.2 -13.2 186.5 0.15
+hw metal2 -44.2 -13.2 186.5 0.15
 hw metal2 -44.2 -13.2 195.5 0.15
-sv xmswb {0 2} 186.5
-sv xmswb {1} 193.0
-sv xmpbw [strips xmpbw 1] 193.0
-hw metal2 -70.6 -46.0 193.0 0.15
-sv xmpbw [strips xmpbw 0] 183.5
-hw metal2 -71.6 -48.7 183.5 0.15
-via1 -71.38 183.5
-# modeb: MSWb's gate to MIp's drain along 197.0
-vw metal1 -46.3 [gtop xmswb] 197.0 0.13
-v1v -46.3 197.0
-hw metal2 -46.5 3.5 197.0 0.15
+rails xmpref 0 vdd 187.0
+hw metal2 -71.6 [expr {[sx xmpref 0] - 0.2}] 187.0 0.15
+via1 -71.38 187.0
+rails xmpref 1 ibias 193.0
+hw metal2 [expr {[sx xmpref 4] + 0.2}] -48.35 193.0 0.15
+vw metal2 -48.5 192.85 199.95 0.15
+# modeb: MIp's drain to the modeb vertical at 2.4
+hw metal2 2.25 3.5 197.0 0.15
 sv xmip {0} 189.5
 vw metal2 [sx xmip 0] 189.3 197.15 0.15
 sv xmip {1} 190.5
@@ -488,7 +493,6 @@ via1 12.6 190.5
 sv xmteb {0 2} 190.5
 sv xmtea {0 2} 187.0
 sv xmti {0} 187.0
-sv xmpref {0} 187.0
 hw metal2 -12.85 -0.9 187.0 0.15
 via1 -12.6 187.0
 sv xmtea {1} 195.0
@@ -497,13 +501,10 @@ sv xmteb {1} 195.0
 hw metal2 7.0 8.3 195.0 0.15
 sv xmti {1} 193.0
 hw metal2 0.7 1.6 193.0 0.15
-# MPref: diode (drain strip to its gate contact), gate up to the joined gate bar
-rect metal1 [expr {[gx xmpref 0] + 0.45}] 193.9 [expr {[sx xmpref 1] + 0.115}] [expr {[gtop xmpref] + 0.115}]
-vw metal1 [gx xmpref 0] [gtop xmpref] [gtop xmtea] 0.13
 rect metal1 [expr {[sx xmtea 0] - 0.2}] [expr {[gtop xmtea] - 0.115}] [expr {[sx xmteb 2] + 0.2}] [expr {[gtop xmtea] + 0.115}]
-# ibias rail: MPB, MPBw and the centre gates
-hw metal2 -59.9 0.2 199.8 0.15
-foreach n {xmpb xmpbw} {
+# ibias rail: MPB, MPref and the centre gates
+hw metal2 -52.3 0.2 199.8 0.15
+foreach n {xmpb xmpref} {
     gbar $n t
     vw metal1 [par $n 0] [gtop $n] 199.8 0.13
     v1v [par $n 0] 199.8
@@ -555,9 +556,9 @@ proc sp {name parity s} { if {$s > 0 && [par $name 4] % 2 == 1} { return [expr {
 proc flank {s side} {
     global pstrapL pstrapR lstrapL lstrapR
     if {$side eq "p"} {
-        array set n {in inp cs csp rs rsp fb fbp out outp ow o7w n1 n1p z zp sl s4 m7 m7 m5 m5 msw msw7}
+        array set n {in inp cs csp rs rsp fb fbp out outp n1 n1p z zp sl s4 m7 m7 m5 m5 msw msw7 msl msw5}
     } else {
-        array set n {in inn cs csn rs rsn fb fbn out outn ow o8w n1 n1n z zn sl s3 m7 m8 m5 m6 msw msw8}
+        array set n {in inn cs csn rs rsn fb fbn out outn n1 n1n z zn sl s3 m7 m8 m5 m6 msw msw8 msl msw6}
     }
     # -- inputs: MSC (csp-inp, gate modeb), MSR (rsp-inp, gate mode), RF1 (inp-fbp), RF2 (rsp-fbp)
     set xmsc [expr {$s * 49.0}]
@@ -573,12 +574,11 @@ proc flank {s side} {
     hw metal2 [expr {$s * 27.35}] [expr {$s * 56.2}] 93.1 0.15
     v2 [expr {$s * 27.6}] 93.1
     v1v [expr {$s * 56.0}] 93.1
-    # csp: from the outer edge (metal 3 down from CF2) to MSC's other strips
+    # csp: from the outer edge (metal 3 down from CF2's top plates) to MSC's other strips
     sv xmsc$side [strips xmsc$side [sp xmsc$side 1 $s]] 92.4
     hw metal2 [expr {$s * 79.55}] [expr {$xmsc - $s * 3.9}] 92.4 0.15
     v2 [expr {$s * 79.3}] 92.4
-    vw metal3 [expr {$s * 79.3}] 92.15 160.0 0.15
-    hw metal3 [expr {$s * 79.3}] [expr {$s * 77.0}] 160.0 0.3
+    vw metal3 [expr {$s * 79.3}] 92.15 173.55 0.15
     # rsp: MSR's other strips to RF2's top
     sv xmsr$side [strips xmsr$side [sp xmsr$side 1 $s]] 93.7
     hw metal2 [expr {$xmsr - $s * 1.4}] [expr {$s * 59.2}] 93.7 0.15
@@ -598,50 +598,71 @@ proc flank {s side} {
         up4 $x $y
         hw metal4 [expr {$s * 3.0}] $x $y 0.15
     }
-    # -- output stage: M7 (outp) over M7w (o7w) in a vdd well; MSW7 over M5; RZ below M5
+    # -- output stage: M7 (outp) over M7w (outp, source s7w) in a vdd well, MSW7 (vdd to s7w,
+    # gate modeb) at the well's outer end; M5w (outp, source s5w) over M5, MSW5 (s5w to vss, gate
+    # mode) beside them on the outer side; RZ below M5. In narrow mode both switches are off and
+    # the wide halves carry no current; in wide mode they add 150 uA a side.
     mos x$n(m7) pfet_01v8_lvt 8 1 14 [expr {$s * 58.0}] 58.0
     mos x$n(m7)w pfet_01v8_lvt 8 1 14 [expr {$s * 58.0}] 46.0
-    mos x$n(msw) nfet_01v8_lvt 5 0.15 4 [expr {$s * 41.0}] 53.5
-    mos x$n(m5) nfet_01v8 4 0.3 10 [expr {$s * 41.0}] 47.525
+    mos x$n(msw) pfet_01v8_lvt 10 0.35 4 [expr {$s * 72.0}] 53.0
+    mos x$n(m5) nfet_01v8_lvt 4 0.3 10 [expr {$s * 41.0}] 47.525
+    mos x$n(m5)w nfet_01v8_lvt 4 0.3 10 [expr {$s * 41.0}] 53.525
+    mos x$n(msl) nfet_01v8_lvt 5 0.15 2 [expr {$s * 45.6}] 53.5
     res xrz$side 1.41 5.3 [expr {$s * 41.0}] 36.0
     foreach x [list [expr {$s * 68.0}] [expr {$s * 48.0}]] { tap nsd nsc [expr {$x - 0.25}] 41.7 [expr {$x + 0.25}] 62.3 }
     rect nwell [expr {min($s * 68.43, $s * 47.57)}] 41.3 [expr {max($s * 68.43, $s * 47.57)}] 62.7
+    rect nwell [expr {min($s * 68.0, $s * 74.5)}] 47.3 [expr {max($s * 68.0, $s * 74.5)}] 62.7
     tap psd psc [expr {$s * 36.3 - 0.25}] 40.0 [expr {$s * 36.3 + 0.25}] 58.0
     set m7 x$n(m7)
     set m7w x$n(m7)w
+    set msw x$n(msw)
     foreach y {55.0 61.0} { rails $m7 0 vdd $y }
     rails $m7 1 out 58.0
-    foreach y {43.0 49.0} { rails $m7w 0 vdd $y }
-    rails $m7w 1 ow 46.0
-    foreach y {43.0 49.0 55.0 61.0} {
+    foreach y {43.0 49.0} { rails $m7w 0 s7w $y }
+    rails $m7w 1 out 46.0
+    # vdd: M7's source rails to the tap columns, the 55.0 rail on to MSW7's sources
+    foreach y {55.0 61.0} {
         hw metal2 [expr {$s * 68.25}] [expr {$s * 47.75}] $y 0.15
         via1 [expr {$s * 68.0}] $y
         via1 [expr {$s * 48.0}] $y
     }
+    rails $msw 0 vdd 55.0
+    hw metal2 [expr {$s * 68.0}] [expr {$s * 71.0}] 55.0 0.15
+    # s7w: M7w's source rails (43.0, 49.0; no via on the tap columns) to MSW7's drains
+    rails $msw 1 s7w 49.0
+    hw metal2 [expr {$s * 67.0}] [expr {$s * 71.0}] 49.0 0.15
+    hw metal2 [expr {$s * 67.0}] [expr {$s * 69.15}] 43.0 0.15
+    vw metal2 [expr {$s * 69.0}] 42.85 49.15 0.15
     gbar $m7 t; gbar $m7 b; gbar $m7w t
     vw metal1 [gx $m7 7] [gtop $m7w] [gbot $m7] 0.13
-    # outp: M7's rail, M5's and MSW7's joined by a metal-3 vertical at 46.5
+    gbar $msw t; gbar $msw b
+    # outp: the drain rails of M7, M7w, M5 and M5w joined by a metal-3 vertical at 46.5
     set xo [expr {$s * 46.5}]
     hw metal2 [expr {$s * 48.8}] $xo 58.0 0.15
     v2 $xo 58.0
-    set msw x$n(msw)
+    hw metal2 [expr {$s * 49.0}] $xo 46.0 0.15
+    v2 $xo 46.0
     set m5 x$n(m5)
-    rails $msw 0 out 52.0
-    hw metal2 [expr {[par $msw 0] - $s * 1.3}] $xo 52.0 0.15
-    v2 $xo 52.0
+    set m5w x$n(m5)w
+    set msl x$n(msl)
     rails $m5 1 out 48.5
     hw metal2 [expr {[par $m5 0] - $s * 3.2}] $xo 48.5 0.15
     v2 $xo 48.5
+    rails $m5w 1 out 54.5
+    hw metal2 [expr {[par $m5w 0] - $s * 3.2}] $xo 54.5 0.15
+    v2 $xo 54.5
     vw metal3 $xo 33.9 58.25 0.15
-    # o7w: MSW7's other strips to M7w's drain rail by a metal-3 vertical at 48.0 (well tap column
-    # below it is metal 1 only)
-    set xw [expr {$s * 49.2}]
-    rails $msw 1 ow 54.5
-    hw metal2 [expr {[par $msw 0] - $s * 1.3}] $xw 54.5 0.15
-    v2 $xw 54.5
-    hw metal2 [expr {$s * 49.0}] $xw 46.0 0.15
-    v2 $xw 46.0
-    vw metal3 $xw 45.75 54.75 0.15
+    # s5w: M5w's sources to MSW5's middle strip; MSW5's outer strips (vss) to the p-tap column
+    rails $m5w 0 s5w 52.5
+    sv $msl {1} 52.5
+    hw metal2 [expr {[sx $msl 1] + $s * 0.25}] [expr {[par $m5w 0] + $s * 3.2}] 52.5 0.15
+    sv $msl {0 2} 55.5
+    hw metal2 [expr {$s * 46.38}] [expr {$s * 36.05}] 55.5 0.15
+    via1 [expr {$s * 36.3}] 55.5
+    gjoin $msl
+    # M5w's gates (n1p) joined to M5's by a metal-1 slab between the two
+    gbar $m5w t; gbar $m5w b
+    rect metal1 [expr {[gx $m5 0] - 0.145}] [expr {[gtop $m5] - 0.115}] [expr {[gx $m5 9] + 0.145}] [expr {[gbot $m5w] + 0.115}]
     # M5: sources to the p-tap column (vss), gates n1p (bars), RZ's top pad up to the bottom bar
     rails $m5 0 vss 46.5
     hw metal2 [par $m5 0] [expr {$s * 28.4}] 46.5 0.15
@@ -658,7 +679,6 @@ proc flank {s side} {
     v2 [expr {$s * 29.6}] 49.8
     set j [expr {$s < 0 ? [par $m5 4] / 2 - 1 : [par $m5 4] / 2}]
     v1h [gx $m5 $j] 49.8
-    gjoin $msw
     # -- CC (outp-zp) and CS (outp-cms) stacked at 58, flipped so that their bottom-plate strips
     # face outwards; RS (outp-cms) as three series segments at the outer edge; RL (s4-vss)
     set fl [expr {$s < 0}]
@@ -839,7 +859,7 @@ v2 -10.4 187.0
 v2 10.4 190.5
 vw metal3 -9.6 64.35 200.05 0.15
 v2 -9.6 199.8
-foreach y [list [gtop xmt1w_0] [gtop xmt1_0]] { v1h -9.6 $y; v2 -9.6 $y }
+v1h -9.6 [gtop xmt1_0]; v2 -9.6 [gtop xmt1_0]
 hw metal2 -9.05 -7.9 195.0 0.15
 foreach x {-8.8 8.8} { vw metal3 $x -33.25 195.25 0.15; v2 $x 195.0 }
 hw metal2 7.9 9.05 195.0 0.15
@@ -855,17 +875,15 @@ foreach x {-5.6 5.6} {
     v2 $x 25.15
 }
 vw metal3 5.6 156.4 203.25 0.15
-vw metal3 7.2 99.65 179.05 0.15
+vw metal3 7.2 66.35 179.05 0.15
 v2 7.2 178.8
 v3 7.2 99.9
 vw metal3 8.0 65.05 204.0 0.15
 v3 8.0 99.2
 v3 8.0 65.3
-# modeb: MIp's and MIn's drains on a vertical at 2.4, out to MSWt at 178.8
-hw metal2 2.25 38.0 178.8 0.15
+# modeb: MIp's and MIn's drains on a vertical at 2.4, to the modeb trunk at 178.8
+hw metal2 2.25 7.45 178.8 0.15
 vw metal2 2.4 178.65 203.15 0.15
-vw metal1 37.435 [gtop xmswt] 178.8 0.13
-v1v 37.435 178.8
 # mode: MIp's bottom gate bar, MIn's top bar
 v1h 3.5 [gbot xmip]
 hw metal2 3.3 8.25 [gbot xmip] 0.15
@@ -902,18 +920,25 @@ foreach {net y} {n1p 65.45 n1n 65.95} {
 }
 hw metal4 -68.2 68.2 66.0 0.15
 hw metal4 -59.0 59.0 64.6 0.15
-hw metal4 -41.5 41.5 65.3 0.15
+hw metal4 -45.6 45.6 65.3 0.15
+hw metal4 -72.0 72.0 66.7 0.15
 v3 -10.4 66.0
 v3 10.4 66.0
 v3 -9.6 64.6
+v3 7.2 66.7
 foreach s {-1 1} {
-    if {$s < 0} { set m7 xm7; set msw xmsw7 } else { set m7 xm8; set msw xmsw8 }
+    if {$s < 0} { set m7 xm7; set msl xmsw5; set msw xmsw7 } else { set m7 xm8; set msl xmsw6; set msw xmsw8 }
     set j [expr {$s < 0 ? 6 : 7}]
     set x [gx $m7 $j]
     v1h $x [gtop $m7]; v2 $x [gtop $m7]; vw metal3 $x [gtop $m7] 64.6 0.15; v3 $x 64.6
-    set j [expr {$s < 0 ? 1 : 2}]
+    # mode to MSW5 / MSW6 (metal 4 at 65.3), modeb to MSW7 / MSW8 (metal 4 at 66.7)
+    set j [expr {$s < 0 ? 1 : 0}]
+    set x [gx $msl $j]
+    v1h $x [gtop $msl]; v2 $x [gtop $msl]; vw metal3 $x [gtop $msl] 65.3 0.15; v3 $x 65.3
+    set j [expr {$s < 0 ? 2 : 1}]
     set x [gx $msw $j]
-    v1h $x [gtop $msw]; v2 $x [gtop $msw]; vw metal3 $x [gtop $msw] 65.3 0.15; v3 $x 65.3
+    vw metal1 $x [gtop $msw] 66.7 0.13
+    up4 $x 66.7
     set x [expr {$s * 68.0}]
     v1v $x 62.0; v2 $x 62.0; vw metal3 $x 62.0 66.0 0.15; v3 $x 66.0
 }
