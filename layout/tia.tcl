@@ -5,9 +5,9 @@
 #
 # Floorplan, bottom to top (doc/layout.md): CIa/CIb, the CMFB, the resistor bank and RLB;
 # the first-stage loads (M3/M4 checkerboard) with the output stages and CC, CS, RS beside them;
-# the input pair (M1/M2 common centroid) in its tail well with the mode switches and RF beside
-# it; the bias mirror (MT1, MT1w, MPB, ...) under the feedback and input capacitors, whose two
-# halves leave a channel at the centre for the metal-3 trunks.
+# the input pair (M1/M2 common centroid) in a vdd well over the clamps' tail well, with the mode
+# switches and RF beside it; the bias mirror (MT1, MPref, MPB, ...) under the feedback and input
+# capacitors, whose two halves leave a channel at the centre for the metal-3 trunks.
 # LAYOUT_DRC=1 runs Magic's DRC after the GDS is written (while drawing).
 source [file join [file dirname [info script]] common.tcl]
 
@@ -110,7 +110,7 @@ proc tap {diff cont x1 y1 x2 y2} {
     }
 }
 
-# ---- Input pair: M1/M2 (and the clamps MK1/MK2) in the tail well ---------------------------
+# ---- Input pair: M1/M2 (body vdd) and the clamps MK1/MK2 (body tail) ------------------------
 # A = M1 (gate inp, drain n1n), B = M2 (gate inn, drain n1p). Units of 8 fingers (W 32 um);
 # each device has 12 units in four rows, ABBAAB over BAABBA twice: the two devices have the same
 # centroid (the array's centre), and the mirror about x = 0 maps every A unit on a B unit.

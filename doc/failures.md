@@ -181,3 +181,29 @@ that showed it; figures are from schematic simulations unless a line says otherw
   loop bench (180 ohm to a fixed VS) does not see it: the input common mode is pinned there. Fix:
   not made in the layout (open); the schematic lacks the tail well's diode and the MIM bottom-
   plate parasitics that set this margin.
+- **tia redrawn for the final circuit: 54 errors in Magic's DRC** (layout/tia.tcl with
+  LAYOUT_DRC=1): capm.11 (the metal-3 stub from CF2's bottom plate to the fbp spine 0.6 um high
+  against its via pad's 0.7 um, a notch beside the MIM; fix: the stub as high as the pad);
+  nwell.2a and hvi.5 (the generator's pfet cells carry their own n-well 0.25 um past the drawn
+  one, so the clamps' tail well and the pair's new vdd well were 1.05 um apart; fix: the tail
+  well drawn to 72.5 um, the vdd well from 73.85 um); met1.6 (MSW7's bottom gate contacts left
+  unjoined; fix: a gate bar on both rows); met2.2 and met2.5 (the s5w rail stopped 0.02 um past
+  its via on one side; fix: 0.25 um past on both). DRC then 0, and LVS matched at the first run
+  (85 devices, 13 ports).
+- **tia redrawn: whole-circuit common-mode loops 39.7 to 53.0 deg** (`signoff sim
+  build/try/livmix.toml loop --corner tt,ss_cold`, quad and tia extracted; schematic 60.0 to 67.4
+  deg; at ss_cold -20 C, wide, lo90, no margin readable). The pair's body at vdd and CF2's bottom
+  plate on the output took off what cost the earlier drawing (tail 0.79 to 0.60 pF, csp to vss
+  0.2 pF to 14 fF). Cause, from plain-ngspice reruns of the tt -20 C deck (common-mode loop,
+  lo90, narrow / wide: 47.5 / 49.6 deg with every extracted capacitor, 70.8 / 63.7 with none of
+  the TIA's) with groups removed: the capacitance into ibias is worth 17.2 / 10.8 deg (ibias to
+  tail alone, 0.11 pF from MT1's drain strips beside its gates, 8.5 / 5.5; to outp, fbp, s7w and
+  their mirrors 6.5 / 4.3; to inp/inn, CF1's bottom plates over MT1's gates, 3.1 / 1.9), into vb3
+  6.6 / 5.7; tail's other capacitance 3.6 / 2.7, csp's 1.0 / 0.3, and the CMFB nodes' own -2.3 /
+  -2.5 (it helps). ibias (about 41 pF of gates behind the 40 uA diode MPref) carries what the
+  loop's nodes couple into it to M7/M8 and MT1. Fix: not made (open). The layout could take off
+  perhaps 5 deg (MT1 and MPB out from under CF1's and CF2's bottom plates, into the empty well
+  under CIN, whose bottom plate is vss; the vb3 and cmi jogs apart); the rest is in the devices
+  and needs the circuit: e.g. MT1's gate fed from ibias through its own RC, or the output stage's
+  gates (M7/M8, M7w/M8w) on a bias line of their own, so that the tail's and the outputs'
+  coupling does not reach one shared high-impedance gate line.

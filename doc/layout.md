@@ -88,9 +88,10 @@ the quad its layout (build/layout/quad.gds, parasitics "c"), gives a narrow conv
 
 ![tia layout](layout_tia.png)
 
-Cell: 159.1 um x 322.1 um (51,246 um2, figure tia.area_um2), drawn by layout/tia.tcl (70 devices
-as 208 generator cells). The capacitors take 19,317 um2 of MIM (38 % of the cell); the cell's
-size is set by CF2 (7 units of 30 x 29.5 um a side), CF1 (4 units of 30 x 19 um a side) and CIN.
+Cell: 159.8 um x 322.1 um (51,472 um2, figure tia.area_um2), drawn by layout/tia.tcl (85
+devices as 201 generator cells). The capacitors take 19,317 um2 of MIM (38 % of the cell); the
+cell's size is set by CF2 (7 units of 30 x 29.5 um a side), CF1 (4 units of 30 x 19 um a side)
+and CIN.
 
 Floorplan (y up; the p side, inp, n1p, outp and fbp, on the left, the n side its mirror image
 about x = 0 on the right):
@@ -98,14 +99,17 @@ about x = 0 on the right):
 - y 101 to 266: the feedback and input capacitors, two columns a side (rows 1-2 CF1, row 3 CF2
   and CIN, rows 4-6 CF2), the n side's units flipped so that their bottom-plate contacts face
   the centre as on the p side. Under them, with metal 1 and 2 only, the bias mirror in one
-  n-well (vdd): MT1 (25 fingers as five units of 5), MT1w (15 as three units), MSWt; MPB, MSWb,
-  MPBw; in the 25 um channel between the two capacitor halves, MTEa, MTI, MPref, MIp, MTEb and
-  above them MIn. Fingers 37.2 um long need an n-tap within 15 um, hence the units with a tap
-  column between them.
-- y 66 to 100: the input pair in its tail well, with the mode switches (MSC, MSR) and the
-  feedback resistors (RF1, RF2) beside it on each side, under the edge of CF1 and CIN.
-- y 25 to 64: the first-stage loads; beside them on each side the output stage (M7 over M7w in
-  a vdd well, MSW7 over M5, RZ), CC and CS stacked, RS at the outer edge.
+  n-well (vdd): MT1 (25 fingers as five units of 5) under CF1; MPref (four 8/1 fingers) and MPB
+  under CF2's row 4; in the 25 um channel between the two capacitor halves, MTEa, MTI, MIp,
+  MTEb and above them MIn. Fingers 37.2 um long need an n-tap within 15 um, hence the units with
+  a tap column between them. Under CIN and CF2's row 3 the well is empty (the switched tail
+  increment that sat there is gone from the circuit).
+- y 66 to 100: the input pair in a vdd well (its body) and, below it, the clamps MK1/MK2 in a
+  well of their own (tail), with the mode switches (MSC, MSR) and the feedback resistors (RF1,
+  RF2) beside them on each side, under the edge of CF1 and CIN.
+- y 25 to 64: the first-stage loads; beside them on each side the output stage: M7 over M7w in
+  a vdd well with MSW7 (pfet, vdd to s7w) at the well's outer end; M5w over M5 with MSW5 (s5w to
+  vss) beside them on the outer side; RZ below M5; CC and CS stacked, RS at the outer edge.
 - y -56 to 24: RLB and RL3/RL4, the resistor bank (38 segments of res_high_po 0.35 um at a
   1.6 um pitch: RA2, RK1, RQ, RDE, RQ, RK2, RA1), the CMFB (ME1 and ME2 in their own wells,
   MD1, MD2, MXI, MQ) and CIa/CIb.
@@ -115,43 +119,59 @@ Symmetry and matching:
 - Input pair: M1 (A) and M2 (B) as 12 units of 8 fingers each (4/0.5 um), four rows
   `A B B A A B` / `B A A B B A` / `A B B A A B` / `B A A B B A`: one centroid for both devices,
   and the mirror about x = 0 maps every A unit on a B unit. MK1/MK2 in a fifth row (units of 4
-  fingers, `A B B A A B`). Two-finger dummies tied to tail end every row; an n-tap ring and a
-  centre tap column (tail). In each row the two drain tracks lie between the two tail tracks,
+  fingers, `A B B A A B`). Two-finger dummies tied to tail end every row. The pair's rows sit
+  in a vdd well (n-tap sides, top and centre column, fed from MT1's lowest vdd rail by a metal-3
+  drop at x = 0); the clamp row in a tail well 1.3 um below it (an n-tap U and centre column).
+  The tail tracks reach MT1's drain through metal-3 straps over the ring's sides and a metal-2
+  bus above the top row. In each row the two drain tracks lie between the two tail tracks,
   and the two gate tracks above the row; alternate rows swap n1p/n1n and inp/inn on their
   tracks, so each net sits as often on either.
 - Loads: M3 (A) and M4 (B) as six rows of two 5-finger units, `A B` over `B A` (a checkerboard);
   M3c/M4c (units of 2 lvt fingers) and M3d/M4d (single fingers) in two rows each, `A B` / `B A`,
   beside them in the same array; MB3 (two 5-finger units, the loads' finger and length) in the
   last row. One-finger dummies (vss) end every row; a p-tap ring and a centre tap column.
-- Mirror pairs: CF1, CF2, CIN; MSC, MSR, RF1, RF2; M7, M7w, MSW7, M5, RZ, CC, CS, RS, RL; RA1/RA2
-  and RK1/RK2 in the bank; ME1/ME2 and MD1/MD2. Not mirrored: the bias mirror's third row (MPB,
-  MSWb, MPBw on the left, MSWt on the right), MT1's odd finger count, MXI and MQ, CIa/CIb.
+- Mirror pairs: CF1, CF2, CIN; MSC, MSR, RF1, RF2; M7, M7w, MSW7, M5, M5w, MSW5, RZ, CC, CS,
+  RS, RL; RA1/RA2 and RK1/RK2 in the bank; ME1/ME2 and MD1/MD2. Not mirrored: the bias mirror's
+  third row (MPref and MPB on the left), MT1's odd finger count, MXI and MQ, CIa/CIb.
+- Unit devices: M3c/M4c, MD1/MD2 (four W = 2 instances each), M3d/M4d and MXI (two each) are
+  drawn as two-finger units (M3c/M4c), four- and two-finger devices (MD1/MD2, MXI) and single
+  fingers (M3d/M4d); LVS merges them to the schematic's totals (8, 8, 4 and 4 um).
 - Virtual ground: CF1's bottom plate sits on the pair's inp strap (inn on the right), CIN's top
   plate reaches CF1's bottom-plate contact across the 1.2 um gap between them, and one 29 um
   metal-2 rail takes inp to MSC, MSR and RF1.
 
 Wiring: metal 1 and 2 in the devices (strips, rails and tracks), metal-3 straps at the ends of
 the two arrays, metal-3 trunks down the centre channel (vb3, vdd, ibias, te1, cmi2, cmi, vss, vk,
-modeb, mode, te2), metal-4 tracks out to the flanks (ibias, mode, vdd, mode and modeb to the
-switches, cms), the capacitors' top plates joined on metal 4 through the gaps between rows.
+modeb, mode, te2), metal-4 tracks out to the flanks (ibias, mode, vdd; mode at 65.3 um to
+MSW5/MSW6 and at 99.2 um to MSR, modeb at 66.7 um to MSW7/MSW8 and at 99.9 um to MSC; cms).
+The capacitors' top plates are joined on metal 4 through the gaps between rows: CF1's (fbp) to
+the spine at the outer edge (metal 4, up to y 151), CF2's (csp) among themselves and, by the
+bar above row 3, past the spine's end to a metal-3 line at the outer edge down to MSC; CF2's
+bottom plates (fbp, metal 3, bridged) reach the spine by a metal-3 stub and a via at y 150.
 Ports are labelled on metal: inp, inn (pair straps), outp, outn, fbp, fbn (feedback spines at
 the outer edges), cmo, cmi, vcm, ibias, mode, vdd, vss.
 
-Extraction (capacitance only, build/extracted/tia.spice): 6.79 pF in all (tia.wiring_fF), of
-which 1.76 pF is vdd to vss (the vdd wells), 0.58 pF a side csp-fbp and 0.21 pF a side inp-fbp
-(the capacitor arrays' fringes and the top-plate joins, in parallel with CF2 and CF1: +4.6 %
-each), and 0.79 pF on tail (its well). Signal nodes: inp/inn 0.56 pF each (0.08 pF of it to
-vss, CIN is 1.46 pF), n1p/n1n 0.31 pF each (0.10 pF between them), outp/outn 62 fF each.
+Extraction (capacitance only, build/extracted/tia.spice, `signoff extract signoff/tia.toml
+tia`): 6.62 pF in all (tia.wiring_fF), of which 1.99 pF is vdd to vss (the vdd wells), 0.57 pF
+a side csp-fbp and 0.22 pF a side inp-fbp (Magic's metal-3 to metal-4 overlap inside the MIM
+units, in parallel with CF2 and CF1). Signal nodes: tail 0.60 pF (0.13 pF to vdd, 0.11 pF to
+ibias from MT1's drain strips beside its gates, 0.15 pF to inp/inn and 0.14 pF to n1p/n1n from
+the pair's tracks, 0.04 pF to vss from the clamp well; 0.79 pF before the pair's body moved to
+vdd); csp/csn 14 fF to vss each (0.2 pF when CF2's bottom plate was on csp); inp/inn 0.56 pF
+each (77 fF of it to vss, 24 fF to ibias: CF1's bottom plate over MT1's gates); n1p/n1n 0.32 pF
+each (0.10 pF between them); outp/outn 81 fF each; ibias 0.55 pF (0.24 pF to vdd, 0.11 pF to
+tail, 24 fF to each of inp/inn, 20 fF to each of fbp/fbn: CF2's bottom plates over MPB's gates,
+15 fF to each of outp/outn from M7's and M7w's drain strips).
 
 ### Results
 
-`signoff run signoff/tia.toml` (38 to 55 s on this machine), on the extracted layout:
+`signoff run signoff/tia.toml` (48 s on this machine), on the extracted layout:
 
 | check | result |
 |---|---|
 | drc | 0 errors (KLayout deck and Magic's full rules) |
-| lvs | match (70 devices and 13 ports) |
-| pex | capacitance extracted, 6.79 pF |
+| lvs | match (85 devices and 13 ports) |
+| pex | capacitance extracted, 6.62 pF |
 | verdict | SIGNOFF PASS |
 
 Row pm_dm (benches/tia_loop.sp): the TIA's differential loop phase margin with its own feedback
@@ -162,25 +182,40 @@ signoff/tia.toml tia_loop --corner C --schematic`), narrow / wide:
 
 | corner | extracted layout, deg | schematic, deg |
 |---|---|---|
-| tt (1.8 V, 27 C) | 93.6 (94.1 / 93.6) | 98.6 (98.6 / 100.0) |
-| ss_cold (1.62 V, -20 C) | 85.8 (90.8 / 85.8) | 90.5 (97.8 / 90.5) |
-| ss_hot (1.62 V, 85 C) | 104.1 (104.1 / 107.9) | 108.5 (108.5 / 114.0) |
-| ff_hot (1.98 V, 85 C) | 109.6 (109.6 / 115.2) | 111.3 (111.3 / 118.4) |
+| tt (1.8 V, 27 C) | 115.4 (136.6 / 115.4) | 120.9 (137.3 / 120.9) |
+| ss_cold (1.62 V, -20 C) | 117.5 (129.6 / 117.5) | 123.4 (130.0 / 123.4) |
+| ss_hot (1.62 V, 85 C) | 119.5 (145.2 / 119.5) | 124.5 (147.1 / 124.5) |
+| ff_hot (1.98 V, 85 C) | 115.0 (142.9 / 115.0) | 119.8 (145.7 / 119.8) |
 
-The wiring lowers the crossover (narrow, tt: 76 MHz against 113 MHz) and the margin by 2 to 5
-deg; the worst case stays at ss_cold, wide.
+The wiring lowers the crossover (wide, tt: 8.4 MHz against 10.9 MHz) and the margin by 0.4 to
+6 deg; the worst case is wide mode at every corner.
 
-Whole circuit with the drawn TIA (and the drawn quad): `signoff sim build/try/livmix.toml loop
---corner tt --samples 0`, where build/try/livmix.toml is signoff/livmix.toml with `[[cell]]`
-entries giving quad and tia their layouts (parasitics "c"), at tt -20 C / 85 C: pm_narrow 63.7 /
-67.3 deg (schematic 72.7 / 74.2), pm_wide 58.2 / 66.7 (66.3 / 75.8), pm_cm_narrow 73.7 / 74.5
-(79.4 / 75.3), pm_cm_wide 42.1 / 50.5 (72.1 / 73.9), pm_vcm and pm_vs unchanged. pm_cm_wide
-misses its 50 deg limit at -20 C with the drawn TIA (doc/failures.md: the tail node's and csp's
-extracted capacitance). The narrow conversion transient (conv_narrow) with both drawn did not
-finish within signoff's 30 minutes on this machine (shared with other runs); the extracted TIA
-has 636 devices (every generator cell is a device) against the schematic's 70.
+Whole circuit with the drawn TIA and the drawn quad: `signoff sim build/try/livmix.toml loop
+--corner tt,ss_cold --out build/signoff/try_loop -j 3` (4 runs, 9 min on this machine, shared),
+where build/try/livmix.toml is signoff/livmix.toml with a second `[[cell]]` entry giving the tia
+its layout (parasitics "c"); the schematic column is the same command with `--schematic`. Each
+figure is the least of the two LO phases (pm_vcm and pm_vs: and of both modes), in deg,
+extracted / schematic:
+
+| run | pm_narrow | pm_wide | pm_cm_narrow | pm_cm_wide | pm_vcm | pm_vs |
+|---|---|---|---|---|---|---|
+| tt, -20 C | 62.9 / 72.4 | 67.9 / 76.6 | **44.8** / 66.4 | **47.0** / 64.2 | 83.1 / 80.4 | 62.2 / 62.1 |
+| tt, 85 C | 62.5 / 70.0 | 68.0 / 76.9 | 51.6 / 67.4 | 51.1 / 66.5 | 84.1 / 81.9 | 62.4 / 62.4 |
+| ss_cold, -20 C | 67.8 / 79.3 | 70.5 / 79.3 | **39.7** / 61.3 | **none** (a) / 60.0 | 83.6 / 80.8 | 64.8 / 64.8 |
+| ss_cold, 85 C | 66.2 / 75.7 | 70.3 / 79.8 | 51.3 / 67.2 | 53.0 / 66.3 | 84.1 / 81.8 | 64.9 / 64.8 |
+
+(a) lo0 65.8 deg; at lo90 the loop's unwrapped phase rises above +180 deg near 7.5 MHz (a
+resonance), and livmix_meas reads no margin. **Bold** misses the 50 deg limit.
+
+The drawn TIA costs the common-mode loops 13 to 22 deg (doc/failures.md): the wiring that
+couples the CMFB loop's nodes into ibias (the gates of MT1, M7/M8 and M7w/M8w, behind a 40 uA
+diode) and into vb3 (the loads' gates). The larger parts are inside the devices (MT1's drain
+strips beside its gates, 0.11 pF; M7's and M7w's drain strips; M3/M4's strips to vb3), which
+the layout cannot shorten without other devices; of the wiring parts, CF1's bottom plate over
+MT1's gates (ibias to inp/inn) is worth 3.1 / 1.9 deg (narrow / wide, tt -20 C), and CF2's
+bottom plates over MPB's gates and the vb3 and cmi jogs side by side above the loads were not
+separated. pm_cm_wide stays under 55 deg with this floorplan.
 
 Magic extracts the metal-3 to metal-4 overlap inside every MIM capacitor as wiring (0.093 fF/um2,
-about 4.6 % of the MIM's capacitance: fbp-csp 0.58 pF, fbp-inp 0.21 pF a side), on top of the
-capacitor device itself; removing those six capacitors from the extracted netlist changes the
-whole-circuit pm_cm_wide by -2 deg, so they are not what costs the margin.
+about 4.6 % of the MIM's capacitance: fbp-csp 0.57 pF, fbp-inp 0.22 pF a side), on top of the
+capacitor device itself.
