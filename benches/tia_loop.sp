@@ -9,7 +9,7 @@
 * The DM loop crossover depends on this resistance: T ~ gm1/(s Cc) x Rq/(Rq + 1/gm5 + Zf)
 * (xschem/tia.sch), so the bench fixes it at the LO-on value.
 *
-* Bias: vcm (the CMFB reference) at vdd/3, ibias pulled by a 10 uA sink (the IP's reference),
+* Bias: vcm (the CMFB reference) at vdd/3, ibias pulled by a 40 uA sink (rbias MN1, 4 x IREF),
 * cmi tied to cmo (CMFB closed), mode through 1 kohm from 0 (narrow) or vdd (wide).
 * Every AC run starts from a re-parsed circuit (alterparam, reset), so that it finds its operating
 * point from scratch (doc/measurements.md, section 13 (Benches)).
@@ -24,7 +24,7 @@
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm_v}
 vvs vs 0 {vs_v}
-iref ibias 0 10u
+iref ibias 0 40u
 vmode mode0 0 dc {mode_v}
 rmode mode0 mode 1k
 
