@@ -53,8 +53,8 @@ demo: netlists
 # What CI runs: netlists, layouts, the measurement tests, then the whole sign-off of each
 # configuration in signoff/ (each drawn block alone, then the whole circuit, whose verdict is
 # the last); every configuration runs even when one before it fails.
-CONFIGS := quad livmix
-check: netlists layout test
+CONFIGS := quad tia livmix
+check: netlists layout extract test
 	@status=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml || status=1; done; exit $$status
 
 # The kappa sweep and the transistor two-tone (recorded in doc/, not in CI).

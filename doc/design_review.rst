@@ -307,3 +307,60 @@ copies); the integrator's 0.83 pF against the CM loop (about 4 to 5 deg); the 12
 -20 C through MP7's gate, and is 31 ns now); Gear's numerical damping at 15 ps (Q 183 at 2.44 GHz
 against the baluns' 10); and the quad's substrate node, which signoff ties to ground through
 1 milliohm in every extracted netlist.
+
+Sixth round: the changes after W1 to W6 (X1 to X4)
+--------------------------------------------------
+
+One reviewer who had no part in them, with the specification, the locked limits and the project
+at commit fea2784 (the first stage no longer switched with the mode, the output-stage source
+switches, separate unit instances, the input pair's body at vdd and lvt drivers, the 40 uA
+reference, the 31 ns VS filter, CF2's plates swapped, RBT and the doubled CM-only loads), by
+reading, hand arithmetic and short runs of its own (operating points at five corners in both
+modes, the loop bench at three corners, startup, the forced start, a frozen-LO noise sweep).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - No sign-off run measured the drawn TIA: signoff/livmix.toml had no layout key for it, the
+       schematic had lost its estimated wire loads, the drawn cell did not yet have RBT or the
+       extra M3d/M4d units (LVS failed at fea2784), and `make check` did not run
+       signoff/tia.toml.
+     - high
+     - RBT and the extra units drawn; the TIA's layout key (its merged extraction) in
+       signoff/livmix.toml; tia in the configurations `make check` runs; signoff/pending
+       restated.
+     - every row of signoff/livmix.toml on the extracted TIA; signoff/tia.toml in CI
+   * - X2
+     - The clamp MK1/MK2 kept its body at the tail while the pair's went to vdd: in use it now
+       sits 0.09 to 0.2 V below threshold and takes 0.3 to 2 uA a side (up to 1.7 % of the
+       tail at fs 85 C); its note still said 0.01 to 0.06 uA.
+     - low
+     - Note restated; vk not moved (the 1.7 % costs under 0.1 dB of noise, and raising vk
+       would delay the clamp in the forced start that T1 checks).
+     - sweep/forced_start.sp at ss_cold (0.67 / 0.69 us on fea2784, the reviewer's run)
+   * - X3
+     - The TIA-alone row pm_dm (signoff/tia.toml) ran only at each corner's own temperature;
+       the whole circuit's worst differential margin is at ff_hot -20 C.
+     - low
+     - The row runs at -20 and 85 C at every corner, as the locked loop rows do.
+     - signoff/tia.toml
+   * - X4
+     - Stale notes: M7w/M5w add about 130 uA a side, not 150; M3d carries 1.45 uA (27 uS), not
+       7 uA; in narrow at fs 85 C the off lvt pfet MSW7 leaks 4.1 uA into each output.
+     - low
+     - Notes restated. The leak is common mode and is absorbed by the CMFB (under 3 % of
+       M7's 150 uA); MSW7/MSW8 stay lvt (a regular pfet has no VT margin at ss_cold).
+     - loop and conv benches at every corner
+
+The reviewer found sound: the pair's saturation margin (0.22 V at fs 85 C, 0.26 V at ff 1.62 V
+85 C), MT1's headroom (0.38 V against 0.16 V at ss_cold), the loads' (0.50 V against 0.25 V), the
+output drivers and switches at the swing's ends, the first stage's balance (M3c 18 to 21 uA of its
+0 to 39 uA), start-up with RBT (1.63 us at ss_cold), noise (RBT adds nothing to the narrow NF,
+the extra loads 0.03 dB), power and the bias mirrors.
