@@ -225,8 +225,8 @@ foreach net {n1p n1n inp inn vk} {
 # ---- First-stage loads: M3/M4 with M3c/M4c, M3d/M4d and the replica MB3 --------------------
 # Rows of nfet_01v8 (and lvt) fingers 2 um wide, top to bottom: six rows of M3 (A) / M4 (B),
 # units of 5 fingers, AB over BA (a checkerboard: one centroid, and the mirror maps A on B);
-# two rows M3c/M4c (units of 2 lvt fingers, AB / BA); two rows M3d/M4d (single fingers, AB /
-# BA); one row MB3 (two units of 5 fingers, the loads' finger and length). Dummies (tied to vss)
+# two rows M3c/M4c (units of 2 lvt fingers, AB / BA); two rows M3d/M4d (units of 2 fingers, W 2
+# L 4 each, their drains sharing the middle strip, AB / BA); one row MB3 (two units of 5 fingers, the loads' finger and length). Dummies (tied to vss)
 # end each row; a p-tap column at x = 0 and a ring around (vss). In each row the four tracks at
 # yr -0.69, -0.23, 0.23, 0.69 carry the two sources and the two drains; the gate track at
 # yr + 1.275 lies over the gate bars.
@@ -245,7 +245,7 @@ for {set r 0} {$r < [llength $lrows]} {incr r} {
     switch $kind {
         L - M { set model nfet_01v8; set l 4; set nf 5; set dl 1; set dnf 1 }
         C { set model nfet_01v8_lvt; set l 2; set nf 2; set dl 2; set dnf 1 }
-        E { set model nfet_01v8; set l 4; set nf 1; set dl 4; set dnf 1 }
+        E { set model nfet_01v8; set l 4; set nf 2; set dl 4; set dnf 1 }
     }
     set hd [expr {($nf * ($l + 0.29) + 0.29) / 2.0}]      ;# half the unit's diffusion
     set xc [g [expr {0.85 + $hd}]]
@@ -714,6 +714,19 @@ proc flank {s side} {
 }
 flank -1 p
 flank 1 n
+
+# RBT (ibias to pbt, 20 kohm): MT1's gate line pbt is the metal-1 bar along MT1's tops; RBT
+# stands just above it, under CIN's bottom plate (vss), in a notch of the bias well (a
+# res_high_po's body is the substrate). Its bottom pad drops straight onto the bar (pbt, 2 um);
+# its top reaches the ibias trunk at x -9.6 on metal 2.
+set xbt -18.0
+res xrbt 0.35 20.0 $xbt 152.8
+box [expr {$xbt - 2.2}]um 140.4um [expr {$xbt + 2.2}]um 165.6um
+erase nwell
+vw metal1 $xbt [expr {[gtop xmt1_0] - 0.115}] [rbot xrbt] 0.13
+v1v $xbt [rtop xrbt]
+hw metal2 [expr {$xbt - 0.2}] -9.35 [rtop xrbt] 0.15
+v2 -9.6 [rtop xrbt]
 hw metal4 -3.2 3.2 99.2 0.15
 hw metal4 -3.2 3.2 99.9 0.15
 
@@ -859,7 +872,6 @@ v2 -10.4 187.0
 v2 10.4 190.5
 vw metal3 -9.6 64.35 200.05 0.15
 v2 -9.6 199.8
-v1h -9.6 [gtop xmt1_0]; v2 -9.6 [gtop xmt1_0]
 hw metal2 -9.05 -7.9 195.0 0.15
 foreach x {-8.8 8.8} { vw metal3 $x -33.25 195.25 0.15; v2 $x 195.0 }
 hw metal2 7.9 9.05 195.0 0.15
