@@ -207,3 +207,18 @@ that showed it; figures are from schematic simulations unless a line says otherw
   and needs the circuit: e.g. MT1's gate fed from ibias through its own RC, or the output stage's
   gates (M7/M8, M7w/M8w) on a bias line of their own, so that the tail's and the outputs'
   coupling does not reach one shared high-impedance gate line.
+- **tia drawn with RBT and four M3d/M4d a side: whole-circuit pm_cm_wide unreadable at four of
+  six runs** (`signoff sim build/try/livmix.toml loop --corner tt,ss_cold,ff_hot`, quad and tia
+  extracted: tt -20 C, ss_cold -20 C and 85 C, ff_hot -20 C; the schematic reads 61.7 to 69.6
+  deg). At lo90 in wide mode the CMFB loop's gain (break cmo -> cmi) climbs about 250 deg in
+  phase around 1.2 MHz, below its 6 to 10 MHz crossover, with no dip in magnitude: the circuit
+  with the CMFB cut has a right-half-plane pole pair there (the VCM driver's loop against the
+  TIA's input common mode with cmi held), as the schematic's note on M3d/M4d describes for the
+  first cut; the drawn cell's parasitics still put it there with the doubled M3d/M4d. The
+  readable figures all meet 50 deg (narrow common mode 55.2 to 68.5 deg, up from 39.7 to 51.6
+  in the earlier drawing; wide at lo0 74 to 77 deg), and pm_vcm and pm_vs, broken elsewhere with
+  the CMFB closed, read 89 to 91 and 59 to 65 deg. Fix: not made (open). It needs the parasitic
+  that moves the pole pair to be found (plain-ngspice reruns of the tt -20 C wide lo90 deck with
+  groups of extracted capacitors removed, as for the earlier common-mode loss) and then either
+  the layout or the circuit mended; a margin read from the closed loop (e.g. a step at cmi or
+  the startup bench) would show whether the closed circuit rings.

@@ -88,10 +88,26 @@ the quad its layout (build/layout/quad.gds, parasitics "c"), gives a narrow conv
 
 ![tia layout](layout_tia.png)
 
-Cell: 159.8 um x 322.1 um (51,472 um2, figure tia.area_um2), drawn by layout/tia.tcl (85
-devices as 201 generator cells). The capacitors take 19,317 um2 of MIM (38 % of the cell); the
+Cell: 159.8 um x 322.1 um (51,472 um2, figure tia.area_um2), drawn by layout/tia.tcl (90
+devices as 202 generator cells). The capacitors take 19,317 um2 of MIM (38 % of the cell); the
 cell's size is set by CF2 (7 units of 30 x 29.5 um a side), CF1 (4 units of 30 x 19 um a side)
 and CIN.
+
+Latest change (circuit of xschem/tia.sch with RBT and the doubled M3d/M4d; the cell's outline
+did not move):
+
+- RBT (res_high_po 0.35 x 20 um, ibias to pbt) stands upright just above MT1, at x -18 um,
+  y 141 to 165 um, under CIN's bottom plate (vss, metal 3), which shields it from CIN's top plate
+  (inp) and from CF2. A res_high_po's body is the substrate under it, so the bias well has a
+  notch there (4.4 x 25.2 um) and the resistor sits on p-substrate, as the schematic's vss body
+  says. MT1's gate line pbt is the metal-1 bar along the tops of its five units, as before, now
+  cut from ibias: RBT's bottom pad drops 2 um straight onto it, and its top pad reaches the
+  ibias trunk (metal 3, x -9.6 um) by 8.6 um of metal 2. pbt does not leave the bias well's
+  area: no wire of it runs near outp/outn, n1p/n1n or the pair's inp/inn straps.
+- M3d/M4d: the two rows of single fingers became two rows of two-finger units (W 2 L 4 a
+  finger, the drain on the shared middle strip, the sources on the outer ones), `A B` / `B A`
+  as before, so each side has four fingers of each; they fit in the rows' old span, inside the
+  loads' ring.
 
 Floorplan (y up; the p side, inp, n1p, outp and fbp, on the left, the n side its mirror image
 about x = 0 on the right):
@@ -103,7 +119,8 @@ about x = 0 on the right):
   under CF2's row 4; in the 25 um channel between the two capacitor halves, MTEa, MTI, MIp,
   MTEb and above them MIn. Fingers 37.2 um long need an n-tap within 15 um, hence the units with
   a tap column between them. Under CIN and CF2's row 3 the well is empty (the switched tail
-  increment that sat there is gone from the circuit).
+  increment that sat there is gone from the circuit) but for RBT in its notch under the p-side
+  CIN.
 - y 66 to 100: the input pair in a vdd well (its body) and, below it, the clamps MK1/MK2 in a
   well of their own (tail), with the mode switches (MSC, MSR) and the feedback resistors (RF1,
   RF2) beside them on each side, under the edge of CF1 and CIN.
@@ -127,15 +144,15 @@ Symmetry and matching:
   and the two gate tracks above the row; alternate rows swap n1p/n1n and inp/inn on their
   tracks, so each net sits as often on either.
 - Loads: M3 (A) and M4 (B) as six rows of two 5-finger units, `A B` over `B A` (a checkerboard);
-  M3c/M4c (units of 2 lvt fingers) and M3d/M4d (single fingers) in two rows each, `A B` / `B A`,
+  M3c/M4c (units of 2 lvt fingers) and M3d/M4d (units of 2 fingers) in two rows each, `A B` / `B A`,
   beside them in the same array; MB3 (two 5-finger units, the loads' finger and length) in the
   last row. One-finger dummies (vss) end every row; a p-tap ring and a centre tap column.
 - Mirror pairs: CF1, CF2, CIN; MSC, MSR, RF1, RF2; M7, M7w, MSW7, M5, M5w, MSW5, RZ, CC, CS,
   RS, RL; RA1/RA2 and RK1/RK2 in the bank; ME1/ME2 and MD1/MD2. Not mirrored: the bias mirror's
   third row (MPref and MPB on the left), MT1's odd finger count, MXI and MQ, CIa/CIb.
-- Unit devices: M3c/M4c, MD1/MD2 (four W = 2 instances each), M3d/M4d and MXI (two each) are
-  drawn as two-finger units (M3c/M4c), four- and two-finger devices (MD1/MD2, MXI) and single
-  fingers (M3d/M4d); LVS merges them to the schematic's totals (8, 8, 4 and 4 um).
+- Unit devices: M3c/M4c, MD1/MD2, M3d/M4d (four W = 2 instances each) and MXI (two) are
+  drawn as two-finger units (M3c/M4c, M3d/M4d) and four- and two-finger devices (MD1/MD2,
+  MXI); LVS merges them to the schematic's totals (8, 8, 8 and 4 um).
 - Virtual ground: CF1's bottom plate sits on the pair's inp strap (inn on the right), CIN's top
   plate reaches CF1's bottom-plate contact across the 1.2 um gap between them, and one 29 um
   metal-2 rail takes inp to MSC, MSR and RF1.
@@ -152,69 +169,77 @@ Ports are labelled on metal: inp, inn (pair straps), outp, outn, fbp, fbn (feedb
 the outer edges), cmo, cmi, vcm, ibias, mode, vdd, vss.
 
 Extraction (capacitance only, build/extracted/tia.spice, `signoff extract signoff/tia.toml
-tia`): 6.62 pF in all (tia.wiring_fF), of which 1.99 pF is vdd to vss (the vdd wells), 0.57 pF
+tia`): 6.61 pF in all (tia.wiring_fF), of which 1.98 pF is vdd to vss (the vdd wells), 0.57 pF
 a side csp-fbp and 0.22 pF a side inp-fbp (Magic's metal-3 to metal-4 overlap inside the MIM
 units, in parallel with CF2 and CF1). Signal nodes: tail 0.60 pF (0.13 pF to vdd, 0.11 pF to
-ibias from MT1's drain strips beside its gates, 0.15 pF to inp/inn and 0.14 pF to n1p/n1n from
-the pair's tracks, 0.04 pF to vss from the clamp well; 0.79 pF before the pair's body moved to
-vdd); csp/csn 14 fF to vss each (0.2 pF when CF2's bottom plate was on csp); inp/inn 0.56 pF
-each (77 fF of it to vss, 24 fF to ibias: CF1's bottom plate over MT1's gates); n1p/n1n 0.32 pF
-each (0.10 pF between them); outp/outn 81 fF each; ibias 0.55 pF (0.24 pF to vdd, 0.11 pF to
-tail, 24 fF to each of inp/inn, 20 fF to each of fbp/fbn: CF2's bottom plates over MPB's gates,
-15 fF to each of outp/outn from M7's and M7w's drain strips).
+pbt from MT1's drain strips beside its gates, 0.15 pF to inp/inn and 0.14 pF to n1p/n1n from
+the pair's tracks, 0.04 pF to vss from the clamp well); pbt 0.32 pF (0.14 pF to vdd, 0.11 pF to
+tail, 23 fF to each of inp/inn: CF1's bottom plates over MT1's gate bar; 19 fF to vss; under
+1 fF to fbp/fbn, 0.01 fF to n1p/n1n and none to outp/outn); ibias 0.24 pF, 0.55 pF before RBT
+(0.10 pF to vdd, 1.2 fF to tail and 0.3 fF to each of inp/inn, 0.11 pF and 24 fF before; 19 fF
+to fbp: CF2's bottom plate over MPB's gates; 15 fF to each of outp/outn from M7's and M7w's
+drain strips; 0.7 fF to pbt across RBT); csp/csn 14 fF to vss each; inp/inn 0.56 pF each
+(77 fF of it to vss); n1p/n1n 0.32 pF each (0.10 pF between them); outp/outn 81 fF each.
 
 ### Results
 
-`signoff run signoff/tia.toml` (48 s on this machine), on the extracted layout:
+`signoff run signoff/tia.toml -j 3` (55 s on this machine), on the extracted layout:
 
 | check | result |
 |---|---|
 | drc | 0 errors (KLayout deck and Magic's full rules) |
-| lvs | match (85 devices and 13 ports) |
-| pex | capacitance extracted, 6.62 pF |
+| lvs | match (90 devices in the schematic, 84 after netgen merges parallel ones; 40 nets, 13 ports) |
+| pex | capacitance extracted, 6.61 pF |
 | verdict | SIGNOFF PASS |
 
-Row pm_dm (benches/tia_loop.sp): the TIA's differential loop phase margin with its own feedback
-network, each input fed from the LO-on quad (180 ohm and 30 fF to VS = vdd/3 - 40 mV), the loop
-broken at outp -> fbp, outn -> fbn by Tian's method, worst of the two modes; limit at least
-50 deg. Extracted layout (`signoff run signoff/tia.toml`) against the schematic (`signoff sim
-signoff/tia.toml tia_loop --corner C --schematic`), narrow / wide:
+Row pm_dm (benches/tia_loop.sp, whose ibias sink is now 40 uA, rbias's MN1 at 4 x IREF, as in
+the whole circuit; the earlier drawing's 115.0 to 119.5 deg were taken with a 10 uA sink, a
+quarter of the output stage's and the tail's current, and are not comparable): the TIA's differential loop phase margin with its own feedback network, each input
+fed from the LO-on quad (180 ohm and 30 fF to VS = vdd/3 - 40 mV), the loop broken at outp ->
+fbp, outn -> fbn by Tian's method, worst of the two modes; limit at least 50 deg. Extracted
+layout, `signoff run signoff/tia.toml -j 3`, narrow / wide with the crossover of the worse:
 
-| corner | extracted layout, deg | schematic, deg |
-|---|---|---|
-| tt (1.8 V, 27 C) | 115.4 (136.6 / 115.4) | 120.9 (137.3 / 120.9) |
-| ss_cold (1.62 V, -20 C) | 117.5 (129.6 / 117.5) | 123.4 (130.0 / 123.4) |
-| ss_hot (1.62 V, 85 C) | 119.5 (145.2 / 119.5) | 124.5 (147.1 / 124.5) |
-| ff_hot (1.98 V, 85 C) | 115.0 (142.9 / 115.0) | 119.8 (145.7 / 119.8) |
+| corner | pm_dm, deg | narrow / wide, deg | crossover (narrow) |
+|---|---|---|---|
+| tt (1.8 V, 27 C) | 90.0 | 90.0 / 99.6 | 84.8 MHz |
+| ss_cold (1.62 V, -20 C) | 89.0 | 89.0 / 96.2 | 98.1 MHz |
+| ss_hot (1.62 V, 85 C) | 93.9 | 93.9 / 103.5 | 67.2 MHz |
+| ff_hot (1.98 V, 85 C) | 91.6 | 91.6 / 102.0 | 74.5 MHz |
 
-The wiring lowers the crossover (wide, tt: 8.4 MHz against 10.9 MHz) and the margin by 0.4 to
-6 deg; the worst case is wide mode at every corner.
+The worst case is now narrow mode at every corner; every corner passes with 39 deg to spare.
 
 Whole circuit with the drawn TIA and the drawn quad: `signoff sim build/try/livmix.toml loop
---corner tt,ss_cold --out build/signoff/try_loop -j 3` (4 runs, 9 min on this machine, shared),
-where build/try/livmix.toml is signoff/livmix.toml with a second `[[cell]]` entry giving the tia
-its layout (parasitics "c"); the schematic column is the same command with `--schematic`. Each
-figure is the least of the two LO phases (pm_vcm and pm_vs: and of both modes), in deg,
-extracted / schematic:
+--corner tt,ss_cold,ff_hot -j 3 --out build/signoff/try_loop2` (6 runs, 8.7 min on this
+machine), where build/try/livmix.toml is signoff/livmix.toml with a second `[[cell]]` entry
+giving the tia its layout (parasitics "c"); the schematic column is the same command with
+`--schematic`. Each figure is the least of the two LO phases (pm_vcm and pm_vs: and of both
+modes), in deg, extracted / schematic:
 
 | run | pm_narrow | pm_wide | pm_cm_narrow | pm_cm_wide | pm_vcm | pm_vs |
 |---|---|---|---|---|---|---|
-| tt, -20 C | 62.9 / 72.4 | 67.9 / 76.6 | **44.8** / 66.4 | **47.0** / 64.2 | 83.1 / 80.4 | 62.2 / 62.1 |
-| tt, 85 C | 62.5 / 70.0 | 68.0 / 76.9 | 51.6 / 67.4 | 51.1 / 66.5 | 84.1 / 81.9 | 62.4 / 62.4 |
-| ss_cold, -20 C | 67.8 / 79.3 | 70.5 / 79.3 | **39.7** / 61.3 | **none** (a) / 60.0 | 83.6 / 80.8 | 64.8 / 64.8 |
-| ss_cold, 85 C | 66.2 / 75.7 | 70.3 / 79.8 | 51.3 / 67.2 | 53.0 / 66.3 | 84.1 / 81.8 | 64.9 / 64.8 |
+| tt, -20 C | 62.9 / 72.2 | 67.8 / 76.5 | 62.8 / 69.8 | **none** (a) / 66.5 | 91.1 / 81.7 | 62.1 / 62.1 |
+| tt, 85 C | 62.6 / 69.9 | 68.2 / 76.9 | 68.5 / 72.3 | 67.4 / 69.6 | 90.5 / 83.1 | 62.4 / 62.4 |
+| ss_cold, -20 C | 67.7 / 79.2 | 70.4 / 79.3 | 55.2 / 63.9 | **none** (a) / 61.7 | 89.1 / 82.5 | 64.8 / 64.8 |
+| ss_cold, 85 C | 66.2 / 75.7 | 70.4 / 79.9 | 67.1 / 71.8 | **none** (b) / 69.1 | 91.3 / 83.2 | 64.8 / 64.8 |
+| ff_hot, -20 C | 53.8 / 61.6 | 61.0 / 70.3 | 58.4 / 68.5 | **none** (a) / 65.8 | 89.4 / 81.7 | 58.8 / 58.7 |
+| ff_hot, 85 C | 56.0 / 61.5 | 62.9 / 71.0 | 63.4 / 70.2 | 63.1 / 67.8 | 89.3 / 83.2 | 59.3 / 59.3 |
 
-(a) lo0 65.8 deg; at lo90 the loop's unwrapped phase rises above +180 deg near 7.5 MHz (a
-resonance), and livmix_meas reads no margin. **Bold** misses the 50 deg limit.
+(a) At lo0 the wide common-mode loop reads 77.2 (tt -20 C), 74.4 (ss_cold -20 C) and 76.3 deg
+(ff_hot -20 C); at lo90 the loop gain's phase rises by about 250 deg around 1.2 MHz, well
+below its crossover (6 to 10 MHz), and livmix_meas reads no margin (the unwrapped phase ends
+above +180 deg). (b) lo0 77.1 deg; at lo90 the phase steps by 177 deg between two sweep points
+near 1.2 MHz. **none**: no margin readable; doc/failures.md.
 
-The drawn TIA costs the common-mode loops 13 to 22 deg (doc/failures.md): the wiring that
-couples the CMFB loop's nodes into ibias (the gates of MT1, M7/M8 and M7w/M8w, behind a 40 uA
-diode) and into vb3 (the loads' gates). The larger parts are inside the devices (MT1's drain
-strips beside its gates, 0.11 pF; M7's and M7w's drain strips; M3/M4's strips to vb3), which
-the layout cannot shorten without other devices; of the wiring parts, CF1's bottom plate over
-MT1's gates (ibias to inp/inn) is worth 3.1 / 1.9 deg (narrow / wide, tt -20 C), and CF2's
-bottom plates over MPB's gates and the vb3 and cmi jogs side by side above the loads were not
-separated. pm_cm_wide stays under 55 deg with this floorplan.
+RBT and the doubled M3d/M4d take back what the drawing cost the common-mode loops in narrow
+mode (tt -20 C: 44.8 deg in the earlier drawing, 62.8 now; ss_cold -20 C: 39.7, now 55.2): the
+tail's coupling through MT1's drain strips (0.11 pF) now lands on pbt, behind 20 kohm, and no
+longer on the output stage's gates. Every differential and every readable common-mode figure
+meets 50 deg. In wide mode at lo90 and -20 C (and at ss_cold 85 C), though, the circuit with
+the CMFB loop cut shows a right-half-plane pole pair near 1.2 MHz, which the bench's reading of
+Tian's loop gain cannot turn into a margin; the schematic does not show it. pm_vcm and pm_vs,
+whose breaks leave the CMFB loop closed, read cleanly at every run (89 to 91 and 59 to 65 deg),
+so the closed circuit itself shows no sign of instability there, but pm_cm_wide is not
+demonstrated at four of the six runs.
 
 Magic extracts the metal-3 to metal-4 overlap inside every MIM capacitor as wiring (0.093 fF/um2,
 about 4.6 % of the MIM's capacitance: fbp-csp 0.57 pF, fbp-inp 0.22 pF a side), on top of the
