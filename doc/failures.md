@@ -214,11 +214,18 @@ that showed it; figures are from schematic simulations unless a line says otherw
   phase around 1.2 MHz, below its 6 to 10 MHz crossover, with no dip in magnitude: the circuit
   with the CMFB cut has a right-half-plane pole pair there (the VCM driver's loop against the
   TIA's input common mode with cmi held), as the schematic's note on M3d/M4d describes for the
-  first cut; the drawn cell's parasitics still put it there with the doubled M3d/M4d. The
+  first cut; the drawn cell's parasitics still put it there with the doubled M3d/M4d. Reruns of
+  the tt -20 C deck in plain ngspice with groups of the TIA's extracted capacitors removed
+  (common-mode margin wide / narrow): pbt's (0.32 pF) removed 80.6 / 87.5 deg, tail's removed
+  75.6 / 81.0, all of the TIA's removed 67.5 / 75.0; all three read cleanly. The cause is thus
+  the capacitance on MT1's gate line behind RBT, most likely the 0.11 pF to tail (MT1's drain
+  strips beside its gates, common to both groups): with the gate now behind 20 kohm, that
+  drain-to-gate coupling is no longer held by the diode MPref. The
   readable figures all meet 50 deg (narrow common mode 55.2 to 68.5 deg, up from 39.7 to 51.6
   in the earlier drawing; wide at lo0 74 to 77 deg), and pm_vcm and pm_vs, broken elsewhere with
-  the CMFB closed, read 89 to 91 and 59 to 65 deg. Fix: not made (open). It needs the parasitic
-  that moves the pole pair to be found (plain-ngspice reruns of the tt -20 C wide lo90 deck with
-  groups of extracted capacitors removed, as for the earlier common-mode loss) and then either
-  the layout or the circuit mended; a margin read from the closed loop (e.g. a step at cmi or
-  the startup bench) would show whether the closed circuit rings.
+  the CMFB closed, read 89 to 91 and 59 to 65 deg. Fix: not made (open). The tail-to-pbt
+  coupling is inside MT1's drawing (its metal-1 and li drain strips run the length of every
+  gate, its metal-2 drain rails cross them); the remedies are to draw MT1 with less of it (drain
+  rails off the gates, narrower strips) or, in the circuit, a capacitor from pbt to vdd that
+  holds the gate line against it; which capacitor of pbt matters was not split further, and a
+  closed-loop check (a step at cmi, the startup bench) was not run.

@@ -103,7 +103,9 @@ did not move):
   says. MT1's gate line pbt is the metal-1 bar along the tops of its five units, as before, now
   cut from ibias: RBT's bottom pad drops 2 um straight onto it, and its top pad reaches the
   ibias trunk (metal 3, x -9.6 um) by 8.6 um of metal 2. pbt does not leave the bias well's
-  area: no wire of it runs near outp/outn, n1p/n1n or the pair's inp/inn straps.
+  area: no wire of it runs near outp/outn, n1p/n1n or the pair's inp/inn straps; the bar itself
+  still lies under CF1's bottom plates (inp and inn, 23 fF to each, balanced), as MT1's gates
+  always have.
 - M3d/M4d: the two rows of single fingers became two rows of two-finger units (W 2 L 4 a
   finger, the drain on the shared middle strip, the sources on the outer ones), `A B` / `B A`
   as before, so each side has four fingers of each; they fit in the rows' old span, inside the
@@ -239,7 +241,10 @@ the CMFB loop cut shows a right-half-plane pole pair near 1.2 MHz, which the ben
 Tian's loop gain cannot turn into a margin; the schematic does not show it. pm_vcm and pm_vs,
 whose breaks leave the CMFB loop closed, read cleanly at every run (89 to 91 and 59 to 65 deg),
 so the closed circuit itself shows no sign of instability there, but pm_cm_wide is not
-demonstrated at four of the six runs.
+demonstrated at four of the six runs. The pole pair comes with pbt's wiring: the tt -20 C deck
+rerun with pbt's extracted capacitors removed reads 80.6 / 87.5 deg (wide / narrow), with
+tail's removed 75.6 / 81.0, with all of the TIA's removed 67.5 / 75.0; the part common to the
+first two is pbt to tail, 0.11 pF from MT1's drain strips beside its gates (doc/failures.md).
 
 Magic extracts the metal-3 to metal-4 overlap inside every MIM capacitor as wiring (0.093 fF/um2,
 about 4.6 % of the MIM's capacitance: fbp-csp 0.57 pF, fbp-inp 0.22 pF a side), on top of the
