@@ -229,3 +229,10 @@ that showed it; figures are from schematic simulations unless a line says otherw
   rails off the gates, narrower strips) or, in the circuit, a capacitor from pbt to vdd that
   holds the gate line against it; which capacitor of pbt matters was not split further, and a
   closed-loop check (a step at cmi, the startup bench) was not run.
+- **A bypass on pbt, tried on the extraction only** (dev runs of the loop deck on the merged
+  extraction of the drawn TIA, with an element added to its netlist; not built): an ideal 10 pF
+  from pbt to vdd reads tt -20 C (69.6 deg wide) but not ss_cold -20 C; 30 pF reads both (wide
+  74.5 / 69.0 deg, narrow 76.7 / 70.9 at tt / ss_cold -20 C). A pfet_01v8_lvt capacitor of
+  3600 um2 (W 600 L 6, S, D and body at vdd) in its place reads tt (72.6 deg) but not ss_cold
+  -20 C wide, and ff_hot -20 C narrow differential falls to 51.1 deg. Open: the wide CMFB row stays
+  in signoff/pending with these three attempts.
