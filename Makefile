@@ -45,7 +45,7 @@ test:
 
 # The whole-circuit transient at tt: prints the conversion gain and writes build/demo/demo_if.png
 # (doc/demo_if.png is the committed picture and is not overwritten).
-demo: netlists
+demo: netlists layout extract
 	signoff sim signoff/livmix.toml conv_narrow --corner tt --samples 0
 	@mkdir -p build/demo
 	$(PYTHON) tools/plot_if.py build/signoff/livmix.sim.conv_narrow/spec/conv_narrow/tt build/demo/demo_if.png

@@ -65,9 +65,11 @@ Limits not yet met, and every part not yet built, are listed in signoff/pending 
 The project needs `signoff` (the sign-off command of this workplace; `signoff help`), with
 ngspice, xschem and the sky130A kit under $PDK_ROOT. `signoff run signoff/livmix.toml` runs
 every bench at every corner (tt; ss 1.62 V at -20 and 85 C; ff 1.98 V 85 C), the mismatch
-samples, the planted faults and the lock check, and ends with one verdict line. Only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+samples, the planted faults and the lock check, and ends with one verdict line;
+`signoff run signoff/quad.toml` and `signoff run signoff/tia.toml` judge each drawn block alone
+(zero DRC errors, an LVS match, one row on its extracted netlist, and the layout fault). `make
+check` runs all three, the whole circuit last. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending.
 
 ## Use
 
@@ -75,13 +77,16 @@ Two commands do all the set-up on a fresh machine with the tools above:
 
     make demo    # whole-circuit transient at tt, narrow mode: prints the conversion gain,
                  # writes build/demo/demo_if.png (the IF output)
-    make check   # what CI runs (.ci/run): netlists, the measurement tests, signoff run
+    make check   # what CI runs (.ci/run): netlists, layouts, the TIA's merged extraction,
+                 # the measurement tests, signoff run of quad, tia and livmix
 
 doc/demo_if.png is the committed picture of the IF output: conv_narrow at tt on the circuit of
 commit a2a0954 (schematic), CG 17.36 dB as its title says, plotted by tools/plot_if.py.
 `make demo` writes its own plot to build/demo/demo_if.png and leaves the committed one alone.
 
-Other targets: `make netlists` (xschem netlists of the leaves into build/xschem/), `make test`
+Other targets: `make netlists` (xschem netlists of the leaves into build/xschem/), `make layout`
+(build/layout/quad.gds and tia.gds from layout/*.tcl, Magic in batch), `make extract` (the
+TIA's extraction with its fingers merged back into its devices, tools/merge_fingers.py), `make test`
 (pytest of livmix_meas), `make sweep` (the kappa sweep, recorded in doc/kappa_sweep_results.md
 and doc/kappa_sweep.png; not in CI), `make corners` (each block's shortest bench at eight crossed
 corners, doc/corners.md; not in CI). One bench at one corner while designing:
@@ -92,12 +97,14 @@ corners, doc/corners.md; not in CI). One bench at one corner while designing:
 | path | what |
 |---|---|
 | xschem/*.sch | the four leaf schematics, sizes with their reasons beside the devices |
+| layout/ | the quad's and the TIA's layout scripts (Magic, the kit's device generators, explicit placement and wires); doc/layout.md describes them, doc/layout_quad.png and doc/layout_tia.png show them (tools/plot_layout.py) |
 | netlist/ | the levels above the leaves and the baluns |
 | benches/ | plain ngspice decks, one a bench, and their harness |
-| livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling, kappa penalty), with tests in tests/unit |
+| livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling with absolute windows, kappa penalty, mode-switch recovery), with tests in tests/unit |
+| tools/ | bench CPU times, the IF plot, the layout plot, the finger merge of the TIA's extraction (tested in tests/unit) |
 | doc/measurements.md | the definition of every figure, and what each bench runs and prints |
 | doc/corners.md | the crossed corners: each block's shortest bench, figures against the limits |
-| signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), pending |
-| tests/faults/ | planted circuit faults (patches applied by signoff to a copy) |
-| sweep/ | the kappa sweep and two-tone (make sweep), the crossed corners (make corners) |
+| signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), quad.toml and tia.toml (the drawn blocks alone), pending |
+| tests/faults/ | planted faults (patches applied by signoff to a copy): replica_length_slip (rbias), quad_length_slip (the quad's schematic), quad_finger_swap (the quad's layout script) |
+| sweep/ | the kappa sweep and two-tone (make sweep), the crossed corners (make corners), the forced high start (sweep/forced.toml) and loop and start-up under mismatch at ff_hot (sweep/mismatch_ff.toml) |
 | doc/ | design review, failures, kappa note, plots |
