@@ -184,7 +184,10 @@ assumptions (first-order device constants, res_high_po +/-15 %):
      - No change to the integrator's input; shown by runs. The systematic part was real and
        larger than estimated once matched devices were drawn as nf fingers (W2 below: 171 mV);
        with them as separate unit instances the DC error is the copy mismatch alone. Loop and
-       startup at ff 1.98 V, 8 mismatch samples, 85 and -20 C: see the fifth round's T2 run.
+       startup at ff_hot, 8 mismatch samples, -20 and 85 C (`signoff sim
+       sweep/mismatch_ff.toml loop startup --corner ff_hot --samples 8`, commit fdad2af's
+       circuit, schematic TIA and extracted quad): differential margin 61.0 deg or more, wide
+       CMFB margin 56.6 deg or more, start-up 0.57 us or less with every absolute window met.
      - mismatch rows at tt (cg_narrow_mismatch, nf_narrow_mismatch); startup's absolute window
        |TCM - vref| <= 100 mV at every corner
    * - T3
