@@ -377,8 +377,9 @@ Rows pm_narrow, pm_wide, pm_cm_narrow, pm_cm_wide; project rows pm_vcm, pm_vs.
    as real and imaginary parts).
 4. Post: benches/loop_post.sh runs livmix_meas loop for each figure: pm_dm_narrow_deg,
    pm_dm_wide_deg, pm_cm_narrow_deg and pm_cm_wide_deg over the two phases of their mode,
-   pm_vcm_deg and pm_vs_deg over both modes and phases (section 7). Every figure is attempted;
-   the step fails if any of them could not be measured.
+   pm_vcm_deg and pm_vs_deg over both modes and phases (section 7). Every figure is attempted
+   and printed on its own; one that cannot be measured is left out with its reason, and signoff
+   fails its row for the missing value. The step fails if no figure could be measured.
 
 ### 13.6 startup
 
