@@ -26,37 +26,56 @@ transformers, outside the drawn core). The plan, its review and the design notes
 
 ## Results
 
-Every figure below names the run that made it. "Schematic" means the xschem leaves with
-junction areas and estimated wire loads (Cw_*), simulated in ngspice with the kit's models; no
-block is drawn yet, so no figure is extracted, and the model is not built yet.
+Every figure below names the run that made it. "Extracted" means the drawn quad and TIA as
+Magic extracts them (capacitance only; the TIA's fingers merged back into its devices by
+tools/merge_fingers.py), with rbias and buf as xschem schematics with junction areas and
+estimated wire loads, all simulated in ngspice with the kit's models (Gear integration).
+signoff's table labels such a run "met on the schematic" because rbias and buf are schematics.
 
-All figures: `.ci/run` on a clean clone of commit a2a0954 (signoff run of signoff/livmix.toml),
-schematic; worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V,
-85 C) and ff_hot (1.98 V, 85 C), and for the loop and startup rows at -20 and 85 C at each.
+Whole circuit: `.ci/run` on a clean clone of commit 9f2c5dd (signoff run of
+signoff/livmix.toml, extracted quad and TIA); worst over the corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), and for the loop and startup
+rows at -20 and 85 C at each. That run's loop post stopped at the first unreadable margin and so
+gave signoff no loop figures at -20 C; the loop figures below are from those runs' post logs,
+which print every margin that could be read (benches/loop_post.sh now hands each to signoff on
+its own), and from its 85 C runs.
 
-| row | limit | worst (corner) | range over corners | bench |
+| row | limit | worst (corner) | range | bench |
 |---|---|---|---|---|
-| narrow conversion gain, 1 MHz IF | >= 12 dB | 13.99 dB (ff_hot) | 13.99 to 19.28 dB; 17.36 dB at tt | conv_narrow |
-| same, 8 mismatch samples at tt | >= 12 dB | 17.41 dB | 17.41 to 17.80 dB in 6 samples; samples 5 and 7 unsettled, no figure (pending) | conv_narrow |
-| wide IF -3 dB bandwidth | >= 8 MHz (12 stretch) | 12.76 MHz (ss_hot) | 12.76 to 21.53 MHz; 16.62 MHz at tt | bw_wide |
-| narrow SSB noise figure, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 19.00 dB (ff_hot) | 15.40 to 19.00 dB; 16.75 dB at tt | noise_narrow |
-| same, 8 mismatch samples at tt | <= 28 dB | 17.50 dB | 16.86 to 17.50 dB in 6 samples; samples 5 and 7 no figure (pending) | noise_narrow |
-| TIA differential loop PM, narrow / wide | >= 50 deg | 60.2 / 60.5 deg (ff_hot, -20 C) | 60.2 to 79.1 / 60.5 to 77.0 deg | loop |
-| TIA CMFB loop PM, narrow / wide | >= 50 deg | 84.5 / 73.9 deg (ss_cold, -20 C) | 84.5 to 91.3 / 73.9 to 83.8 deg | loop |
-| power, wide mode, tt | <= 3.0 mW | 2.51 mW | 2.19 to 2.82 mW over corners (not a row) | conv_wide |
-| whole-circuit downconversion, narrow, tt | >= 12 dB | 17.36 dB | | conv_narrow |
-| whole-circuit downconversion, wide | >= 6 dB | 8.95 dB (ff_hot) | 8.95 to 14.77 dB; 12.57 dB at tt | conv_wide |
-| start-up settling (both modes) | <= 10 us | 2.27 us (ss_cold, 85 C) | 1.58 to 2.27 us | startup |
-| project: replica's kappa^2/gds penalty | <= 0.5 dB | 0.114 dB (ss_cold) | 0.002 to 0.114 dB | kappa |
-| project: VCM shift, LO on against off | <= 10 mV | 2.51 mV (ss_hot) | 1.00 to 2.51 mV | conv_wide |
-| project: VCM driver loop PM | >= 50 deg | 78.6 deg (ss_cold, -20 C) | 78.6 to 83.0 deg | loop |
-| project: VS copy loop PM | >= 50 deg | 61.0 deg (ff_hot, -20 C) | 61.0 to 66.3 deg | loop |
+| narrow conversion gain, 1 MHz IF | >= 12 dB | 16.11 dB (ff_hot) | 16.11 to 19.74 dB; 18.32 dB at tt | conv_narrow |
+| same, 8 mismatch samples at tt | >= 12 dB | 17.70 dB (sample 8) | 17.70 to 19.00 dB, all eight settled | conv_narrow |
+| wide IF -3 dB bandwidth | >= 8 MHz (12 stretch) | 11.60 MHz (ss_hot) | 11.60 to 19.45 MHz; the stretch is missed at ss_hot | bw_wide |
+| narrow SSB noise figure, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.60 dB (ss_hot) | 14.58 to 17.60 dB | noise_narrow |
+| same, 8 mismatch samples at tt | <= 28 dB | 16.94 dB (sample 3) | 15.98 to 16.94 dB | noise_narrow |
+| TIA differential loop PM, narrow / wide | >= 50 deg | 53.9 / 61.1 deg (ff_hot, -20 C) | | loop |
+| TIA CMFB loop PM, narrow | >= 50 deg | 55.5 deg (ss_cold, -20 C) | | loop |
+| TIA CMFB loop PM, wide | >= 50 deg | **no figure at tt, ss_cold and ff_hot, -20 C** (a right-half-plane pole pair with the CMFB cut, LO phase 90 deg; pending); 62.9 deg where read | | loop |
+| power, wide mode, tt | <= 3.0 mW | 2.17 mW | 1.87 to 2.50 mW over corners (not a row) | conv_wide |
+| whole-circuit downconversion, narrow, tt | >= 12 dB | 18.32 dB | | conv_narrow |
+| whole-circuit downconversion, wide | >= 6 dB | 11.12 dB (ff_hot) | 11.12 to 15.32 dB | conv_wide |
+| start-up settling (both modes) | <= 10 us | **wrong state at ss 1.62 V -20 C, wide** (VCM 0.19 V; pending); 1.78 us elsewhere | 0.92 to 1.78 us | startup |
+| project: replica's kappa^2/gds penalty | <= 0.5 dB | 0.095 dB (ff_hot) | 0.0004 to 0.095 dB | kappa |
+| project: VCM shift, LO on against off | <= 10 mV | 1.15 mV (ff_hot) | 0.77 to 1.15 mV | conv_wide |
+| project: VCM driver / VS copy loop PM | >= 50 deg | 89.3 / 58.8 deg (ff_hot, -20 C) | | loop |
+| project: mode-switch recovery (both directions) | <= 0.75 us | 0.57 us (tt and ff_hot, wide to narrow) | 0.42 to 0.57 us | mode_switch |
 | narrow IIP3 (model) | >= -12 dBm | not built yet (pending) | | iip3 |
 | model gain against transistors | <= 1 dB | not built yet (pending) | | model |
 
-The planted circuit fault (tests/faults/quad_length_slip.patch) was caught by func_narrow_tt in
-the same run. The kappa analysis of the quad device is in doc/kappa.md (make sweep, schematic
-models).
+Each drawn block alone, same run: signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
+rejection of the extracted quad 89.7 dB or more against 60 dB, the layout fault
+quad_finger_swap and the schematic fault quad_length_slip both caught by LVS); signoff/tia.toml
+SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 89.0 deg or more against 50).
+The layouts are shown in doc/layout_quad.png and doc/layout_tia.png and described in
+doc/layout.md. On the schematic TIA (no wire loads) every row above is met, the CMFB margins
+61.7 deg and more and start-up 1.76 us at worst (`signoff sim signoff/livmix.toml loop startup`
+at the four corners on commit fea2784's circuit without the TIA's layout key); the drawn TIA's
+wiring costs the CMFB loop its wide margin and the ss -20 C wide start-up (doc/failures.md,
+layout). The crossed corners (make corners, schematic TIA) are in doc/corners.md; the kappa
+analysis of the quad device in doc/kappa.md.
+
+The whole-circuit runs took 4 to 9 min each on one thread with the extracted TIA (its 650
+capacitors), against the 3 min budget, and the whole circuit's spec check 47 min on 8 cores
+(partly shared with other runs) against the 20 min budget (tools/bench_times.py on that run).
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 
