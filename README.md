@@ -32,13 +32,11 @@ tools/merge_fingers.py), with rbias and buf as xschem schematics with junction a
 estimated wire loads, all simulated in ngspice with the kit's models (Gear integration).
 signoff's table labels such a run "met on the schematic" because rbias and buf are schematics.
 
-Whole circuit: `.ci/run` on a clean clone of commit 9f2c5dd (signoff run of
-signoff/livmix.toml, extracted quad and TIA); worst over the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), and for the loop and startup
-rows at -20 and 85 C at each. That run's loop post stopped at the first unreadable margin and so
-gave signoff no loop figures at -20 C; the loop figures below are from those runs' post logs,
-which print every margin that could be read (benches/loop_post.sh now hands each to signoff on
-its own), and from its 85 C runs.
+Whole circuit: `.ci/run` on a clean clone of commit b99f5ec (signoff run of
+signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF OPEN, 51 min); worst over the
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
+85 C), and for the loop and startup rows at -20 and 85 C at each. An earlier clean-clone run of
+9f2c5dd (the same circuit) gave the same figures.
 
 | row | limit | worst (corner) | range | bench |
 |---|---|---|---|---|
@@ -61,7 +59,7 @@ its own), and from its 85 C runs.
 | narrow IIP3 (model) | >= -12 dBm | not built yet (pending) | | iip3 |
 | model gain against transistors | <= 1 dB | not built yet (pending) | | model |
 
-Each drawn block alone, same run: signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
+Each drawn block alone, same run (b99f5ec): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
 rejection of the extracted quad 89.7 dB or more against 60 dB, the layout fault
 quad_finger_swap and the schematic fault quad_length_slip both caught by LVS); signoff/tia.toml
 SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 89.0 deg or more against 50).
