@@ -72,8 +72,8 @@ layout). The crossed corners (make corners, schematic TIA) are in doc/corners.md
 analysis of the quad device in doc/kappa.md.
 
 The whole-circuit runs took 4 to 9 min each on one thread with the extracted TIA (its 650
-capacitors), against the 3 min budget, and the whole circuit's spec check 47 min on 8 cores
-(partly shared with other runs) against the 20 min budget (tools/bench_times.py on that run).
+capacitors), against the 3 min budget, and the whole .ci/run 51 min on 8 cores (the whole
+circuit's spec check 43 min) against the 20 min budget (tools/bench_times.py on that run).
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 
