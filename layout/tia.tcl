@@ -730,6 +730,51 @@ v2 -9.6 [rtop xrbt]
 hw metal4 -3.2 3.2 99.2 0.15
 hw metal4 -3.2 3.2 99.9 0.15
 
+# MCB (pbt's bypass, pfet_01v8_lvt in accumulation: gate vdd, channel and well pbt): two mirror
+# halves above CF2's top row, clear of every capacitor plate (a well under CF2's bottom plates,
+# fbp, coupled 64 fF of each output into pbt, which the CM loop does not tolerate). Each half is
+# three devices of 6 fingers of 22/8 in a well of its own (pbt), tapped by strips above, between
+# and below them and a column at each end, so that every point of the channel is within 13 um of
+# a tap (the accumulation charge comes from the well). Each device's strips are joined by a
+# metal-1 bar across its middle to the end columns. pbt comes up from MT1's gate bar on metal 1
+# at x 74.5 under a metal-2 shield on vdd (tapped from the well ring at 170), which also feeds
+# the gates (metal-1 bars top and bottom) through a metal-2 line at 268.
+foreach {s side} {-1 p 1 n} {
+    set xc [expr {$s * 45.0}]
+    foreach r {a b c} y {283.8 310.8 337.8} { mos xmcb${side}_$r pfet_01v8_lvt 22 8 6 $xc $y }
+    set xl [expr {[sx xmcb${side}_a 0] - 1.25}]
+    set xr [expr {[sx xmcb${side}_a 6] + 0.75}]
+    foreach x [list $xl $xr] { tap nsd nsc $x 270.4 [expr {$x + 0.5}] 351.5 }
+    foreach y {270.4 297.05 324.05 351.0} { tap nsd nsc $xl $y [expr {$xr + 0.5}] [expr {$y + 0.5}] }
+    rect nwell [expr {$xl - 0.2}] 270.0 [expr {$xr + 0.7}] 351.9
+    foreach n [list xmcb${side}_a xmcb${side}_b xmcb${side}_c] {
+        hw metal1 $xl [expr {$xr + 0.5}] [par $n 1] 0.15
+        gbar $n t
+        gbar $n b
+        foreach y [list [gtop $n] [gbot $n]] { v1h $xc $y }
+    }
+    set xp [expr {$s * 74.5}]
+    # gates: metal 2 down the middle, to the shield at 268
+    vw metal2 $xc 267.85 [expr {[gtop xmcb${side}_c] + 0.25}] 0.15
+    hw metal2 $xc [expr {$s * 75.1}] 268.0 0.15
+    # pbt: MT1's gate bar, metal 2 out past the well ring, metal 1 up to the lower bar
+    v1h [expr {$s * 57.3}] [gtop xmt1_0]
+    hw metal2 [expr {$s * 57.1}] [expr {$s * 73.2}] [gtop xmt1_0] 0.15
+    v1h [expr {$s * 73.0}] [gtop xmt1_0]
+    hw metal1 [expr {$s * 72.87}] [expr {$xp + 0.15 * $s}] [gtop xmt1_0] 0.15
+    vw metal1 $xp [expr {[gtop xmt1_0] - 0.15}] [expr {[par xmcb${side}_a 1] + 0.15}] 0.15
+    hw metal1 [expr {$xr + 0.5}] $xp [par xmcb${side}_a 1] 0.15
+    # the shield (vdd) over it and metal-1 guards (vdd) beside it, tapped from the well ring:
+    # even 4.8 fF from each output (CF's bottom plates) into pbt costs the wide CM loop its margin
+    vw metal2 $xp 140.0 268.15 1.3
+    foreach xg [list [expr {$xp - 1.05}] [expr {$xp + 1.05}]] {
+        vw metal1 $xg 140.0 266.0 0.15
+        foreach y {145.0 170.0 200.0 230.0 260.0} { v1v $xg $y }
+    }
+    hw metal2 $xc [expr {$s * 75.8}] 267.8 1.2
+    v1v [expr {$s * 71.38}] 170.0
+    hw metal2 [expr {$s * 71.15}] $xp 170.0 0.15
+}
 
 # ---- Resistor bank (res_high_po 0.35 um, segments in series) under the loads ------------------
 # 38 segments at a 1.6 um pitch, x = -29.6 .. 29.6: RA2 (n1p-n1c), RK1 (vdd-vk), RQ (two and
