@@ -16,7 +16,7 @@ x1 rfp rfn lop lon ifp ifn iref mode vdd 0 livmix
 xload ifp ifn if_load
 
 .save v(ifp) v(ifn)
-.tran 15p 1.8u 0 15p
+.tran 25p 1.8u 0 25p
 .control
 run
 let ifp = v(ifp)

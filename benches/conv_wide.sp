@@ -18,7 +18,7 @@ xload ifp ifn if_load
 .control
 op
 let vcm_off = v(x1.xopen.vcm)
-tran 15p 1.8u 0 15p
+tran 25p 1.8u 0 25p
 meas tran ivdd avg i(vdd) from=0.8u to=1.8u
 meas tran vcm_on avg v(x1.xopen.vcm) from=0.8u to=1.8u
 let power_mw = -ivdd * v(vdd)[0] * 1e3

@@ -25,7 +25,7 @@ xkn kdn kg ks kb sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=
 
 .save v(x1.xopen.xcore.s_p) v(x1.xopen.xcore.s_n) v(x1.xopen.vg) v(x1.xopen.vcm) i(vkdp) i(vkdn) v(kg)
 .control
-tran 15p 0.6u 0 15p
+tran 25p 0.6u 0 25p
 let vsm = (v(x1.xopen.xcore.s_p) + v(x1.xopen.xcore.s_n)) / 2
 meas tran vs_on avg vsm from=0.5u to=0.6u
 meas tran vcm_on avg v(x1.xopen.vcm) from=0.5u to=0.6u
@@ -43,7 +43,7 @@ alter vkdp dc = $&vdp
 alter vkdn dc = $&vdn
 let gstart = vs_on + 0.3
 let gstop = vs_on + 1.1
-dc vkg $&gstart $&gstop 2m
+dc vkg $&gstart $&gstop 5m
 let vgs = v(kg) - tran1.vs_on
 let gds = (-i(vkdp) + i(vkdn)) / 2m
 set wr_singlescale

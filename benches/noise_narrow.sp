@@ -26,7 +26,7 @@ xload ifp ifn if_load
 
 .save v(ifp) v(ifn) v(d_p) v(d_n)
 .control
-tran 15p 1.8u 0 15p
+tran 25p 1.8u 0 25p
 let ifp = v(ifp)
 let ifn = v(ifn)
 set wr_singlescale

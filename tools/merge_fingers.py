@@ -11,8 +11,15 @@ in either order) whose schematic device is one multi-finger device are merged ba
 
 The kit bins a device with nf fingers by its total width, so only fingers whose schematic
 device has nf > 1 with the same total are merged (a schematic of several single-finger
-instances stays as single fingers: merging them would move their bin). Every other element,
-capacitors included, is copied unchanged. Usage:
+instances stays as single fingers: merging them would move their bin).
+
+Dummies that carry no current and load no other net are left out, as LVS leaves them out:
+a device whose four terminals are one net, and a device whose drain, gate and source are one
+net that no other device, resistor or port touches (a floating dummy at a row's end), with the
+capacitors to that floating net (each couples its other net in series through the floating
+node only). Each such device costs a whole-circuit transient as much as a working one (the
+drawn TIA: 26 of its 103 MOSFETs, a fifth of the run time). Every other element is copied
+unchanged. Usage:
 
     merge_fingers.py EXTRACTED.spice SCHEMATIC.spice OUT.spice
 
@@ -65,12 +72,44 @@ def schematic_devices(path):
     return found
 
 
+def idle_dummies(lines):
+    """Names of the dummies to leave out, and the floating nets they leave (see the module text)."""
+    ports, users, mos = set(), collections.defaultdict(set), []
+    for line in lines:
+        t = line.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt":
+            ports.update(t[2:])
+            continue
+        m = MOS.match(line.strip())
+        if m:
+            mos.append(m.groups()[:5])
+            for n in m.groups()[1:5]:
+                users[n].add(m.group(1))
+        elif t[0][0] in "XxRr":
+            for n in t[1:3]:
+                users[n].add(t[0])
+    drop, floating = set(), set()
+    for name, d, g, src, b in mos:
+        if d == g == src == b:
+            drop.add(name)
+        elif d == g == src and d not in ports and users[d] == {name}:
+            drop.add(name)
+            floating.add(d)
+    return drop, floating
+
+
 def merge(lines, multi):
     """Merged netlist lines from the extraction's lines and the schematic's multi-finger devices."""
+    drop, floating = idle_dummies(lines)
     groups = collections.OrderedDict()
     out = []
     for line in lines:
         s = line.rstrip("\n")
+        t = s.split()
+        if t and (t[0] in drop or (t[0][0] in "Cc" and len(t) > 2 and (t[1] in floating or t[2] in floating))):
+            continue
         m = MOS.match(s.strip())
         if not m:
             out.append(s)

@@ -65,3 +65,26 @@ def test_garbled_device_fails(tmp_path):
 def test_no_mosfet_fails(tmp_path):
     rc, _ = run(tmp_path, extracted="* nothing\n.subckt t a\nC0 a 0 1f\n.ends\n")
     assert rc == 1
+
+
+DUMMIES = """.subckt t a b
+X0 a g a vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=4 l=0.5
+X1 t t t t sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=4 l=0.5
+X2 t t t vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=4 l=0.5
+X3 f f f vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=1
+X4 b b b vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=1
+X5 h h h vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=1
+R0 h a 10
+C0 f a 2f
+C1 t vss 3f
+.ends
+"""
+
+
+def test_idle_dummies_are_left_out_and_the_others_kept(tmp_path):
+    rc, out = run(tmp_path, extracted=DUMMIES)
+    assert rc == 0
+    names = [ln.split()[0] for ln in out.splitlines() if ln[:1] in "XRC"]
+    # X1: one net on all four terminals; X3: floating (only a capacitor on f), with C0 to it.
+    # X2 (bulk on vdd: its junctions load t), X4 (on a port) and X5 (its net has a resistor) stay.
+    assert names == ["X0", "X2", "X4", "X5", "R0", "C1"]

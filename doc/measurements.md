@@ -238,7 +238,7 @@ against the LO-on source voltage. The measurement:
    0.5 to 0.6 us, the quad's LO-on source voltage VS (the mean of s_p and s_n), its body VCM,
    and the replica's VG.
 2. One finger of the quad device (nfet_01v8_lvt, W = 2 um, L = 0.15 um), source at that VS and
-   body at that VCM, is swept in VGS from 0.3 to 1.1 V in 2 mV steps; gds is the difference of
+   body at that VCM, is swept in VGS from 0.3 to 1.1 V in 5 mV steps; gds is the difference of
    its drain currents at VDS = +1 mV and -1 mV over 2 mV. The optimum is per finger, so it holds
    for the whole quad.
 3. kappa is the numerical derivative of gds (second-order central differences, one-sided at the
@@ -277,7 +277,7 @@ absolute difference of the two conversion gains (section 2).
 With RF and LO on (the RF tone 10 MHz above the LO, 2 mV EMF, so that one IF period is
 0.1 us), the mode pad steps at t_e = 0.8 us with a 2 ns edge: narrow to wide (up = 1) or wide
 to narrow (up = 0), each direction its own run starting from the DC operating point of the
-mode it leaves; the record runs to 1.8 us at steps of at most 15 ps. Over a sliding window of
+mode it leaves; the record runs to 1.8 us at steps of at most 25 ps. Over a sliding window of
 one IF period T ending at t (every T/20), the IF amplitude A(t) is the fit of DC and the IF
 tone to ifp - ifn, and the output common mode C(t) the mean of (ifp + ifn)/2. The settled
 values (A_s, C_s) are those of the last window of the record; a window is inside when
@@ -303,13 +303,19 @@ netlist/balun.spice and benches/harness.spice (section 1), writes its vectors wi
 signoff then runs the bench's post command (signoff/livmix.toml), which prints the figures as
 `name = number`.
 
+The whole-circuit transients step at most 25 ps (16 points in an LO period; Gear integration,
+[spice] options in signoff/livmix.toml). Its local-error control takes steps of 25 to 40 ps
+there anyway: at tt, on the extracted TIA, the narrow conversion gain read 18.315 dB at 15 ps,
+18.352 dB at 25 ps and 18.638 dB at 40 ps, in 334, 226 and 216 s (three decks run at once,
+from the run folder of a `signoff sim` of conv_narrow at tt).
+
 ### 13.1 conv_narrow
 
 Rows cg_narrow, cg_narrow_mismatch, func_narrow_tt.
 
 1. The whole circuit (`livmix`), narrow mode, RF 2.441 GHz at 2 mV and LO 2.440 GHz at 300 mV
    (section 1), next-stage load.
-2. Transient, 1.8 us at 15 ps steps, from the DC operating point; writes conv.txt (time, ifp,
+2. Transient, 1.8 us at steps of at most 25 ps, from the DC operating point; writes conv.txt (time, ifp,
    ifn).
 3. Post: `livmix_meas conv conv.txt --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6` prints
    `cg_db` (section 2): one IF period after 0.8 us of settling, nothing unless both halves of the
@@ -321,7 +327,7 @@ Rows func_wide, power_wide; project row vcm_shift.
 
 1. As conv_narrow, in wide mode (mode pad at vdd).
 2. .op: VCM with the generators at rest (LO off).
-3. Transient, 1.8 us at 15 ps steps; the mean supply current and the mean VCM over 0.8 to
+3. Transient, 1.8 us at steps of at most 25 ps; the mean supply current and the mean VCM over 0.8 to
    1.8 us.
 4. Prints `power_mw` (section 5) and `vcm_shift_mv` (section 6); writes conv.txt.
 5. Post: livmix_meas conv as in conv_narrow prints `cg_db`.
@@ -333,7 +339,7 @@ Rows bw_wide, bw_wide_stretch.
 1. The whole circuit in wide mode; LO 2.440 GHz at 300 mV; sixteen RF tones at
    LO + {1, 3, 5, ..., 31} MHz, 0.25 mV peak differential EMF each, in series on each side
    (antiphase) behind 50 ohm.
-2. Transient, 1.8 us at 15 ps steps; writes bw.txt (time, ifp, ifn).
+2. Transient, 1.8 us at steps of at most 25 ps; writes bw.txt (time, ifp, ifn).
 3. Post: `livmix_meas bw bw.txt --tones 1e6,3e6,...,31e6 --t0 0.8e-6 --t1 1.8e-6` fits every tone
    at once, takes each gain against the 1 MHz tone, interpolates the -3 dB frequency and prints
    `bw_mhz` (section 3); it fails by name when no pair of tones straddles -3 dB, and prints
@@ -347,7 +353,7 @@ Rows nf_narrow, nf_narrow_mismatch, nf_narrow_stretch.
    the quad drains (at 0 V for the transient; the balun's windings pass DC from the VCM centre
    tap and are a short at 1 MHz); the RF generator at top level, so that .noise can name it: vrfp
    carries AC 1, so the differential EMF is 1 in .noise; narrow mode.
-2. Transient, 1.8 us at 15 ps steps (as conv_narrow); writes conv.txt; A_LO from d_p - d_n over
+2. Transient, 1.8 us at steps of at most 25 ps (as conv_narrow); writes conv.txt; A_LO from d_p - d_n over
    1.7 to 1.8 us.
 3. `reset` and `delete all`: every .noise below finds its operating point from a re-parsed
    circuit, as the conversion benches do (the transient's last state, with LO currents in the
@@ -402,11 +408,12 @@ Project row kappa.
 1. The whole circuit in narrow mode, RF and LO on, and beside it two lone fingers of the quad
    device (W = 2 um, L = 0.15 um) with a common gate, source and body, each drain on a DC source
    of its own.
-2. Transient, 0.6 us at 15 ps steps: VS (mean of s_p and s_n), VCM and VG as means over 0.5 to
+2. Transient, 0.6 us at steps of at most 25 ps: VS (mean of s_p and s_n), VCM and VG as means over 0.5 to
    0.6 us; prints VG - VS.
 3. `reset` (the DC sweep must start from a fresh operating point, not from the transient's last
    state), then the fingers' source at VS, body at VCM, drains at VS +/- 1 mV; DC sweep of the
-   gate from VS + 0.3 V to VS + 1.1 V in 2 mV steps; writes kappa.txt (vgs, gds) and
+   gate from VS + 0.3 V to VS + 1.1 V in 5 mV steps (every step solves the whole circuit again,
+   so the step sets the deck's time: 2 mV took 125 s at tt); writes kappa.txt (vgs, gds) and
    vgs_rep.txt (VG - VS).
 4. Post: benches/kappa_post.sh passes VG - VS to `livmix_meas kappa kappa.txt --vgs VALUE`,
    which prints `penalty_db` (section 9).
@@ -418,7 +425,7 @@ Project row mode_switch, at up = 0 and up = 1.
 1. The whole circuit (livmix) with both baluns, RF 2 mV EMF at 2.450 GHz, LO 300 mV at
    2.440 GHz, the next-stage load; the mode pad at (1 - up) vdd, stepping to up x vdd at 0.8 us
    in 2 ns, through 1 kohm.
-2. From the DC operating point, a transient of 1.8 us at steps of at most 15 ps writes
+2. From the DC operating point, a transient of 1.8 us at steps of at most 25 ps writes
    modesw.txt (ifp, ifn).
 3. Post: `livmix_meas modesw modesw.txt --f-if 10e6 --t-edge 0.8e-6 --tol 0.01` prints
    `recover_us` (section 12).
