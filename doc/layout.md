@@ -88,13 +88,35 @@ the quad its layout (build/layout/quad.gds, parasitics "c"), gives a narrow conv
 
 ![tia layout](layout_tia.png)
 
-Cell: 159.8 um x 322.1 um (51,472 um2, figure tia.area_um2), drawn by layout/tia.tcl (90
-devices as 202 generator cells). The capacitors take 19,317 um2 of MIM (38 % of the cell); the
-cell's size is set by CF2 (7 units of 30 x 29.5 um a side), CF1 (4 units of 30 x 19 um a side)
-and CIN.
+Cell: 159.8 um x 408.1 um (65,214 um2; figure tia.area_um2 in signoff/tia.toml's report), drawn
+by layout/tia.tcl (91 devices as 208 generator cells). The capacitors take 19,317 um2 of MIM and
+MCB 6,336 um2 of gate. The cell's width is set by CF2 (7 units of 30 x 29.5 um a side), CF1
+(4 units of 30 x 19 um a side) and CIN, its height by those columns and MCB above them.
 
-Latest change (circuit of xschem/tia.sch with RBT and the doubled M3d/M4d; the cell's outline
-did not move):
+Latest change: MCB, pbt's bypass to vdd (xschem/tia.sch; 36 fingers of 22/8 um, about 53 pF, a
+pfet_01v8_lvt in accumulation: gate on vdd, its strips and its own n-well on pbt). The cell grew
+by 86 um at the top; nothing below y 266 um moved but pbt's new wire.
+
+- Two mirror halves, x 18.5 to 71.5 um a side, y 270 to 352 um: above CF2's top row, clear of
+  every capacitor plate. Each half is three devices of 6 fingers (W 22, L 8) in an n-well of its
+  own (pbt), tapped by n-tap strips below, between and above the devices and a column at each
+  end, so that no point of a channel is more than 13 um from a tap (in accumulation the
+  channel's charge comes from the well). A metal-1 bar across each device's middle joins its
+  strips to the end columns; the gate contacts' bars (top and bottom of each device) reach a
+  metal-2 line down the middle of the half and, at y 268 um, a metal-2 strip on vdd.
+- pbt leaves MT1's gate bar on metal 2 at x 57.3 um, passes the well ring, and runs up the
+  cell's outer edge (x 74.5 um) on metal 1 to the lower device's bar, under a metal-2 shield
+  (2.6 um wide) on vdd with metal-1 guards on vdd on both sides, all tapped from the well ring
+  at 170 um; the shield also carries vdd to MCB's gates.
+- The first placement, under CF2's top two rows, put 64 fF from each output (CF2's bottom
+  plates, fbp/fbn) into pbt and lost every common-mode margin; above CF2 with a bare metal-2
+  wire it was 4.8 fF, with the shield 1.1 fF (doc/failures.md).
+
+Extraction of the new cell (`signoff extract signoff/tia.toml tia`): 8.08 pF of wiring in all;
+pbt 1.65 pF: 0.99 pF to vss (MCB's n-well on the substrate), 0.49 pF to vdd, 0.11 pF to tail
+(MT1's drain strips, as before), 25 fF to each of inp/inn, 1.1 fF to each of fbp/fbn.
+
+Earlier change (RBT and the doubled M3d/M4d; the cell's outline did not move):
 
 - RBT (res_high_po 0.35 x 20 um, ibias to pbt) stands upright just above MT1, at x -18 um,
   y 141 to 165 um, under CIN's bottom plate (vss, metal 3), which shields it from CIN's top plate
@@ -102,7 +124,7 @@ did not move):
   notch there (4.4 x 25.2 um) and the resistor sits on p-substrate, as the schematic's vss body
   says. MT1's gate line pbt is the metal-1 bar along the tops of its five units, as before, now
   cut from ibias: RBT's bottom pad drops 2 um straight onto it, and its top pad reaches the
-  ibias trunk (metal 3, x -9.6 um) by 8.6 um of metal 2. pbt does not leave the bias well's
+  ibias trunk (metal 3, x -9.6 um) by 8.6 um of metal 2. pbt did not then leave the bias well's
   area: no wire of it runs near outp/outn, n1p/n1n or the pair's inp/inn straps; the bar itself
   still lies under CF1's bottom plates (inp and inn, 23 fF to each, balanced), as MT1's gates
   always have.
@@ -114,6 +136,7 @@ did not move):
 Floorplan (y up; the p side, inp, n1p, outp and fbp, on the left, the n side its mirror image
 about x = 0 on the right):
 
+- y 270 to 352: MCB (above).
 - y 101 to 266: the feedback and input capacitors, two columns a side (rows 1-2 CF1, row 3 CF2
   and CIN, rows 4-6 CF2), the n side's units flipped so that their bottom-plate contacts face
   the centre as on the p side. Under them, with metal 1 and 2 only, the bias mirror in one
@@ -170,8 +193,8 @@ bottom plates (fbp, metal 3, bridged) reach the spine by a metal-3 stub and a vi
 Ports are labelled on metal: inp, inn (pair straps), outp, outn, fbp, fbn (feedback spines at
 the outer edges), cmo, cmi, vcm, ibias, mode, vdd, vss.
 
-Extraction (capacitance only, build/extracted/tia.spice, `signoff extract signoff/tia.toml
-tia`): 6.61 pF in all (tia.wiring_fF), of which 1.98 pF is vdd to vss (the vdd wells), 0.57 pF
+Extraction of the drawing before MCB (capacitance only, build/extracted/tia.spice, `signoff
+extract signoff/tia.toml tia`): 6.61 pF in all (tia.wiring_fF), of which 1.98 pF is vdd to vss (the vdd wells), 0.57 pF
 a side csp-fbp and 0.22 pF a side inp-fbp (Magic's metal-3 to metal-4 overlap inside the MIM
 units, in parallel with CF2 and CF1). Signal nodes: tail 0.60 pF (0.13 pF to vdd, 0.11 pF to
 pbt from MT1's drain strips beside its gates, 0.15 pF to inp/inn and 0.14 pF to n1p/n1n from
