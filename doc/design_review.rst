@@ -367,3 +367,82 @@ The reviewer found sound: the pair's saturation margin (0.22 V at fs 85 C, 0.26 
 output drivers and switches at the swing's ends, the first stage's balance (M3c 18 to 21 uA of its
 0 to 39 uA), start-up with RBT (1.63 us at ss_cold), noise (RBT adds nothing to the narrow NF,
 the extra loads 0.03 dB), power and the bias mirrors.
+
+Seventh round: pbt's bypass MCB and the run-time changes (Y1 to Y6)
+-------------------------------------------------------------------
+
+One reviewer who had no part in them, with the project at commits f753664 (MCB, its drawing)
+and 7af951e (idle dummies left out of the merged TIA extraction, whole-circuit transients at
+steps of at most 25 ps, kappa's sweep at 5 mV), by reading, hand arithmetic and runs of its own:
+small-signal C-V decks of MCB alone at five corner and temperature points, whole-circuit
+operating points at four corners, the ss -20 C wide start-up with supply steps of +/-100 mV on
+the extracted TIA, the LO amplitude at the quad at 5, 15 and 25 ps, a 0.5 mV kappa sweep, and
+xschem's save of a copy of the TIA's schematic. It did not rerun the loop, conversion, DRC or
+LVS runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - MCB is not in accumulation at its bias, as its note said: its VGB is MT1's VSG, 0.52 V
+       (ff 85 C) to 0.82 V (ss -20 C), and the kit models its p+ gate on the n-well with the flat
+       band near 1 V; it gives 16.4 pF (ff 85 C), 23.9 (tt), 37.2 pF (ss -20 C), not 53 pF
+       (49 pF in strong accumulation). The figures were measured with that model, so they stand;
+       the reasoning and the numbers derived from 53 pF did not.
+     - medium
+     - The notes (xschem/tia.sch, doc/failures.md, doc/layout.md) restated with the model's
+       figures. The device kept: the other connection (gate on pbt) gives 33 pF at ss -20 C,
+       where the margin is thinnest; the kit's varactor cap_var_lvt would hold about 50 pF but
+       is not in the model set that the benches load.
+     - loop bench at every corner, -20 and 85 C (pm_cm_wide 68.9 deg worst)
+   * - Y2
+     - Derived numbers: RBT's note said 32 + 53 pF and 0.09 MHz; MT1's gate is about 21 pF in
+       saturation, and pbt settles with 1.3 us at ss -20 C (about 65 pF behind 20 kohm).
+     - low
+     - Notes restated.
+     - startup bench
+   * - Y3
+     - The MCB text in xschem/tia.sch ended in two closing braces: xschem dropped the text on
+       a load and save (the netlist kept the device).
+     - low
+     - Brace removed.
+     - (reading)
+   * - Y4
+     - Start-up slowed from 1.78 to 6.83 us worst (ss -20 C): pbt reaches 1 % in 5.2 us; a
+       100 mV supply step moves MT1's VSG by 1.9 mV and the output common mode recovers within
+       1 mV in 2.4 us. No wrong state. Not a hazard against the 10 us limit.
+     - low
+     - None now; a clamp across RBT during the ramp would take the margin back if needed.
+     - startup bench at every corner, -20 and 85 C
+   * - Y5
+     - The floating dummies' capacitors were dropped as if they coupled only in series; each
+       floating node is held near vss by its dummy's 7 to 10 fF, so they loaded real nets
+       (vb3 5.1 fF, n1p/n1n 3.6/3.5, s4/s3 2.4/2.1, n1c 2.2, cmi 1.2 fF).
+     - low
+     - tools/merge_fingers.py moves those capacitors onto the dummy's bulk net instead; its
+       test checks it.
+     - tests/unit/test_merge_fingers.py; every whole-circuit bench
+   * - Y6
+     - Stale text: README's results and run times, signoff/pending's pm_cm_wide and startup
+       rows, doc/layout.md's loop table and LVS count, and its note that build/extracted/tia.spice
+       is the drawing before MCB.
+     - low
+     - pending rows removed; the rest restated after the clean-clone run.
+     - README, doc/layout.md
+
+The reviewer found sound: Gear at 25 ps (16 points an LO period: numerical Q of a free
+oscillation at 2.44 GHz 183 at 15 ps, 46 at 25 ps, 15 at 40 ps; the baluns are coupled
+inductors and resistors with no capacitor to detune; the LO amplitude at the quad 192.58 mV rms
+at 5 ps, 192.84 at 15 ps, 193.17 at 25 ps, 0.027 dB; 40 ps would not do, so 25 ps stays the
+largest step); the kappa sweep at 5 mV (the penalty within 0.002 dB of a 0.5 mV sweep from VGS
+0.66 to 0.75 V, the optimum 0.7039 V at either step); MCB's series resistance at the 6 to
+10 MHz crossover (the model's own about 25 ohm, the n-well about 14 ohm by hand, pbt's metal-1
+feed about 60 ohm a half: a zero at 70 MHz or above); the couplings into pbt balanced between
+the sides (fbp/fbn 1.067/1.060 fF, inp/inn 25.19/25.06 fF); and the four tail dummies with all
+four terminals on one net, which are truly null.

@@ -730,12 +730,12 @@ v2 -9.6 [rtop xrbt]
 hw metal4 -3.2 3.2 99.2 0.15
 hw metal4 -3.2 3.2 99.9 0.15
 
-# MCB (pbt's bypass, pfet_01v8_lvt in accumulation: gate vdd, channel and well pbt): two mirror
+# MCB (pbt's bypass, pfet_01v8_lvt, gate vdd, strips and well pbt, between depletion and accumulation): two mirror
 # halves above CF2's top row, clear of every capacitor plate (a well under CF2's bottom plates,
 # fbp, coupled 64 fF of each output into pbt, which the CM loop does not tolerate). Each half is
 # three devices of 6 fingers of 22/8 in a well of its own (pbt), tapped by strips above, between
 # and below them and a column at each end, so that every point of the channel is within 13 um of
-# a tap (the accumulation charge comes from the well). Each device's strips are joined by a
+# a tap (the charge under the gates comes from the well). Each device's strips are joined by a
 # metal-1 bar across its middle to the end columns. pbt comes up from MT1's gate bar on metal 1
 # at x 74.5 under a metal-2 shield on vdd (tapped from the well ring at 170), which also feeds
 # the gates (metal-1 bars top and bottom) through a metal-2 line at 268.

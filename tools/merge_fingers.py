@@ -13,13 +13,14 @@ The kit bins a device with nf fingers by its total width, so only fingers whose 
 device has nf > 1 with the same total are merged (a schematic of several single-finger
 instances stays as single fingers: merging them would move their bin).
 
-Dummies that carry no current and load no other net are left out, as LVS leaves them out:
-a device whose four terminals are one net, and a device whose drain, gate and source are one
-net that no other device, resistor or port touches (a floating dummy at a row's end), with the
-capacitors to that floating net (each couples its other net in series through the floating
-node only). Each such device costs a whole-circuit transient as much as a working one (the
-drawn TIA: 26 of its 103 MOSFETs, a fifth of the run time). Every other element is copied
-unchanged. Usage:
+Dummies that carry no current are left out, as LVS leaves them out: a device whose four
+terminals are one net, and a device whose drain, gate and source are one net that no other
+device, resistor or port touches (a floating dummy at a row's end). A floating dummy's own 7 to
+10 fF of gate and junction capacitance holds its net near its bulk, so the capacitors from
+other nets to that net load them as capacitors to the bulk: they are moved onto the bulk net
+(slightly more load than the series pair they stand for). Each such device costs a whole-circuit
+transient as much as a working one (the drawn TIA: 26 of its 103 MOSFETs, a fifth of the run
+time). Every other element is copied unchanged. Usage:
 
     merge_fingers.py EXTRACTED.spice SCHEMATIC.spice OUT.spice
 
@@ -90,13 +91,13 @@ def idle_dummies(lines):
         elif t[0][0] in "XxRr":
             for n in t[1:3]:
                 users[n].add(t[0])
-    drop, floating = set(), set()
+    drop, floating = set(), {}
     for name, d, g, src, b in mos:
         if d == g == src == b:
             drop.add(name)
         elif d == g == src and d not in ports and users[d] == {name}:
             drop.add(name)
-            floating.add(d)
+            floating[d] = b
     return drop, floating
 
 
@@ -108,7 +109,12 @@ def merge(lines, multi):
     for line in lines:
         s = line.rstrip("\n")
         t = s.split()
-        if t and (t[0] in drop or (t[0][0] in "Cc" and len(t) > 2 and (t[1] in floating or t[2] in floating))):
+        if t and t[0] in drop:
+            continue
+        if t and t[0][0] in "Cc" and len(t) > 3 and (t[1] in floating or t[2] in floating):
+            a, b = floating.get(t[1], t[1]), floating.get(t[2], t[2])
+            if a != b:
+                out.append(" ".join([t[0], a, b] + t[3:]))
             continue
         m = MOS.match(s.strip())
         if not m:

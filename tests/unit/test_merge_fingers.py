@@ -77,6 +77,7 @@ X5 h h h vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=2 l=1
 R0 h a 10
 C0 f a 2f
 C1 t vss 3f
+C2 f vss 1f
 .ends
 """
 
@@ -85,6 +86,8 @@ def test_idle_dummies_are_left_out_and_the_others_kept(tmp_path):
     rc, out = run(tmp_path, extracted=DUMMIES)
     assert rc == 0
     names = [ln.split()[0] for ln in out.splitlines() if ln[:1] in "XRC"]
-    # X1: one net on all four terminals; X3: floating (only a capacitor on f), with C0 to it.
-    # X2 (bulk on vdd: its junctions load t), X4 (on a port) and X5 (its net has a resistor) stay.
-    assert names == ["X0", "X2", "X4", "X5", "R0", "C1"]
+    # X1: one net on all four terminals; X3: floating (only capacitors on f). X2 (bulk on vdd:
+    # its junctions load t), X4 (on a port) and X5 (its net has a resistor) stay.
+    assert names == ["X0", "X2", "X4", "X5", "R0", "C0", "C1"]
+    # C0 (f to a) now loads a from X3's bulk; C2 (f to vss) would join vss to itself and goes
+    assert "C0 vss a 2f" in out and "C2" not in out

@@ -137,3 +137,36 @@ Every other figure at every crossed corner meets its limit on the mended circuit
 -20 C, wide CMFB), start-up 1.23 us or less, kappa penalty 0.131 dB or less, and LO rejection
 89.57 dB or more. The locked corners' figures on the same circuit are those of the CI run that
 README names.
+
+## Third run (commit 7af951e): the drawn TIA with MCB
+
+The same commands at -j 8 (`make corners` runs them at -j 3), on commit 7af951e: the TIA is now
+its merged extraction (signoff/livmix.toml's layout key, which sweep/corners.toml includes), with
+MCB, pbt's bypass; the quad is extracted, rbias and buf are schematics. Each figure as in the
+tables above: the least of -20 and 85 C (the greatest for start-up).
+
+| corner | pm_narrow | pm_wide | pm_cm_narrow | pm_cm_wide | pm_vcm | pm_vs | startup | kappa | cg_narrow | quad_lo_rej |
+|---|---|---|---|---|---|---|---|---|---|---|
+| limit | >= 50 deg | >= 50 deg | >= 50 deg | >= 50 deg | >= 50 deg | >= 50 deg | <= 10 us | <= 0.5 dB | >= 12 dB | >= 60 dB |
+| ss_hv_cold | 65.9 | 69.4 | 85.0 | 77.6 | 85.3 | 64.3 | 6.55 | 0.102 | 20.16 | 89.71 |
+| ff_lv_hot | 53.6 | 61.0 | 63.6 | 66.4 | 86.2 | 59.2 | 3.09 | 0.119 | 15.54 | 91.48 |
+| ss_rclow_hot | 61.1 | 67.1 | **47.3** (-20 C) | 59.7 (85 C); **none at -20 C** (c) | 85.3 | 61.1 | 4.64 | 0.027 | 15.65 | 90.19 |
+| ff_rchigh_cold | 58.4 | 60.5 | 85.2 | 79.5 | 87.4 | 62.4 | 4.45 | 0.132 | 19.83 | 91.02 |
+| sf_cold | 62.9 | 68.2 | 68.8 | 67.7 | 85.5 | 62.6 | 6.74 | 0.025 | 19.58 | 91.36 |
+| sf_hot | 62.9 | 68.2 | 68.8 | 67.7 | 85.5 | 62.6 | 6.74 | 0.005 | 17.22 | 91.56 |
+| fs_cold | 61.3 | 66.6 | 81.2 | 76.3 | 86.6 | 61.4 | 3.02 | 0.008 | 18.93 | 89.57 |
+| fs_hot | 61.3 | 66.6 | 81.2 | 76.3 | 86.6 | 61.4 | 3.02 | 0.017 | 16.61 | 90.07 |
+
+Against the second run (schematic TIA), the drawn TIA costs the differential loops up to 9 deg
+(ff_lv_hot narrow 53.6), start-up is slower (6.74 us at worst: pbt settles through RBT with
+MCB on it) and the common-mode loops gain where MCB holds pbt.
+
+(c) ss_rclow_hot at -20 C: the narrow common-mode loop reads 47.3 deg at lo90 (73.9 at lo0; its
+crossover 13.7 MHz, against 6 to 8 MHz at the locked corners, since the CMFB's gain goes with
+1/RDE and its integrator with the Miller capacitors, both low here), and the wide one has no
+readable margin at lo90 (416.7 deg, a right-half-plane pole pair in the loop-cut circuit; 78.4
+deg at lo0). Plain-ngspice reruns of that run's deck (its run.sp and cells.spice, netlist edits
+only): RDE 1.5 times longer reads narrow 57.5 deg but wide still none; 20 pF more on pbt (ideal)
+reads neither (48.4 deg narrow); both together 59.2 deg narrow, wide none. The wide case is thus
+not the pbt return that MCB closed at the locked corners. It stays in signoff/pending
+(crossed_ss_rclow_cold) with these figures.

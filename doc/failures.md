@@ -237,15 +237,15 @@ that showed it; figures are from schematic simulations unless a line says otherw
   -20 C wide, and ff_hot -20 C narrow differential falls to 51.1 deg. Open: the wide CMFB row stays
   in signoff/pending with these three attempts.
 - **The drawn TIA's wide common-mode loop and ss -20 C wide start-up: closed by MCB, a bypass
-  on pbt.** After the three attempts above, a MOS capacitor in accumulation (pfet_01v8_lvt, gate
-  on vdd, strips and its own n-well on pbt) in place of the one with its gate on pbt: in dev runs
+  on pbt.** After the three attempts above, a MOS capacitor with its gate on vdd (pfet_01v8_lvt, its
+  strips and its own n-well on pbt) in place of the one with its gate on pbt: in dev runs
   of the loop deck on the merged extraction (element added to the netlist, ss_cold -20 C, not
   signoff's start-up file), 3584 um2 read the wide common-mode loop at 70.3 deg where the
-  pbt-gated one of the same area had not (its VSG of 0.69 V at ss -20 C sits near threshold,
-  so it had little of its oxide capacitance); an nfet to vss of the same area read 69.9 deg.
+  pbt-gated one of the same area had not (at ss -20 C the kit's model gives that
+  connection about 40 % of its oxide capacitance at a VSG of 0.7 V); an nfet to vss of the same area read 69.9 deg.
   Then drawn, in three tries (`signoff sim signoff/livmix.toml loop --samples 0`, every corner
   at -20 and 85 C, each after `make extract`):
-  1. 30 pF (24 fingers of 20/8) under CF2's top two rows, pbt up the cell's edge on bare metal 2:
+  1. 24 fingers of 20/8 under CF2's top two rows, pbt up the cell's edge on bare metal 2:
      every common-mode margin unreadable (pm_cm_narrow at 6 of 8 runs, pm_cm_wide at 8 of 8).
      Cause: the n-well (pbt) under CF2's bottom plates (fbp/fbn, the outputs) and the metal-2
      wire under them put 64 fF from each output into pbt, a direct return from the output common
@@ -256,8 +256,11 @@ that showed it; figures are from schematic simulations unless a line says otherw
      capacitors set to 0.48 fF (the drawing before MCB) read 69.1 deg, at 9.6 fF none: the
      loop-cut circuit is that close to its right-half-plane pair; 10 pF more on pbt (ideal) or
      the tail's 0.11 pF halved also read it (70.7, 71.2 deg).
-  3. 53 pF (three rows a half, 36 fingers of 22/8): every run reads; pm_cm_wide 68.9 deg worst
+  3. Three rows a half (36 fingers of 22/8, 49 pF of oxide; at MT1's VSG the kit's model gives
+     it 16 pF at ff 85 C to 37 pF at ss -20 C, between depletion and accumulation, since its
+     p+ gate's flat band on the n-well is near 1 V; the tries before had two thirds of that):
+     every run reads; pm_cm_wide 68.9 deg worst
      (ff_hot -20 C), pm_cm_narrow 67.4, the differential and rbias loops as before. Start-up
      (`signoff sim signoff/livmix.toml startup --samples 0`): every run settles, 6.83 us worst
-     (ss -20 C; the bypass charges through RBT, 20 kohm x 85 pF), against 10 us; mode switch
+     (ss -20 C; pbt settles through RBT with 1.3 us there), against 10 us; mode switch
      0.57 us worst. The cell grew from 322.1 to 408.1 um in height.

@@ -93,14 +93,15 @@ by layout/tia.tcl (91 devices as 208 generator cells). The capacitors take 19,31
 MCB 6,336 um2 of gate. The cell's width is set by CF2 (7 units of 30 x 29.5 um a side), CF1
 (4 units of 30 x 19 um a side) and CIN, its height by those columns and MCB above them.
 
-Latest change: MCB, pbt's bypass to vdd (xschem/tia.sch; 36 fingers of 22/8 um, about 53 pF, a
-pfet_01v8_lvt in accumulation: gate on vdd, its strips and its own n-well on pbt). The cell grew
+Latest change: MCB, pbt's bypass to vdd (xschem/tia.sch; 36 fingers of 22/8 um, a pfet_01v8_lvt
+with its gate on vdd and its strips and its own n-well on pbt: 16 to 37 pF over the corners at
+its bias, 49 pF of oxide). The cell grew
 by 86 um at the top; nothing below y 266 um moved but pbt's new wire.
 
 - Two mirror halves, x 18.5 to 71.5 um a side, y 270 to 352 um: above CF2's top row, clear of
   every capacitor plate. Each half is three devices of 6 fingers (W 22, L 8) in an n-well of its
   own (pbt), tapped by n-tap strips below, between and above the devices and a column at each
-  end, so that no point of a channel is more than 13 um from a tap (in accumulation the
+  end, so that no point of a channel is more than 13 um from a tap (the
   channel's charge comes from the well). A metal-1 bar across each device's middle joins its
   strips to the end columns; the gate contacts' bars (top and bottom of each device) reach a
   metal-2 line down the middle of the half and, at y 268 um, a metal-2 strip on vdd.
