@@ -20,7 +20,11 @@ device, resistor or port touches (a floating dummy at a row's end). A floating d
 other nets to that net load them as capacitors to the bulk: they are moved onto the bulk net
 (slightly more load than the series pair they stand for). Each such device costs a whole-circuit
 transient as much as a working one (the drawn TIA: 26 of its 103 MOSFETs, a fifth of the run
-time). Every other element is copied unchanged. Usage:
+time). Dummies that stay (drain, gate and source on one net, the bulk elsewhere, so that their
+junctions load that net) are merged like fingers when they are in parallel: same model, length,
+net and bulk, the sum of their widths and areas on one device of as many fingers (the same
+width a finger, so the same bin); the drawn TIA's 16 tail dummies become one. Every other
+element is copied unchanged. Usage:
 
     merge_fingers.py EXTRACTED.spice SCHEMATIC.spice OUT.spice
 
@@ -133,7 +137,8 @@ def merge(lines, multi):
         model, l, g, b, (n0, n1) = key
         total = sum(number(p["w"]) for _, _, _, p in fingers)
         nf = len(fingers)
-        if nf > 1 and multi.get((model, l, round(total, 4))) == nf:
+        idle = g == n0 == n1
+        if nf > 1 and (idle or multi.get((model, l, round(total, 4))) == nf):
             drain = fingers[0][1]
             src = n1 if drain == n0 else n0
             sums = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}

@@ -91,3 +91,19 @@ def test_idle_dummies_are_left_out_and_the_others_kept(tmp_path):
     assert names == ["X0", "X2", "X4", "X5", "R0", "C0", "C1"]
     # C0 (f to a) now loads a from X3's bulk; C2 (f to vss) would join vss to itself and goes
     assert "C0 vss a 2f" in out and "C2" not in out
+
+
+def test_parallel_dummies_that_load_a_net_merge_into_one(tmp_path):
+    extracted = """.subckt t a
+X0 t t t vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=2 as=0 ps=0 w=4 l=0.5
+X1 t t t vdd sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=1 as=0 ps=0 w=4 l=0.5
+X2 t t t vdd sky130_fd_pr__pfet_01v8_lvt ad=0.5 pd=1 as=0 ps=0 w=4 l=1
+X3 a g t vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=4 l=0.5
+.ends
+"""
+    rc, out = run(tmp_path, extracted=extracted)
+    assert rc == 0
+    mos = [ln for ln in out.splitlines() if ln.startswith("X")]
+    # X0 and X1 (same length) merge; X2 (another length) and the working X3 stay as they are
+    assert mos[0] == "X0 t t t vdd sky130_fd_pr__pfet_01v8_lvt ad=1.5 pd=3 as=0 ps=0 w=8 l=0.5 nf=2"
+    assert [ln.split()[0] for ln in mos] == ["X0", "X2", "X3"]

@@ -32,48 +32,50 @@ tools/merge_fingers.py), with rbias and buf as xschem schematics with junction a
 estimated wire loads, all simulated in ngspice with the kit's models (Gear integration).
 signoff's table labels such a run "met on the schematic" because rbias and buf are schematics.
 
-Whole circuit: `.ci/run` on a clean clone of commit b99f5ec (signoff run of
-signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF OPEN, 51 min); worst over the
+Whole circuit: `.ci/run` on a clean clone of commit a41ddbe (signoff run of
+signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF OPEN, 23.3 min); worst over the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
-85 C), and for the loop and startup rows at -20 and 85 C at each. An earlier clean-clone run of
-9f2c5dd (the same circuit) gave the same figures.
+85 C), and for the loop and startup rows at -20 and 85 C at each.
 
 | row | limit | worst (corner) | range | bench |
 |---|---|---|---|---|
-| narrow conversion gain, 1 MHz IF | >= 12 dB | 16.11 dB (ff_hot) | 16.11 to 19.74 dB; 18.32 dB at tt | conv_narrow |
-| same, 8 mismatch samples at tt | >= 12 dB | 17.70 dB (sample 8) | 17.70 to 19.00 dB, all eight settled | conv_narrow |
-| wide IF -3 dB bandwidth | >= 8 MHz (12 stretch) | 11.60 MHz (ss_hot) | 11.60 to 19.45 MHz; the stretch is missed at ss_hot | bw_wide |
-| narrow SSB noise figure, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.60 dB (ss_hot) | 14.58 to 17.60 dB | noise_narrow |
-| same, 8 mismatch samples at tt | <= 28 dB | 16.94 dB (sample 3) | 15.98 to 16.94 dB | noise_narrow |
-| TIA differential loop PM, narrow / wide | >= 50 deg | 53.9 / 61.1 deg (ff_hot, -20 C) | | loop |
-| TIA CMFB loop PM, narrow | >= 50 deg | 55.5 deg (ss_cold, -20 C) | | loop |
-| TIA CMFB loop PM, wide | >= 50 deg | **no figure at tt, ss_cold and ff_hot, -20 C** (a right-half-plane pole pair with the CMFB cut, LO phase 90 deg; pending); 62.9 deg where read | | loop |
+| narrow conversion gain, 1 MHz IF | >= 12 dB | 16.15 dB (ff_hot) | 16.15 to 19.77 dB; 18.35 dB at tt | conv_narrow |
+| same, 8 mismatch samples at tt | >= 12 dB | 17.29 dB (sample 6) | 17.29 to 18.93 dB, all eight settled | conv_narrow |
+| wide IF -3 dB bandwidth | >= 8 MHz (12 stretch) | 11.61 MHz (ss_hot) | 11.61 to 19.46 MHz; the stretch is missed at ss_hot | bw_wide |
+| narrow SSB noise figure, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.56 dB (ss_hot) | 14.55 to 17.56 dB | noise_narrow |
+| same, 8 mismatch samples at tt | <= 28 dB | 17.83 dB (sample 6) | 16.19 to 17.83 dB | noise_narrow |
+| TIA differential loop PM, narrow / wide | >= 50 deg | 53.6 / 60.8 deg (ff_hot, -20 C) | 53.6 to 67.7 / 60.8 to 70.6 deg | loop |
+| TIA CMFB loop PM, narrow / wide | >= 50 deg | 67.3 / 68.9 deg (ff_hot, -20 C) | 67.3 to 79.9 / 68.9 to 76.2 deg | loop |
 | power, wide mode, tt | <= 3.0 mW | 2.17 mW | 1.87 to 2.50 mW over corners (not a row) | conv_wide |
-| whole-circuit downconversion, narrow, tt | >= 12 dB | 18.32 dB | | conv_narrow |
-| whole-circuit downconversion, wide | >= 6 dB | 11.12 dB (ff_hot) | 11.12 to 15.32 dB | conv_wide |
-| start-up settling (both modes) | <= 10 us | **wrong state at ss 1.62 V -20 C, wide** (VCM 0.19 V; pending); 1.78 us elsewhere | 0.92 to 1.78 us | startup |
-| project: replica's kappa^2/gds penalty | <= 0.5 dB | 0.095 dB (ff_hot) | 0.0004 to 0.095 dB | kappa |
-| project: VCM shift, LO on against off | <= 10 mV | 1.15 mV (ff_hot) | 0.77 to 1.15 mV | conv_wide |
-| project: VCM driver / VS copy loop PM | >= 50 deg | 89.3 / 58.8 deg (ff_hot, -20 C) | | loop |
-| project: mode-switch recovery (both directions) | <= 0.75 us | 0.57 us (tt and ff_hot, wide to narrow) | 0.42 to 0.57 us | mode_switch |
+| whole-circuit downconversion, narrow, tt | >= 12 dB | 18.35 dB | | conv_narrow |
+| whole-circuit downconversion, wide | >= 6 dB | 11.16 dB (ff_hot) | 11.16 to 15.35 dB | conv_wide |
+| start-up settling (both modes) | <= 10 us | 6.83 us (ss 1.62 V, -20 C) | 1.70 to 6.83 us | startup |
+| project: replica's kappa^2/gds penalty | <= 0.5 dB | 0.094 dB (ff_hot) | 0.0003 to 0.094 dB | kappa |
+| project: VCM shift, LO on against off | <= 10 mV | 1.21 mV (ff_hot) | 0.85 to 1.21 mV | conv_wide |
+| project: VCM driver / VS copy loop PM | >= 50 deg | 85.8 / 58.8 deg (ff_hot, -20 C) | | loop |
+| project: mode-switch recovery (both directions) | <= 0.75 us | 0.575 us (ff_hot, wide to narrow) | 0.45 to 0.575 us | mode_switch |
 | narrow IIP3 (model) | >= -12 dBm | not built yet (pending) | | iip3 |
 | model gain against transistors | <= 1 dB | not built yet (pending) | | model |
 
-Each drawn block alone, same run (b99f5ec): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
+Each drawn block alone, same run (a41ddbe): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
 rejection of the extracted quad 89.7 dB or more against 60 dB, the layout fault
 quad_finger_swap and the schematic fault quad_length_slip both caught by LVS); signoff/tia.toml
-SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 89.0 deg or more against 50).
-The layouts are shown in doc/layout_quad.png and doc/layout_tia.png and described in
-doc/layout.md. On the schematic TIA (no wire loads) every row above is met, the CMFB margins
-61.7 deg and more and start-up 1.76 us at worst (`signoff sim signoff/livmix.toml loop startup`
-at the four corners on commit fea2784's circuit without the TIA's layout key); the drawn TIA's
-wiring costs the CMFB loop its wide margin and the ss -20 C wide start-up (doc/failures.md,
-layout). The crossed corners (make corners, schematic TIA) are in doc/corners.md; the kappa
-analysis of the quad device in doc/kappa.md.
+SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 86.3 deg or more against 50;
+65,214 um2). The layouts are shown in doc/layout_quad.png and doc/layout_tia.png and described
+in doc/layout.md. The drawn TIA has MCB, a MOS capacitor from the tail's gate line pbt to vdd:
+without it the tail's and the outputs' coupling into that line left the wide CMFB margin
+unreadable at -20 C and the ss -20 C wide start-up in a wrong state (doc/failures.md; the review
+of that change is round Y in doc/design_review.rst). The crossed corners (make corners, on the
+drawn TIA since commit 7af951e) are in doc/corners.md: all hold but ss 1.62 V with res/cap low
+at -20 C, listed in signoff/pending; the kappa analysis of the quad device is in doc/kappa.md.
 
-The whole-circuit runs took 4 to 9 min each on one thread with the extracted TIA (its 650
-capacitors), against the 3 min budget, and the whole .ci/run 51 min on 8 cores (the whole
-circuit's spec check 43 min) against the 20 min budget (tools/bench_times.py on that run).
+Run time, same run (tools/bench_times.py, wall time of each ngspice run with eight at once on
+8 cores): whole-circuit transients 165 to 218 s (conv_wide at tt the longest, 3.63 min), kappa
+113 to 138 s, startup 50 to 65 s, loop 28 to 37 s; the whole .ci/run 23.3 min. The budgets are
+3 min a run and 20 min for CI: 25 of the 40 whole-circuit transients (of 60 runs) and CI itself are still
+over (signoff/pending, run_budget). After that run the tail dummies were merged into one device
+(tools/merge_fingers.py); alone on one thread the longest run, conv_wide at tt, then takes 3.12
+min (signoff sim, nothing else running).
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 

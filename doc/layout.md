@@ -194,8 +194,8 @@ bottom plates (fbp, metal 3, bridged) reach the spine by a metal-3 stub and a vi
 Ports are labelled on metal: inp, inn (pair straps), outp, outn, fbp, fbn (feedback spines at
 the outer edges), cmo, cmi, vcm, ibias, mode, vdd, vss.
 
-Extraction of the drawing before MCB (capacitance only, build/extracted/tia.spice, `signoff
-extract signoff/tia.toml tia`): 6.61 pF in all (tia.wiring_fF), of which 1.98 pF is vdd to vss (the vdd wells), 0.57 pF
+Extraction of the drawing before MCB (capacitance only, as `signoff extract signoff/tia.toml
+tia` wrote it then): 6.61 pF in all (tia.wiring_fF), of which 1.98 pF is vdd to vss (the vdd wells), 0.57 pF
 a side csp-fbp and 0.22 pF a side inp-fbp (Magic's metal-3 to metal-4 overlap inside the MIM
 units, in parallel with CF2 and CF1). Signal nodes: tail 0.60 pF (0.13 pF to vdd, 0.11 pF to
 pbt from MT1's drain strips beside its gates, 0.15 pF to inp/inn and 0.14 pF to n1p/n1n from
@@ -208,6 +208,25 @@ drain strips; 0.7 fF to pbt across RBT); csp/csn 14 fF to vss each; inp/inn 0.56
 (77 fF of it to vss); n1p/n1n 0.32 pF each (0.10 pF between them); outp/outn 81 fF each.
 
 ### Results
+
+With MCB: `.ci/run` on a clean clone of commit a41ddbe (signoff run signoff/tia.toml), on the
+extracted layout:
+
+| check | result |
+|---|---|
+| drc | 0 errors (KLayout deck and Magic's full rules) |
+| lvs | match (85 devices after netgen merges parallel ones; 40 nets, 13 ports) |
+| pex | capacitance extracted, 8.08 pF (tia.wiring_fF 8075.9) |
+| area | 65,214 um2 (tia.area_um2) |
+| verdict | SIGNOFF PASS |
+
+Row pm_dm (as below), worst of the two modes, deg, at -20 / 85 C: tt 87.5 / 92.7, ss_cold and
+ss_hot 88.8 / 93.8, ff_hot 86.3 / 91.5. The whole circuit's loop margins on this drawing are in
+README's results table (the same run): every differential and common-mode margin reads, 53.6
+deg at worst (narrow differential, ff_hot -20 C); the common-mode margins 67.3 (narrow) and 68.9
+deg (wide) at worst.
+
+Earlier drawing (before MCB):
 
 `signoff run signoff/tia.toml -j 3` (55 s on this machine), on the extracted layout:
 
