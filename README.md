@@ -32,20 +32,20 @@ tools/merge_fingers.py), with rbias and buf as xschem schematics with junction a
 estimated wire loads, all simulated in ngspice with the kit's models (Gear integration).
 signoff's table labels such a run "met on the schematic" because rbias and buf are schematics.
 
-Whole circuit: `.ci/run` on a clean clone of commit a41ddbe (signoff run of
-signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF OPEN, 23.3 min); worst over the
+Whole circuit: `.ci/run` on a clean clone of commit 071d01b (signoff run of
+signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF OPEN, 23.1 min); worst over the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
 85 C), and for the loop and startup rows at -20 and 85 C at each.
 
 | row | limit | worst (corner) | range | bench |
 |---|---|---|---|---|
 | narrow conversion gain, 1 MHz IF | >= 12 dB | 16.15 dB (ff_hot) | 16.15 to 19.77 dB; 18.35 dB at tt | conv_narrow |
-| same, 8 mismatch samples at tt | >= 12 dB | 17.29 dB (sample 6) | 17.29 to 18.93 dB, all eight settled | conv_narrow |
+| same, 8 mismatch samples at tt | >= 12 dB | 17.34 dB (sample 3) | 17.34 to 18.84 dB, all eight settled | conv_narrow |
 | wide IF -3 dB bandwidth | >= 8 MHz (12 stretch) | 11.61 MHz (ss_hot) | 11.61 to 19.46 MHz; the stretch is missed at ss_hot | bw_wide |
 | narrow SSB noise figure, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.56 dB (ss_hot) | 14.55 to 17.56 dB | noise_narrow |
-| same, 8 mismatch samples at tt | <= 28 dB | 17.83 dB (sample 6) | 16.19 to 17.83 dB | noise_narrow |
+| same, 8 mismatch samples at tt | <= 28 dB | 17.82 dB (sample 3) | 16.07 to 17.82 dB | noise_narrow |
 | TIA differential loop PM, narrow / wide | >= 50 deg | 53.6 / 60.8 deg (ff_hot, -20 C) | 53.6 to 67.7 / 60.8 to 70.6 deg | loop |
-| TIA CMFB loop PM, narrow / wide | >= 50 deg | 67.3 / 68.9 deg (ff_hot, -20 C) | 67.3 to 79.9 / 68.9 to 76.2 deg | loop |
+| TIA CMFB loop PM, narrow / wide | >= 50 deg | 67.6 / 69.0 deg (ff_hot, -20 C) | 67.6 to 80.0 / 69.0 to 76.3 deg | loop |
 | power, wide mode, tt | <= 3.0 mW | 2.17 mW | 1.87 to 2.50 mW over corners (not a row) | conv_wide |
 | whole-circuit downconversion, narrow, tt | >= 12 dB | 18.35 dB | | conv_narrow |
 | whole-circuit downconversion, wide | >= 6 dB | 11.16 dB (ff_hot) | 11.16 to 15.35 dB | conv_wide |
@@ -57,7 +57,7 @@ corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_
 | narrow IIP3 (model) | >= -12 dBm | not built yet (pending) | | iip3 |
 | model gain against transistors | <= 1 dB | not built yet (pending) | | model |
 
-Each drawn block alone, same run (a41ddbe): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
+Each drawn block alone, same run (071d01b): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
 rejection of the extracted quad 89.7 dB or more against 60 dB, the layout fault
 quad_finger_swap and the schematic fault quad_length_slip both caught by LVS); signoff/tia.toml
 SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 86.3 deg or more against 50;
@@ -70,12 +70,12 @@ drawn TIA since commit 7af951e) are in doc/corners.md: all hold but ss 1.62 V wi
 at -20 C, listed in signoff/pending; the kappa analysis of the quad device is in doc/kappa.md.
 
 Run time, same run (tools/bench_times.py, wall time of each ngspice run with eight at once on
-8 cores): whole-circuit transients 165 to 218 s (conv_wide at tt the longest, 3.63 min), kappa
-113 to 138 s, startup 50 to 65 s, loop 28 to 37 s; the whole .ci/run 23.3 min. The budgets are
-3 min a run and 20 min for CI: 25 of the 40 whole-circuit transients (of 60 runs) and CI itself are still
-over (signoff/pending, run_budget). After that run the tail dummies were merged into one device
-(tools/merge_fingers.py); alone on one thread the longest run, conv_wide at tt, then takes 3.12
-min (signoff sim, nothing else running).
+8 cores): whole-circuit transients 153 to 245 s (noise_narrow at ss_cold the longest, 4.09
+min), kappa 81 to 107 s, startup 42 to 53 s, loop 24 to 30 s; the whole .ci/run 23.1 min (the
+run of a41ddbe, before the tail dummies were merged into one device: 23.3 min). Alone on one
+thread the longest whole-circuit run, conv_wide at tt, takes 3.12 min (signoff sim, nothing else
+running). The budgets are 3 min a run and 20 min for CI: 21 of the 40 whole-circuit transients
+and CI itself are still over (signoff/pending, run_budget).
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 
