@@ -754,9 +754,8 @@ foreach {s side} {-1 p 1 n} {
         foreach y [list [gtop $n] [gbot $n]] { v1h $xc $y }
     }
     set xp [expr {$s * 74.5}]
-    # gates: metal 2 down the middle, to the shield at 268
+    # gates: metal 2 down the middle, to the strip at 268 (drawn with the shield, below)
     vw metal2 $xc 267.85 [expr {[gtop xmcb${side}_c] + 0.25}] 0.15
-    hw metal2 $xc [expr {$s * 75.1}] 268.0 0.15
     # pbt: MT1's gate bar, metal 2 out past the well ring, metal 1 up to the lower bar
     v1h [expr {$s * 57.3}] [gtop xmt1_0]
     hw metal2 [expr {$s * 57.1}] [expr {$s * 73.2}] [gtop xmt1_0] 0.15
