@@ -10,8 +10,8 @@ kappa:
 twotone:
 	cd .. && signoff sim sweep/twotone.toml twotone --corner tt --samples 0
 	cd .. && signoff sim sweep/twotone.toml twotone --corner ss_cold --samples 0
-	$(PYTHON) twotone.py 30e-3 $(RUNS)/tt/twotone_30m.txt 60e-3 $(RUNS)/tt/twotone_60m.txt \
-	  30e-3 $(RUNS)/ss_cold/twotone_30m.txt 60e-3 $(RUNS)/ss_cold/twotone_60m.txt
+	$(PYTHON) twotone.py 30e-3 $(RUNS)/tt/twotone_30m.txt 15e-3 $(RUNS)/tt/twotone_15m.txt \
+	  30e-3 $(RUNS)/ss_cold/twotone_30m.txt 15e-3 $(RUNS)/ss_cold/twotone_15m.txt
 # The crossed corners (doc/corners.md; not in CI): each block's shortest bench at the eight
 # corners of sweep/corners.toml, then the drawn quad's LO rejection at the same eight
 # (sweep/corners_quad.toml). Every bench runs even if one before it misses a row; the target

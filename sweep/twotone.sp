@@ -1,6 +1,7 @@
 * twotone: transistor two-tone of the whole circuit, narrow mode (make sweep; recorded, not in CI).
 * Two equal RF tones at LO + 1.0 MHz and LO + 1.2 MHz, a_tone peak differential EMF each (30 mV,
-* then 60 mV after alterparam and reset); the IF
+* the level of the iip3 bench on the model, then 15 mV, 6 dB lower, after alterparam and reset),
+* at the whole-circuit benches' step of 25 ps; the IF
 * tones at 1.0 and 1.2 MHz and the third-order products at 0.8 and 1.4 MHz are fitted over
 * 5 us (whole periods of 0.2 MHz) after 0.4 us of settling, by sweep/twotone.py.
 .include ../netlist/livmix.spice
@@ -27,16 +28,16 @@ xload ifp ifn if_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 15p 5.4u 0 15p
+tran 25p 5.4u 0 25p
 let ifp = v(ifp)
 let ifn = v(ifn)
 wrdata twotone_30m.txt ifp ifn
-alterparam a_tone = 60m
+alterparam a_tone = 15m
 reset
-tran 15p 5.4u 0 15p
+tran 25p 5.4u 0 25p
 let ifp = v(ifp)
 let ifn = v(ifn)
-wrdata twotone_60m.txt ifp ifn
+wrdata twotone_15m.txt ifp ifn
 rusage time
 .endc
 .end
