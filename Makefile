@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := quad tia rbias buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout extract demo check test sweep corners signoff clean
+.PHONY: all netlists layout extract model demo check test sweep corners signoff clean
 
 all: netlists
 
@@ -39,13 +39,21 @@ build/extracted/tia_merged.spice: build/layout/tia.gds build/xschem/tia.spice to
 
 extract: build/extracted/tia_merged.spice
 
+# The baseband model, compiled by OpenVAF into build/model/ (loaded through spice.osdi in
+# signoff/livmix.toml).
+model: build/model/livmix_bb.osdi
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # The measurement code's own tests.
 test:
 	$(PYTHON) -m pytest -q tests/unit
 
 # The whole-circuit transient at tt: prints the conversion gain and writes build/demo/demo_if.png
 # (doc/demo_if.png is the committed picture and is not overwritten).
-demo: netlists layout extract
+demo: netlists layout extract model
 	signoff sim signoff/livmix.toml conv_narrow --corner tt --samples 0
 	@mkdir -p build/demo
 	$(PYTHON) tools/plot_if.py build/signoff/livmix.sim.conv_narrow/spec/conv_narrow/tt build/demo/demo_if.png
@@ -54,15 +62,15 @@ demo: netlists layout extract
 # configuration in signoff/ (each drawn block alone, then the whole circuit, whose verdict is
 # the last); every configuration runs even when one before it fails.
 CONFIGS := quad tia livmix
-check: netlists layout extract test
+check: netlists layout extract model test
 	@status=0; for c in $(CONFIGS); do signoff run signoff/$$c.toml || status=1; done; exit $$status
 
 # The kappa sweep and the transistor two-tone (recorded in doc/, not in CI).
-sweep: netlists
+sweep: netlists layout extract model
 	$(MAKE) -C sweep
 
 # The crossed corners (doc/corners.md; not in CI).
-corners: netlists layout
+corners: netlists layout extract model
 	$(MAKE) -C sweep corners
 
 clean:

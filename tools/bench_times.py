@@ -7,6 +7,11 @@ no CPU-time counter of its own (its `rusage time` at the end of each deck gives 
 analysis's time), so on an unloaded core this equals the CPU time, and where signoff runs
 several at once it is an upper bound. A run whose log lacks ngspice's closing line "Simulation
 executed from .control section" (failed or cut short) is listed as such.
+
+A command bench (iip3, model) runs several ngspice processes of its own, up to five at once; its
+time is the wall time of the whole command, from signoff writing its command line
+(command.log.cmd) to the command's last write to its log (command.log), marked "command". Its
+verdict is signoff's: this listing does not say whether it passed.
 Exit status 1 if no run log is found, or no run gave a time.
 """
 import pathlib
@@ -17,6 +22,9 @@ DONE = "Simulation executed from .control section"
 
 def run_time(log):
     """Seconds from the deck's writing to the log's last write, or None if the run did not finish."""
+    if log.name == "command.log":
+        cmd = log.with_name("command.log.cmd")
+        return log.stat().st_mtime - cmd.stat().st_mtime if cmd.exists() else None
     deck = log.with_name("run.sp")
     if DONE not in log.read_text(errors="replace") or not deck.exists():
         return None
@@ -25,7 +33,7 @@ def run_time(log):
 
 def main(folder):
     spec = pathlib.Path(folder) / "spec"
-    logs = sorted(spec.glob("*/*/run.log"))
+    logs = sorted(spec.glob("*/*/run.log")) + sorted(spec.glob("*/*/command.log"))
     if not logs:
         print(f"bench_times: no run logs under {spec}", file=sys.stderr)
         return 1
@@ -38,12 +46,13 @@ def main(folder):
             print(f"{bench:<14} {point:<22} {'-':>8}  run failed or cut short")
             continue
         times.append((seconds, bench, point))
-        print(f"{bench:<14} {point:<22} {seconds:>8.1f}")
+        kind = "  command" if log.name == "command.log" else ""
+        print(f"{bench:<14} {point:<22} {seconds:>8.1f}{kind}")
     if not times:
         print("bench_times: no run log holds a time", file=sys.stderr)
         return 1
     longest = max(times)
-    print(f"\nsum of all runs: {sum(t for t, _, _ in times) / 60:.1f} min (one thread each); "
+    print(f"\nsum of all runs: {sum(t for t, _, _ in times) / 60:.1f} min (a deck: one ngspice thread; a command: its wall time); "
           f"longest run: {longest[0] / 60:.2f} min ({longest[1]} {longest[2]})")
     return 0
 

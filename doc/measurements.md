@@ -21,6 +21,7 @@ Sections:
 11. Model gain
 12. Mode switch
 13. Benches
+14. Model parameters
 
 ## 1. Generators, source impedances and test conditions
 
@@ -252,25 +253,45 @@ sweep, the largest M at an end of the sweep. Figure `penalty_db` (livmix_meas ka
 
 ## 10. IIP3
 
-Not built yet: the Verilog-A model and its iip3 bench are open items (signoff/pending).
-
 The input power is the RF generator's available power,
 
     P = V_EMF,pk^2 / (8 x 100 ohm)
 
 (2 mV EMF is -53 dBm; -12 dBm is 224 mV EMF). IIP3 (dBm) is P at the extrapolated intercept of
-the fundamental and the third-order product of a two-tone test on the model in narrow mode, with
-the IF tones at 1.0 and 1.2 MHz (IM3 at 0.8 and 1.4 MHz). Figure `iip3_narrow_dbm`.
+the fundamental and the third-order product of a two-tone test on the model (section 14) in
+narrow mode: two equal tones of peak EMF A at f1 = 1.0 MHz and f2 = 1.2 MHz IF, the products
+at 2 f1 - f2 = 0.8 MHz (lower) and 2 f2 - f1 = 1.4 MHz (upper). Each side gives
+
+    IIP3 = P + (F - M) / 2,
+
+with F the output amplitude (dB) of the tone next to the product (f1 for the lower, f2 for
+the upper) and M that of the product; the figure is the lower (worse) of the two sides
+(livmix_meas.model.two_tone). The record is the model's transient over 15.4 us at steps of at
+most 2 ns; the four frequencies are fitted (section 2, "Tone fit") over 5.4 to 15.4 us, two
+periods of the 0.2 MHz spacing after about 70 time constants of the narrow pole.
+
+Level: A = 30 mV a tone (P = -29.5 dBm, a peak of 60 mV for the pair). The same test at 15 mV
+(6 dB lower) gives `iip3_narrow_low_dbm`, and `iip3_shift_db` is the absolute difference of
+the two intercepts; a shift of at most 0.5 dB (project row iip3_level) shows that 30 mV is
+inside the range where the intercept extrapolates. Figure `iip3_narrow_dbm` (30 mV);
+`iip3_c3_dbm` is the intercept of the cubic term alone, P at A_IP3 = sqrt(4 / (3 |c3|)),
+printed beside it.
 
 The transistor two-tone of `make sweep` (sweep/twotone.sp, sweep/twotone.py, recorded in
-doc/two_tone.md, not in CI) uses the same P per tone and IIP3 = P + (fundamental - IM3)/2, with
-the fundamental and IM3 each the mean of their two tones; it is not the iip3 row.
+doc/two_tone.md, not in CI) runs the whole circuit at 30 mV and 15 mV a tone; it reports
+IIP3 = P + (fundamental - IM3)/2 with the fundamental and IM3 each the mean of their two tones.
+It is the check of the model's cubic term, not the iip3 row.
 
 ## 11. Model gain
 
-Not built yet (signoff/pending): the model, with its parameters from block simulations at the
-same corner, against a whole-circuit transient in the same run; the figure `gain_err_db` is the
-absolute difference of the two conversion gains (section 2).
+    gain_err_db = |CG_model - CG_circuit|
+
+CG_model is the model's narrow-mode conversion gain (section 2's definition, fit and window,
+on the model's transient of one 2 mV tone at 1 MHz over 1.8 us, steps of at most 2 ns);
+CG_circuit is the whole-circuit transient of conv_narrow (section 13.1) run by the same
+command at the same corner. The model's gain comes from the blocks (section 14), never from
+that transient, so the row tests how the blocks compose. Figures `cg_model_db`,
+`cg_circuit_db`, `gain_err_db`.
 
 ## 12. Mode switch
 
@@ -429,3 +450,90 @@ Project row mode_switch, at up = 0 and up = 1.
    modesw.txt (ifp, ifn).
 3. Post: `livmix_meas modesw modesw.txt --f-if 10e6 --t-edge 0.8e-6 --tol 0.01` prints
    `recover_us` (section 12).
+
+### 13.9 iip3 (command)
+
+Row iip3_narrow; project row iip3_level. `python3 benches/model_params.py iip3` (a command
+bench: signoff gives it the corner's header and the cells quad, tia, rbias and buf, the drawn
+quad's and TIA's extractions).
+
+1. benches/model_quad.sp at 20 mV and at 60 mV EMF, narrow (two ngspice runs at once, 0.8 us
+   each at steps of at most 25 ps), then benches/model_tia.sp, narrow (section 14).
+2. The parameters g0, fp, c3 and sn of narrow mode, written as the model's card to
+   model_params.txt in the run folder and printed (`g0_narrow`, `fp_narrow`, `c3_narrow`,
+   `sn_narrow`, with the blocks' figures `gq_narrow`, `g_s_narrow`, `c3_quad_narrow`,
+   `c3_tia_narrow`, `cg_blocks_db_narrow`).
+3. benches/model_bb.sp with that card: one tone at 2 mV, then two tones of 30 mV, then of 15 mV
+   (section 10); prints `iip3_c3_dbm`, `iip3_narrow_low_dbm`, `iip3_shift_db` and
+   `iip3_narrow_dbm`.
+
+### 13.10 model (command)
+
+Row model_gain. `python3 benches/model_params.py model`.
+
+1. The whole-circuit transient of benches/conv_narrow.sp (section 13.1), started first and run
+   beside the rest.
+2. As iip3 steps 1 and 2, for narrow and for wide mode (four quad runs at once, then the two
+   TIA runs); the wide quad runs return through both feedback resistors (the kit's RF1 twice).
+3. benches/model_bb.sp with the card; prints the parameters of both modes, `cg_model_db`,
+   `cg_circuit_db` and `gain_err_db` (section 11).
+
+## 14. Model parameters
+
+The baseband model (model/livmix_bb.va, compiled by OpenVAF) is
+
+    u = x + c3 x^3,      tau dy/dt = g0 u - y - e(t),      tau = 1 / (2 pi fp),
+    V(outp) = vocm + y/2,      V(outn) = vocm - y/2,
+
+with x the RF generator's differential EMF translated to the IF, one parameter set a mode
+(the mode pin below or above vdd/2), and e(t) white noise whose output density at 1 MHz is
+sn. Its parameters come from two blocks at the corner, never from a whole-circuit run
+(livmix_meas.model, benches/model_params.py):
+
+**Quad** (benches/model_quad.sp). The drawn quad with both baluns and generators as in the
+whole circuit (RF at LO + 2 MHz, LO 300 mV), rbias for VG and VCM (its VS copy senses the
+quad's sources). The TIA's input is stood in for by what it is to the quad: a 0 V source
+across the sources (the differential virtual ground), each source returning at DC through the
+kit's feedback resistor RF1 (two in wide mode) to an ideal follower of vref (the TIA's output
+common mode, which its CMFB holds at vref), and 1.5 pF a side to ground (the TIA's CIN, for the
+LO's harmonics). The 0 V source carries a probe of 2 mV at 6 MHz. Over 0.3 to 0.8 us (one
+period of 2 MHz, three of 6 MHz, after 0.3 us of LO-on settling):
+
+- I = (i_p - i_n)/2, the quad's IF current as a floating source, its peak at 2 MHz;
+- g_s = -Re(I(6 MHz) / (v_probe / 2)), the LO-averaged conductance of one source;
+- i_dc, the mean of (i_p + i_n)/2 (the rectified DC current, out of the quad).
+
+At 20 mV and 60 mV EMF the conversion G_q(A) = I/A gives the quad's compression c_q and its
+small-signal g_q = a1 by the single-tone law G(A) = a1 (1 + 3/4 c A^2):
+
+    c = (4/3) (r - 1) / (a_hi^2 - r a_lo^2),   r = G(a_hi)/G(a_lo),   a1 = G(a_lo) / (1 + 3/4 c a_lo^2).
+
+The quad's conversion is flat in the IF (its RF balun and gates are broadband about 2.44 GHz),
+so the 2 MHz IF lets one period fit in 0.5 us.
+
+**TIA** (benches/model_tia.sp). The drawn TIA with rbias, the buffers and the next-stage
+load; the quad stood in for at the IF by i_dc drawn from each input into VCM, g_s from each
+input to VCM through 1 uF (AC only), and a floating current source between the inputs.
+- AC, 1 kHz to 100 MHz (40 points a decade) and at 1 MHz: Z(f) = v(ifp, ifn) / I.
+- Transients of 2 us at steps of at most 5 ns with I a 1 MHz sine of the quad's own peak
+  currents at 20 mV and at 60 mV; the output amplitudes over 1 to 2 us give the TIA's and
+  buffers' compression c_t (in 1/A^2 of I), by the same law.
+- .noise at 1 MHz: the output density at ifp - ifn (rbias, TIA, buffers and the stand-in's
+  4kT g_s, the quad's LO-averaged channel noise; not the RF source or the balun windings).
+
+**Composition.**
+
+    g0 = g_q |Z(100 kHz)|,    fp = the -3 dB frequency of |Z(f)| against |Z(100 kHz)|
+    (interpolated linearly in dB against log f),
+    c3 = c_q + c_t g_q^2,     sn = the TIA run's density,    vocm = the TIA run's output
+    common mode (narrow).
+
+`cg_blocks_db` = 20 log10(g_q |Z(1 MHz)|) is the blocks' conversion gain at 1 MHz; the model
+with one pole reads it within the pole's misfit (hundredths of a dB at tt).
+
+What the composition leaves out, and the model_gain row and the transistor two-tone
+(doc/two_tone.md) therefore test: the TIA's finite input impedance seen by the quad (a virtual
+ground here), the LO-rate currents at the TIA's input (here into CIN alone), the quad's IF
+voltage on its own sources, and any interaction between the quad's and the TIA's
+nonlinearities beyond the sum of their cubic terms. The model has no mode-change transient,
+no output impedance, and noise that is white before the pole.
