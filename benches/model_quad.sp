@@ -14,10 +14,13 @@
 * - at the LO's harmonics the TIA's input capacitor CIN (about 1.5 pF a side) to ground.
 * Lead sources vlp/vln measure the quad's source currents (out of the quad, into the TIA).
 *
-* Hand numbers (tt): each device about 1.4 mS at the LO-on bias, so the LO-averaged conductance
-* of a source is about 1.4 mS; the quad's conversion current is of order 2 mV x 3.5/2 (balun
-* step-up 1.75) x 2/pi x 1.4 mS, about 3 uA peak per 2 mV EMF (0.6 mA/V per side... the run
-* gives the figure). The sources sit about 40 mV below VCM (the rectified current through RF1).
+* Hand numbers (tt; doc/kappa.md): a quad device (12 um) has kappa = dgds/dVGS = 14.5 mS/V and
+* g0 = 1.27 mS at the bias; the gates swing n A / 2 each (n = 1.75, the RF balun's step-up into
+* the gates), the drains V_LO / 2 each (V_LO = 0.27 V peak differential). Each device passes an
+* IF current kappa (n A / 2)(V_LO / 2) / 2, and the two at a source add: I = kappa n V_LO A / 4,
+* 1.7 mA/V of EMF. A source sees two devices, 2 g0 = 2.5 mS at rest, more averaged over the LO
+* swing (the channel law is convex). The sources sit some 40 mV below VCM (the rectified
+* current through RF1).
 .param a_rf=20m f_lo=2.440e9 f_if=2e6 f_probe=6e6 a_probe=2m n_rf=1
 
 vdd vdd 0 {vdd}

@@ -14,6 +14,11 @@
 *   i_amp at f_tone in the transients).
 * rbias senses the TIA inputs as the quad's sources (VS copy), as in the core.
 *
+* Hand numbers (tt): RF1 is 10.5 squares of res_high_po, about 3.4 kohm; narrow, Cf = CF1 + CF2 =
+* 4.6 + 12.4 pF; the buffers pass 0.85. Z = 2 RF1 x 0.85 = 5.7 kohm below the pole, the pole
+* 1 / (2 pi RF1 Cf) = 2.8 MHz (lower in the run: the loop gain is finite and the quad loads the
+* input). Wide: RF1 / 2 and CF1 alone, 2.9 kohm and 21 MHz.
+*
 * Runs: operating point; AC 1 kHz to 100 MHz (transimpedance Zt = v(outp,outn)/I and buffer
 * gain v(ifp,ifn)/v(outp,outn)); 
 * transients at two IF currents (i_lo, then i_hi after alterparam and reset) for the TIA's and
