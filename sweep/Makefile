@@ -1,7 +1,7 @@
 # make sweep (from the project root): recorded sweeps, not run in CI.
 PYTHON ?= python3
 RUNS := ../build/signoff/livmix_twotone.sim.twotone/spec/twotone
-.PHONY: all kappa twotone corners
+.PHONY: all kappa twotone corners datasheet
 # all is the recorded sweeps; corners is run on its own (make corners).
 all: kappa twotone
 kappa:
@@ -26,3 +26,29 @@ corners:
 	signoff sim sweep/corners_quad.toml quad_lo --corner $(CROSSED) --samples 0 -j 3 \
 	  --out build/signoff/corners_quad_lo || status=1; \
 	exit $$status
+# The datasheet's main curves (doc/datasheet_curves.md; recorded, not in CI): the whole circuit
+# at tt through signoff sim (sweep/datasheet.toml; extracted quad and TIA), three ngspice runs at
+# once, one thread each: conversion gain against IF in both modes (ds_cg_if on the odd-MHz grid,
+# beside narrow mode's 0.25 MHz grid), then the noise figure against IF (ds_nf_if) beside the
+# mode_switch bench, then the conversion gain at five LO levels (ds_cg_lo). tools/plot_datasheet.py
+# then draws doc/ds_*.png and prints the tables of key numbers. The commit run (and any
+# uncommitted change to DS_SOURCES) is written first, for the plots. About 20 min.
+SIM := OMP_NUM_THREADS=1 signoff sim
+DS := $(SIM) sweep/datasheet.toml
+DS_AT := --corner tt --samples 0
+DS_OUT := build/signoff/datasheet
+# What defines the circuit and these runs (its uncommitted changes, if any, go on the plots).
+DS_SOURCES := xschem netlist layout tools/merge_fingers.py benches/harness.spice benches/mode_switch.sp \
+  signoff/livmix.toml sweep/datasheet.toml sweep/ds_cg_if.sp sweep/ds_nf_if.sp sweep/ds_cg_lo.sp
+LO_LEVELS := 0.1,0.2,0.3,0.45,0.6
+datasheet:
+	$(MAKE) -C .. netlists layout extract
+	cd .. && mkdir -p build/signoff && { git rev-parse --short HEAD && git status --porcelain -- $(DS_SOURCES); } \
+	  > $(DS_OUT)_commit.txt
+	cd .. && { $(DS) ds_cg_if $(DS_AT) --at wide=0,1 -j 2 --out $(DS_OUT)_cg_if & a=$$!; \
+	  $(DS) ds_cg_if $(DS_AT) --at grid=1 -j 1 --out $(DS_OUT)_cg_low; b=$$?; wait $$a && test $$b = 0; }
+	cd .. && { $(DS) ds_nf_if $(DS_AT) -j 1 --out $(DS_OUT)_nf_if & a=$$!; \
+	  $(SIM) signoff/livmix.toml mode_switch $(DS_AT) -j 2 --out $(DS_OUT)_mode_switch; \
+	  b=$$?; wait $$a && test $$b = 0; }
+	cd .. && $(DS) ds_cg_lo $(DS_AT) --at a_lo=$(LO_LEVELS) -j 3 --out $(DS_OUT)_cg_lo
+	cd .. && $(PYTHON) tools/plot_datasheet.py build/signoff doc
