@@ -2,7 +2,7 @@
 """Two-tone analysis of sweep/twotone.sp runs (make sweep; recorded, not in CI).
 
 For each record given (one tone level at one corner): the differential IF output is fitted at
-0.8, 1.0, 1.2 and 1.4 MHz over 0.4 to 5.4 us (whole periods of 0.2 MHz), and the intercept is
+0.8, 1.0, 1.2 and 1.4 MHz over 2.4 to 7.4 us (whole periods of 0.2 MHz), and the intercept is
 taken as the iip3 bench takes it on the model (livmix_meas.model.two_tone, doc/measurements.md,
 section 10): on each side IIP3 = P_in + (F - M) / 2, with P_in the available power of one RF
 tone, P = V_EMF^2 / (8 x 100 ohm), F the tone next to the product and M the product, and the
@@ -21,7 +21,7 @@ from livmix_meas import model, table  # noqa: E402  (the project root is on the 
 def analyse(a_tone, path):
     data = table.read_table(pathlib.Path(path))
     t, v = data.column("time"), data.column("ifp") - data.column("ifn")
-    return model.two_tone(t, v, 1.0e6, 1.2e6, a_tone, 0.4e-6, 5.4e-6)
+    return model.two_tone(t, v, 1.0e6, 1.2e6, a_tone, 2.4e-6, 7.4e-6)
 
 
 def main(argv):

@@ -3,7 +3,9 @@
 * the level of the iip3 bench on the model, then 15 mV, 6 dB lower, after alterparam and reset),
 * at the whole-circuit benches' step of 25 ps; the IF
 * tones at 1.0 and 1.2 MHz and the third-order products at 0.8 and 1.4 MHz are fitted over
-* 5 us (whole periods of 0.2 MHz) after 0.4 us of settling, by sweep/twotone.py.
+* 5 us (whole periods of 0.2 MHz) after 2.4 us of settling, by sweep/twotone.py. (After 0.4 us,
+* as first run, the record's slow settling left a floor of about -70 dBV at ss_cold in every bin
+* from 0.2 to 2 MHz, within 4 dB of the lower product at 15 mV.)
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include ../benches/harness.spice
@@ -28,13 +30,13 @@ xload ifp ifn if_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p 5.4u 0 25p
+tran 25p 7.4u 0 25p
 let ifp = v(ifp)
 let ifn = v(ifn)
 wrdata twotone_30m.txt ifp ifn
 alterparam a_tone = 15m
 reset
-tran 25p 5.4u 0 25p
+tran 25p 7.4u 0 25p
 let ifp = v(ifp)
 let ifn = v(ifn)
 wrdata twotone_15m.txt ifp ifn

@@ -1,25 +1,51 @@
-# Transistor two-tone (R3), narrow mode
+# Transistor two-tone against the model (R3), narrow mode
 
-Source: `make -C sweep twotone` (sweep/twotone.sp through `signoff sim sweep/twotone.toml twotone`,
-analysed by sweep/twotone.py), on the circuit of commit a2a0954, schematic (xschem leaves with
-junction areas and wire-load estimates), at tt (1.8 V, 27 C) and ss_cold (1.62 V, -20 C). Two
-equal RF tones at LO + 1.0 and LO + 1.2 MHz; fundamental and IM3 (0.8 and 1.4 MHz) fitted at the
-IF output over 0.4 to 5.4 us. P_in is the available power of one tone from the 100 ohm
-generator; IIP3 = P_in + (fundamental - IM3) / 2. Recorded, not in CI; it is not the iip3 row,
-which the specification takes from the model (not built yet).
+Transistors: `make -C sweep twotone` (sweep/twotone.sp through `signoff sim sweep/twotone.toml
+twotone`, analysed by sweep/twotone.py), run as `signoff sim sweep/twotone.toml twotone --corner
+tt,ss_cold --samples 0 -j 2` on the circuit of commit 071d01b (unchanged since; the deck as
+committed with this file): the whole circuit with the drawn quad's and TIA's extractions, rbias
+and the buffers as schematics, at tt (1.8 V, 27 C) and ss_cold (1.62 V, -20 C). Two equal RF
+tones at LO + 1.0 and LO + 1.2 MHz, 7.4 us at steps of at most 25 ps (21 min a corner for both
+levels, one thread); the IF tones and the products at 0.8 and 1.4 MHz fitted over 2.4 to 7.4 us.
 
-| corner | tone EMF (mV) | P_in per tone (dBm) | fundamental (dBV) | IM3 (dBV) | IIP3 (dBm) |
-|---|---|---|---|---|---|
-| tt | 30 | -29.5 | -13.3 | -60.3 | -6.0 |
-| tt | 60 | -23.5 | -7.7 | -38.8 | -7.9 |
-| ss_cold | 30 | -29.5 | -11.5 | -56.5 | -7.0 |
-| ss_cold | 60 | -23.5 | -6.5 | -29.7 | -11.9 |
+Model: the iip3 bench (benches/model_params.py, doc/measurements.md, sections 10 and 14) at the
+same corners, `signoff sim` of commit c21262e: the model with the parameters of the blocks at
+that corner, two tones of the same level.
 
-Reading: at 30 mV per tone the IM3 products are in their weakly nonlinear range and give -6.0 dBm
-(tt) and -7.0 dBm (ss_cold), about 5 dB above the -12 dBm limit. At 60 mV per tone the two tones
-add to 120 mV EMF, the differential output approaches the TIA's and buffers' swing (fundamental
-grows 5.6 dB at tt and 5.0 dB at ss_cold for 6 dB more input, IM3 grows 21.5 and 26.8 dB instead
-of 18), so that point is past the range where the intercept extrapolates; at ss_cold it reads
--11.9 dBm. The quad's own cubic term alone (doc/kappa_sweep_results.md) would put the intercept
-near -6 dBm; the closed-loop TIA and the buffers set the margin at ss_cold, which is why the
-model's cubic term must come from the transistor blocks together (design review S2).
+Both take IIP3 the same way (livmix_meas.model.two_tone): on each side P_in + (F - M) / 2, with
+P_in the available power of one tone (P = V_EMF^2 / 800 ohm), F the tone next to the product
+and M the product, and the lower side as the figure.
+
+| corner | tone EMF (mV) | P_in (dBm) | transistors: IM3 lower, upper (dBV) | transistors: IIP3 lower, upper (dBm) | transistors: IIP3 (dBm) | model: IIP3 (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 30 | -29.5 | -56.42, -58.65 | -7.39, -6.42 | -7.39 | -6.68 |
+| tt | 15 | -35.5 | -75.31, -78.23 | -6.93, -5.61 | -6.93 | -6.63 |
+| ss_cold | 30 | -29.5 | -52.83, -56.12 | -8.48, -7.03 | -8.48 | -8.09 |
+| ss_cold | 15 | -35.5 | -71.47, -75.42 | -8.14, -6.36 | -8.14 | -8.03 |
+
+The fundamentals agree to 0.01 dB at tt (transistors -12.22 and -12.50 dBV at 30 mV, the model
+-12.21 and -12.50 dBV) and to 0.02 dB at ss_cold (-10.81 and -11.20 against -10.79 and
+-11.19 dBV).
+
+Reading:
+
+- The level. On the transistors the products fall 18.9 dB (tt) and 18.6 dB (ss_cold) on the
+  lower side for the 6 dB step, and the intercept moves by 0.46 and 0.34 dB: 30 mV a tone is
+  inside the weakly nonlinear range, the level the iip3 row uses on the model (which moves 0.05
+  and 0.07 dB).
+- The model against the transistors. The model reads 0.7 dB (tt) and 0.4 dB (ss_cold) above the
+  transistors' worse side at 30 mV. The transistors' two sides differ by 1.0 to 1.8 dB, the
+  model's by 0.3 to 0.4 dB: the circuit has a memory that the model, a cubic term before one
+  pole, lacks. A likely path is the pair's 0.2 MHz envelope moving the quad's rectified current
+  and the common-mode and bias loops, mixed back onto the lower side; it was not run down
+  further here. The iip3 row keeps 3.9 dB above its -12 dBm limit at ss_cold on the model, and the
+  transistors' own worst reading (-8.48 dBm) keeps 3.5 dB.
+- The cubic term's parts (iip3 bench, c3 = c_quad + c_tia): at tt -3.0 and -4.4 /V^2, at
+  ss_cold -3.0 and -7.1 /V^2: the closed-loop TIA and the loaded buffers set more of the
+  intercept than the quad, most at ss_cold (design review S2).
+
+A first run of the deck fitted 0.4 to 5.4 us: the record's slow settling (the common-mode and
+bias loops after the LO starts) then left a floor of about -70 dBV at ss_cold in every bin from
+0.2 to 2 MHz, within 4 dB of the lower product at 15 mV, and that product fell only 14 dB for
+the 6 dB step. After 2.4 us the floor is below -88 dBV at 15 mV in the bins next to the
+products; that is the record above.
