@@ -6,7 +6,8 @@ RUNS := ../build/signoff/livmix_twotone.sim.twotone/spec/twotone
 all: kappa twotone
 kappa:
 	cd .. && $(PYTHON) sweep/kappa_sweep.py
-# The transistor two-tone at tt and ss_cold (two runs of about 8 min each, per corner).
+# The transistor two-tone at tt and ss_cold (one run of about 21 min a corner for both levels).
+# doc/two_tone.md sets it beside the model's iip3 bench.
 twotone:
 	cd .. && signoff sim sweep/twotone.toml twotone --corner tt --samples 0
 	cd .. && signoff sim sweep/twotone.toml twotone --corner ss_cold --samples 0
@@ -32,7 +33,8 @@ corners:
 # beside narrow mode's 0.25 MHz grid), then the noise figure against IF (ds_nf_if) beside the
 # mode_switch bench, then the conversion gain at five LO levels (ds_cg_lo). tools/plot_datasheet.py
 # then draws doc/ds_*.png and prints the tables of key numbers. The commit run (and any
-# uncommitted change to DS_SOURCES) is written first, for the plots. About 20 min.
+# uncommitted change to DS_SOURCES) is written first, for the plots; last, the iip3 bench at tt
+# and the model's two-tone spectrum (tools/plot_model_twotone.py). About 20 min.
 SIM := OMP_NUM_THREADS=1 signoff sim
 DS := $(SIM) sweep/datasheet.toml
 DS_AT := --corner tt --samples 0
@@ -42,7 +44,7 @@ DS_SOURCES := xschem netlist layout tools/merge_fingers.py benches/harness.spice
   signoff/livmix.toml sweep/datasheet.toml sweep/ds_cg_if.sp sweep/ds_nf_if.sp sweep/ds_cg_lo.sp
 LO_LEVELS := 0.1,0.2,0.3,0.45,0.6
 datasheet:
-	$(MAKE) -C .. netlists layout extract
+	$(MAKE) -C .. netlists layout extract model
 	cd .. && mkdir -p build/signoff && { git rev-parse --short HEAD && git status --porcelain -- $(DS_SOURCES); } \
 	  > $(DS_OUT)_commit.txt
 	cd .. && { $(DS) ds_cg_if $(DS_AT) --at wide=0,1 -j 2 --out $(DS_OUT)_cg_if & a=$$!; \
@@ -51,4 +53,6 @@ datasheet:
 	  $(SIM) signoff/livmix.toml mode_switch $(DS_AT) -j 2 --out $(DS_OUT)_mode_switch; \
 	  b=$$?; wait $$a && test $$b = 0; }
 	cd .. && $(DS) ds_cg_lo $(DS_AT) --at a_lo=$(LO_LEVELS) -j 3 --out $(DS_OUT)_cg_lo
+	cd .. && $(SIM) signoff/livmix.toml iip3 $(DS_AT) --out $(DS_OUT)_iip3
 	cd .. && $(PYTHON) tools/plot_datasheet.py build/signoff doc
+	cd .. && $(PYTHON) tools/plot_model_twotone.py $(DS_OUT)_iip3/spec/iip3/tt doc/ds_model_twotone.png

@@ -12,6 +12,7 @@ or garbled.
 Usage: plot_model_twotone.py RUN_FOLDER OUT.png   (RUN_FOLDER: build/signoff/.../spec/iip3/tt)
 """
 import pathlib
+import subprocess
 import sys
 
 import matplotlib
@@ -24,6 +25,17 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from livmix_meas import MeasurementError, fourier, model, table  # noqa: E402
 
 T0, T1, A_TONE = 5.4e-6, 15.4e-6, 30e-3
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = ["model", "benches", "livmix_meas", "xschem", "layout", "netlist", "signoff/livmix.toml"]
+
+
+def commit():
+    """The commit the plot is drawn on, marked when its sources have uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--"] + SOURCES, cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0 or dirty.returncode != 0:
+        raise MeasurementError("git cannot name the commit: %s" % (head.stderr or dirty.stderr).strip())
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def main(argv):
@@ -36,6 +48,7 @@ def main(argv):
         t, v = rec.column("time"), rec.column("ifp") - rec.column("ifn")
         res = model.two_tone(t, v, 1.0e6, 1.2e6, A_TONE, T0, T1)
         grid, (vu,) = fourier.resample(t, [v], T0, T1, 3e6)
+        label = commit()
     except MeasurementError as exc:
         print("plot_model_twotone: %s" % exc, file=sys.stderr)
         return 1
@@ -56,7 +69,9 @@ def main(argv):
     ax.set_title("Model two-tone, narrow, %s: 2 x %.0f mV EMF (%.1f dBm a tone), IIP3 %.2f dBm"
                  % (folder.name, A_TONE * 1e3, res.p_in_dbm, res.iip3_dbm), fontsize=9)
     ax.grid(True, lw=0.3)
-    fig.tight_layout()
+    fig.text(0.01, 0.01, "iip3 bench (benches/model_params.py) at %s, commit %s; model, parameters from the "
+             "extracted quad and TIA blocks" % (folder.name, label), fontsize=6, color="0.3")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
     print("%s: fundamentals %.2f / %.2f dBV, IM3 %.2f / %.2f dBV, IIP3 lower %.2f, upper %.2f dBm"
