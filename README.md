@@ -82,7 +82,7 @@ Limits not yet met, and every part not yet built, are listed in signoff/pending 
 ## Sign-off
 
 The project needs `signoff` (the sign-off command of this workplace; `signoff help`), with
-ngspice, xschem and the sky130A kit under $PDK_ROOT. `signoff run signoff/livmix.toml` runs
+ngspice, xschem, OpenVAF and the sky130A kit under $PDK_ROOT. `signoff run signoff/livmix.toml` runs
 every bench at every corner (tt; ss 1.62 V at -20 and 85 C; ff 1.98 V 85 C), the mismatch
 samples, the planted faults and the lock check, and ends with one verdict line;
 `signoff run signoff/quad.toml` and `signoff run signoff/tia.toml` judge each drawn block alone
@@ -105,9 +105,11 @@ commit a2a0954 (schematic), CG 17.36 dB as its title says, plotted by tools/plot
 
 Other targets: `make netlists` (xschem netlists of the leaves into build/xschem/), `make layout`
 (build/layout/quad.gds and tia.gds from layout/*.tcl, Magic in batch), `make extract` (the
-TIA's extraction with its fingers merged back into its devices, tools/merge_fingers.py), `make test`
-(pytest of livmix_meas), `make sweep` (the kappa sweep, recorded in doc/kappa_sweep_results.md
-and doc/kappa_sweep.png; not in CI), `make corners` (each block's shortest bench at eight crossed
+TIA's extraction with its fingers merged back into its devices, tools/merge_fingers.py), `make model`
+(the baseband model, build/model/livmix_bb.osdi), `make test` (pytest of livmix_meas), `make sweep`
+(the kappa sweep, recorded in doc/kappa_sweep_results.md and doc/kappa_sweep.png, and the
+transistor two-tone, doc/two_tone.md; not in CI), `make -C sweep datasheet` (the datasheet's
+curves; not in CI), `make corners` (each block's shortest bench at eight crossed
 corners, doc/corners.md; not in CI). One bench at one corner while designing:
 `signoff sim signoff/livmix.toml conv_narrow --corner tt --samples 0`.
 
@@ -118,12 +120,13 @@ corners, doc/corners.md; not in CI). One bench at one corner while designing:
 | xschem/*.sch | the four leaf schematics, sizes with their reasons beside the devices |
 | layout/ | the quad's and the TIA's layout scripts (Magic, the kit's device generators, explicit placement and wires); doc/layout.md describes them, doc/layout_quad.png and doc/layout_tia.png show them (tools/plot_layout.py) |
 | netlist/ | the levels above the leaves and the baluns |
-| benches/ | plain ngspice decks, one a bench, and their harness |
-| livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling with absolute windows, kappa penalty, mode-switch recovery), with tests in tests/unit |
-| tools/ | bench CPU times, the IF plot, the layout plot, the finger merge of the TIA's extraction (tested in tests/unit) |
+| benches/ | plain ngspice decks, one a bench, and their harness; the model's block decks (model_quad.sp, model_tia.sp, model_bb.sp) and the command that runs them per corner (model_params.py) |
+| model/ | the baseband model, livmix_bb.va (Verilog-A; `make model` compiles it with OpenVAF into build/model/) |
+| livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling with absolute windows, kappa penalty, mode-switch recovery, the model's parameters and two-tone intercept), with tests in tests/unit |
+| tools/ | bench CPU times, the IF plot, the layout plot, the datasheet's plots, the finger merge of the TIA's extraction (tested in tests/unit) |
 | doc/measurements.md | the definition of every figure, and what each bench runs and prints |
 | doc/corners.md | the crossed corners: each block's shortest bench, figures against the limits |
 | signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), quad.toml and tia.toml (the drawn blocks alone), pending |
-| tests/faults/ | planted faults (patches applied by signoff to a copy): replica_length_slip (rbias), quad_length_slip (the quad's schematic), quad_finger_swap (the quad's layout script) |
+| tests/faults/ | planted faults (patches applied by signoff to a copy): replica_length_slip (rbias), buf_sink_ratio_slip (the buffers' bias mirror, caught by the model's iip3_narrow), quad_length_slip (the quad's schematic), quad_finger_swap (the quad's layout script) |
 | sweep/ | the kappa sweep and two-tone (make sweep), the crossed corners (make corners), the forced high start (sweep/forced.toml) and loop and start-up under mismatch at ff_hot (sweep/mismatch_ff.toml) |
-| doc/ | design review, failures, kappa note, plots |
+| doc/ | the datasheet (doc/datasheet.md), design review, failures, kappa note, two-tone record, plots |

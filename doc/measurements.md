@@ -74,7 +74,7 @@ common mode (ifp + ifn)/2 of the two halves must each agree within 1 % of their 
 the measurement fails as "unsettled" with both values, and no figure is printed. Each half
 must resolve the fitted tones on its own: tones closer than 2 / (t1 - t0) fail there as "the
 window does not resolve the tones" (a bench with a finer tone grid checks its settling on one
-tone after taking the others off, as sweep/ds_cg_if.sp does).
+tone after taking the others off, as tools/plot_datasheet.py does for sweep/ds_cg_if.sp).
 
 No IF signal (a zero amplitude) is also a failure. Figure `cg_db` (livmix_meas conv), from
 conv_narrow (narrow mode) and conv_wide (wide mode).
