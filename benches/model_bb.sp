@@ -8,12 +8,10 @@
 * as the buffers drive the next-stage load (its gain was measured with that load).
 * Runs: (1) one tone of a_cg = 2 mV at 1 MHz over 1.8 us, as the conversion benches;
 * (2) two equal tones of a_tt peak each at 1.0 and 1.2 MHz over 15.4 us (a 10 us window after
-* 5.4 us: two periods of the 0.2 MHz spacing, about 70 time constants of the narrow pole);
-* (3) the same at a_tt / 2 (6 dB lower).
+* 5.4 us: two periods of the 0.2 MHz spacing, about 70 time constants of the narrow pole).
 .param a_cg=2m a_tt=30m f1=1e6 f2=1.2e6
 .param a1={a_cg} a2=0
 .csparam a_tt_cs={a_tt}
-.csparam a_half_cs={a_tt/2}
 
 vin1 inp mid dc 0 sin(0 {a1} {f1})
 vin2 mid 0 dc 0 sin(0 {a2} {f2})
@@ -35,14 +33,7 @@ reset
 tran 2n 15.4u 0 2n
 let ifp = v(ifp)
 let ifn = v(ifn)
-wrdata model_tt_full.txt ifp ifn
-alterparam a1 = $&a_half_cs
-alterparam a2 = $&a_half_cs
-reset
-tran 2n 15.4u 0 2n
-let ifp = v(ifp)
-let ifn = v(ifn)
-wrdata model_tt_half.txt ifp ifn
+wrdata model_tt.txt ifp ifn
 rusage time
 .endc
 .end

@@ -4,14 +4,15 @@
 Runs once for each corner, in $SIGNOFF_DIR, with the corner's $SIGNOFF_HEADER and the cells of
 $SIGNOFF_NETLIST (the drawn quad's and TIA's extractions, rbias and buf schematics):
 
-1. model_quad.sp at a_lo = 20 mV and a_hi = 60 mV EMF (narrow; for `model` also wide), four at
-   most at once, one thread each: the quad's IF current, source conductance and DC current.
+1. model_quad.sp at a_lo = 20 mV and a_hi = 60 mV EMF (narrow; for `model` also wide), one
+   thread each, at most three ngspice runs at once in all: the quad's IF current, source
+   conductance and DC current.
 2. model_tia.sp with the quad's figures: the closed-loop TIA's and loaded buffers' AC transfer,
    compression and output noise (narrow; for `model` also wide).
 3. The parameters (livmix_meas.model): g0, fp, c3, sn a mode, written as the model's .model card
    to model_params.txt and printed.
-4. model_bb.sp: the model with those parameters (one tone at 2 mV; two tones of 30 mV and 15 mV).
-5. iip3: iip3_narrow_dbm at 30 mV a tone, the same at 15 mV and the shift between them.
+4. model_bb.sp: the model with those parameters (one tone at 2 mV; two tones of 30 mV).
+5. iip3: iip3_narrow_dbm at 30 mV a tone.
    model: the whole-circuit transient of benches/conv_narrow.sp (started first, beside steps 1
    to 4), its conversion gain against the model's, gain_err_db.
 
@@ -34,7 +35,7 @@ from livmix_meas.errors import MeasurementError  # noqa: E402
 
 A_LO, A_HI = 20e-3, 60e-3          # quad EMF levels for the compression (single tone)
 F_IF_QUAD, F_PROBE, A_PROBE = 2e6, 6e6, 2e-3
-QUAD_WINDOW = (0.3e-6, 0.8e-6)      # after 0.3 us of LO-on settling: one period of 2 MHz
+QUAD_WINDOW = (0.8e-6, 1.3e-6)      # after 0.8 us of LO-on settling (VG): one period of 2 MHz
 TIA_WINDOW = (1e-6, 2e-6)
 F_LOW = 1e5                         # the AC curve's low-frequency reference (above the 1 uF coupling)
 A_CG, A_TT = 2e-3, 30e-3            # model runs: CG tone; two-tone level a tone
@@ -170,7 +171,7 @@ def main(argv):
     bench = argv[0]
     work = pathlib.Path(env("SIGNOFF_DIR"))
     modes = ["narrow"] if bench == "iip3" else ["narrow", "wide"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         circuit = None
         if bench == "model":
             circuit = pool.submit(ngspice, write_deck(work / "circuit", "conv_narrow.sp", None), ["conv.txt"])
@@ -179,20 +180,18 @@ def main(argv):
         card = model_card(params, float(env("SIGNOFF_VDD")))
         (work / "model_params.txt").write_text("* the model's card at this corner (benches/model_params.py)\n" + card + "\n", encoding="ascii")
         bb = ngspice(write_deck(work / "model", "model_bb.sp", {"a_cg": "%g" % A_CG, "a_tt": "%g" % A_TT}, card),
-                     ["model_cg.txt", "model_tt_full.txt", "model_tt_half.txt"])
+                     ["model_cg.txt", "model_tt.txt"])
         for mode, p in params.items():
             for k in ("g0", "fp", "c3", "sn", "cg_blocks_db", "gq", "g_s", "c3_quad", "c3_tia"):
                 print("%s_%s = %.6g" % (k, mode, p[k]))
         if bench == "iip3":
-            res = {}
-            for tag, a in (("full", A_TT), ("half", A_TT / 2)):
-                rec = table.read_table(bb / ("model_tt_%s.txt" % tag))
-                res[tag] = model.two_tone(rec.column("time"), rec.column("ifp") - rec.column("ifn"),
-                                          1.0e6, 1.2e6, a, 5.4e-6, 15.4e-6)
+            rec = table.read_table(bb / "model_tt.txt")
+            res = model.two_tone(rec.column("time"), rec.column("ifp") - rec.column("ifn"),
+                                 1.0e6, 1.2e6, A_TT, 5.4e-6, 15.4e-6)
             print("iip3_c3_dbm = %.4f" % model.iip3_from_c3(params["narrow"]["c3"]))
-            print("iip3_narrow_low_dbm = %.4f" % res["half"].iip3_dbm)
-            print("iip3_shift_db = %.4f" % abs(res["full"].iip3_dbm - res["half"].iip3_dbm))
-            print("iip3_narrow_dbm = %.4f" % res["full"].iip3_dbm)
+            print("iip3_lower_dbm = %.4f" % res.iip3_lower_dbm)
+            print("iip3_upper_dbm = %.4f" % res.iip3_upper_dbm)
+            print("iip3_narrow_dbm = %.4f" % res.iip3_dbm)
         else:
             cg_model = conv.from_table(table.read_table(bb / "model_cg.txt"), 1e6, A_CG, *CONV_WINDOW).cg_db
             cg_circuit = circuit_gain(circuit.result())

@@ -45,7 +45,7 @@ cinn s_n 0 1.5p
 
 .save i(vlp) i(vln) v(s_p) v(s_n) v(vcm) v(vg)
 .control
-tran 25p 0.8u 0 25p
+tran 25p 1.3u 0 25p
 let ip = i(vlp)
 let in = i(vln)
 let vsp = v(s_p)

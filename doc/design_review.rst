@@ -446,3 +446,105 @@ largest step); the kappa sweep at 5 mV (the penalty within 0.002 dB of a 0.5 mV 
 feed about 60 ohm a half: a zero at 70 MHz or above); the couplings into pbt balanced between
 the sides (fbp/fbn 1.067/1.060 fF, inp/inn 25.19/25.06 fF); and the four tail dummies with all
 four terminals on one net, which are truly null.
+
+Eighth round: the baseband model and its block benches (Z1 to Z7)
+-----------------------------------------------------------------
+
+One reviewer who had no part in them, with the project at commit c21262e (model/livmix_bb.va,
+benches/model_quad.sp, model_tia.sp, model_bb.sp and model_params.py, livmix_meas/model.py and
+its tests, the fault buf_sink_ratio_slip, the transistor two-tone of make sweep), by reading,
+the algebra of the compression law and the cascade, and runs of its own on the same extracted
+cells and corner headers: quad runs at 10, 20, 30 and 60 mV over 1.3 us, TIA runs at both level
+pairs and over a later window, the model with the tt card and c3 varied, the transistor two-tone
+at tt and ss_cold over 7.4 us, and the TIA block with the fault applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - The project row iip3_level (the model's intercept at 30 against 15 mV, at most 0.5 dB)
+       could not fail before iip3_narrow: the model's cubic term is exact, so only the
+       fundamental's own compression moves it, and 0.5 dB needs c3 near -69 /V^2 (an intercept
+       near -16.5 dBm). It read 0.048 dB at tt while the blocks' c3 from 10/30 mV moves the
+       intercept 0.69 dB (tt) and 0.97 dB (ss_cold).
+     - medium
+     - Row dropped. The level is shown on the transistors: the two-tone of make sweep moves
+       0.46 dB (tt) and 0.34 dB (ss_cold) for 6 dB (doc/two_tone.md); doc/measurements.md,
+       sections 10 and 14, say so and give the blocks' c3 at both pairs (with the settled quad,
+       -6.19 against -7.20 /V^2 at tt, -7.51 against -9.45 at ss_cold).
+     - doc/two_tone.md; make sweep
+   * - Z2
+     - The model's intercept is optimistic against the transistors' worse side (0.71 dB at tt,
+       0.39 dB at ss_cold at that commit), and no file compared them: the circuit's two sides
+       differ by 1 to 2 dB, the model's only through its pole.
+     - medium
+     - Recorded side by side in doc/two_tone.md (after Z5 the model reads 0.85 and 0.68 dB
+       above the worse side) and stated in the datasheet. Not modelled: the TIA block alone,
+       driven by two tones of the quad's currents, gives sides 0.25 to 0.33 dB apart, so the
+       memory lies in the quad, its bias loops or their coupling to the TIA. The row keeps 4.2 dB
+       on the model and 3.5 dB on the transistors at ss_cold.
+     - doc/two_tone.md; iip3 bench at every corner
+   * - Z3
+     - The transistor two-tone was fitted over 0.4 to 5.4 us, before the record had settled:
+       bins with no product read -66 to -69 dBV at ss_cold (-100 to -102 dBV over 2.4 to
+       7.4 us), so the 15 mV products were residue and the upper product moved 2.6 dB.
+     - medium
+     - The deck runs 7.4 us and is fitted over 2.4 to 7.4 us; sweep/twotone.py fails a record
+       whose products stand less than 20 dB above its bins at 0.4 and 1.8 MHz (the first run's
+       ss_cold 15 mV record fails it).
+     - make sweep (doc/two_tone.md)
+   * - Z4
+     - The model bench took 199 to 263 s a corner (wall), over the 3 min budget, with five
+       ngspice runs at once; signoff/pending's run_budget did not count it.
+     - medium
+     - At most three ngspice runs at once in a command; its time is listed in run_budget with
+       the whole-circuit runs. The wide parameter set stays in CI (the model's two modes from
+       blocks at each corner; about 80 s of CPU a corner). The time is set by the whole-circuit
+       transient it compares with.
+     - .ci/run's bench times; signoff/pending
+   * - Z5
+     - The quad block was fitted over 0.3 to 0.8 us while VG still moved (1.6 to 2.9 mV between
+       the window's halves); the quad's cubic term read 7 % (tt) to 23 % (ss_cold) high, c3 at
+       ss_cold -10.09 against -9.45 /V^2 after the fix.
+     - low
+     - The quad runs 1.3 us, fitted over 0.8 to 1.3 us, and livmix_meas.model.quad_block fails
+       a record whose VG moves more than 0.2 mV, or whose DC current more than 0.5 %, between
+       the window's halves (the runs: 0.04 to 0.08 mV, 0.02 to 0.04 %); tested.
+     - tests/unit/test_meas_model.py; iip3 and model benches
+   * - Z6
+     - The fault's text said the small-signal gain barely moves; the blocks' gain falls 2.0 dB
+       (tt) and 1.95 dB (ss_cold) (the followers' 1/gm at 6 uA against the 20 kohm half-load).
+       It is still caught for the stated reason: c3 grows to -125 (tt) and -178 /V^2 (ss_cold).
+     - low
+     - Patch text and the [[fault]] comment restated.
+     - signoff faults (buf_sink_ratio_slip)
+   * - Z7
+     - Wording: doc/measurements.md, section 10, described sweep/twotone.py's old mean of the
+       two sides; signoff/pending and README still called the model's rows not built; the model's
+       cubic turns back above x = 1 / sqrt(3 |c3|) (0.21 V at tt), so a curve of output against
+       input from it would fold back.
+     - low
+     - Section 10 restated; pending rows removed and README restated after the clean-clone
+       run; the model holds u at the cubic's peak beyond x_m, and its header gives its range
+       (up to about 60 mV, the fitted levels).
+     - (reading); model/livmix_bb.va
+
+The reviewer found sound: the compression law and its exact inversion, and the cascade c3 = c_q
++ c_t g_q^2 to third order (the 20/60 mV pair approximates a 30 mV two-tone's IM3 to within a
+tenth of the fifth-order term); the floating-source current (ip - in)/2, the probe's a_probe/2
+and its sign (g_s 3.0 to 4.0 mS, two devices a source); P = V^2/800 and the worse-side choice;
+the one-pole fit (within 0.01 dB of the TIA's |Z| at 0.8 to 3 MHz at all four corners); the
+Verilog-A model's AC gain, .noise density and two-tone against its card; the stand-ins (the
+blocks' gain within 0.005 to 0.075 dB of the whole circuit at every corner, CIN as drawn, RF1
+the kit's device, i_dc and g_s in the right directions: the TIA bench's input at 0.547 V against
+the quad bench's 0.551 V); the TIA bench's settling; the noise parameter (0.35 dB below
+noise_narrow's frozen-LO density at tt, which includes the quad's flicker noise; no row reads
+it); no silent pass (exit codes, error lines, output files, record coverage, non-finite values,
+emptied run folders); the parameters taken from the bench's own corner; the fault a plausible
+slip with no schematic changed for it; the iip3 bench's 33 to 62 s a corner.

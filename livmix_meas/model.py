@@ -43,6 +43,8 @@ from .errors import MeasurementError
 R_SOURCE = 100.0
 
 QuadBlock = collections.namedtuple("QuadBlock", "i_if g_s i_dc v_s")
+SETTLE_VG = 0.2e-3      # V: VG's mean over the two halves of the quad's window
+SETTLE_IDC = 0.005      # the rectified current's mean over the two halves, relative
 TwoTone = collections.namedtuple("TwoTone", "iip3_dbm iip3_lower_dbm iip3_upper_dbm p_in_dbm fund im3")
 
 
@@ -62,8 +64,18 @@ def _column(table, name):
     return table.column(name)
 
 
+def _halves(t, y, t0, t1):
+    """Means of y over [t0, tm] and [tm, t1], tm the middle (linear interpolation, 4001 points)."""
+    tm = (t0 + t1) / 2.0
+    return [float(np.mean(np.interp(np.linspace(a, b, 4001), t, y))) for a, b in ((t0, tm), (tm, t1))]
+
+
 def quad_block(table, f_if, f_probe, a_probe, t0, t1):
-    """The quad's block figures from a model_quad record (columns time, ip, in, vsp, vsn).
+    """The quad's block figures from a model_quad record (columns time, ip, in, vsp, vsn, vg).
+
+    The bias must have settled: VG's means over the two halves of the window agree within
+    SETTLE_VG, and the rectified current's within SETTLE_IDC of its mean; else the record fails
+    as unsettled.
 
     i_if: peak of I = (ip - in) / 2 at f_if (A); g_s: the LO-averaged conductance of one
     source, from the current at f_probe against the probe's a_probe across the sources
@@ -79,7 +91,16 @@ def quad_block(table, f_if, f_probe, a_probe, t0, t1):
     t = _column(table, "time")
     ip, i_n = _column(table, "ip"), _column(table, "in")
     vs = (_column(table, "vsp") + _column(table, "vsn")) / 2.0
+    vg = _column(table, "vg")
     grid, (idf, icm, vsm) = fourier.resample(t, [(ip - i_n) / 2.0, (ip + i_n) / 2.0, vs], t0, t1, f_probe)
+    vg_h = _halves(t, vg, t0, t1)
+    idc_h = _halves(t, (ip + i_n) / 2.0, t0, t1)
+    if abs(vg_h[1] - vg_h[0]) > SETTLE_VG:
+        raise MeasurementError("unsettled: VG %.6g V in the first half of the window, %.6g V in the second"
+                               % tuple(vg_h))
+    if abs(idc_h[1] - idc_h[0]) > SETTLE_IDC * abs(np.mean(idc_h)):
+        raise MeasurementError("unsettled: the quad's DC current %.6g A in the first half of the window, "
+                               "%.6g A in the second" % tuple(idc_h))
     _, ph = fourier.fit_tones(grid, idf, [f_if, f_probe])
     # The probe is sin(0 a_probe f_probe): phasor -j a_probe across the pair, -j a_probe/2 a source.
     y = ph[1] / (-1j * a_probe / 2.0)

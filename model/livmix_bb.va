@@ -16,6 +16,11 @@
 // A give third-order products of (3/4) |c3| A^3 g0 |H|, so the input intercept of one tone is
 // A_IP3 = sqrt(4 / (3 |c3|)) (peak EMF) and P_IP3 = A_IP3^2 / (8 x 100 ohm).
 //
+// Range: c3 is fitted from single tones of 20 and 60 mV EMF, and the model stands for the
+// circuit up to about 60 mV of peak input. With c3 < 0 the cubic would turn back above
+// x_m = 1 / sqrt(3 |c3|) (about 0.21 V at tt); the model holds u at its peak, (2/3) x_m, beyond,
+// so that it saturates rather than folds back. Its saturated level is not the circuit's.
+//
 // The mode pin selects the narrow (V(mode) below vth) or the wide parameter set; it is a
 // static setting here (the model has no mode-change transient). Parameters come from block
 // simulations at one corner (benches/model_params.py); the defaults are placeholders of the
@@ -42,7 +47,7 @@ module livmix_bb(inp, inn, outp, outn, mode);
     parameter real vocm = 0.9;                        // output common mode (V)
     parameter real vth = 0.9;                         // mode pin threshold (V)
 
-    real x, u, g0, fp, c3, sn, tau, se2;
+    real x, u, xm, g0, fp, c3, sn, tau, se2;
 
     analog begin
         if (V(mode) > vth) begin
@@ -55,6 +60,13 @@ module livmix_bb(inp, inn, outp, outn, mode);
 
         x = V(inp, inn);
         u = x + c3 * x * x * x;
+        if (c3 < 0.0) begin
+            xm = 1.0 / sqrt(-3.0 * c3);
+            if (x > xm)
+                u = 2.0 * xm / 3.0;
+            else if (x < -xm)
+                u = -2.0 * xm / 3.0;
+        end
 
         // Node y carries 1 S to ground: V(y) (1 + s tau) = g0 u - e.
         I(y) <+ V(y) - g0 * u;

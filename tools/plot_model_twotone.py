@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Generator of doc/ds_model_twotone.png: the model's two-tone output spectrum.
 
-Reads the iip3 bench's run folder of one corner (model/model_tt_full.txt, written by
+Reads the iip3 bench's run folder of one corner (model/model_tt.txt, written by
 benches/model_bb.sp through benches/model_params.py: the model with the parameters of the
 blocks at that corner, two tones of 30 mV at 1.0 and 1.2 MHz) and plots the spectrum of
 ifp - ifn over the bench's window (5.4 to 15.4 us, resampled uniformly; the window holds whole periods of every tone and product, so
@@ -44,7 +44,7 @@ def main(argv):
         return 2
     folder, out = pathlib.Path(argv[0]), pathlib.Path(argv[1])
     try:
-        rec = table.read_table(folder / "model" / "model_tt_full.txt")
+        rec = table.read_table(folder / "model" / "model_tt.txt")
         t, v = rec.column("time"), rec.column("ifp") - rec.column("ifn")
         res = model.two_tone(t, v, 1.0e6, 1.2e6, A_TONE, T0, T1)
         grid, (vu,) = fourier.resample(t, [v], T0, T1, 3e6)

@@ -10,14 +10,17 @@ from livmix_meas.table import Table, read_table, write_table
 from sampling import uneven_time
 
 F_IF, F_PROBE, A_PROBE = 2e6, 6e6, 2e-3
-T0, T1 = 0.3e-6, 0.8e-6
+T0, T1 = 0.8e-6, 1.3e-6
 
 
-def quad_record(i_if, g_s, i_dc, v_s=0.55, seed=1):
+def quad_record(i_if, g_s, i_dc, v_s=0.55, seed=1, vg_drift=0.0, idc_drift=0.0):
     """A model_quad record: the quad's floating IF current i_if (peak, phase 0.4 rad), its
     response to the probe sin(0 A_PROBE F_PROBE) across the sources (each source +-A_PROBE/2,
-    current out of the quad -g_s times that), DC i_dc a side and LO-rate ripple."""
-    t = uneven_time(0.8e-6, 25e-12, seed)
+    current out of the quad -g_s times that), DC i_dc a side and LO-rate ripple; VG at 1.25 V
+    with a linear drift of vg_drift (V) over the window, i_dc with a relative drift idc_drift."""
+    t = uneven_time(1.3e-6, 25e-12, seed)
+    x = (t - T0) / (T1 - T0)
+    i_dc = i_dc * (1 + idc_drift * x)
     probe = A_PROBE * np.sin(2 * np.pi * F_PROBE * t)
     idiff = i_if * np.cos(2 * np.pi * F_IF * t + 0.4) - g_s * probe / 2
     ripple = 5e-6 * np.cos(2 * np.pi * 4.88e9 * t)
@@ -25,7 +28,8 @@ def quad_record(i_if, g_s, i_dc, v_s=0.55, seed=1):
     i_n = i_dc - idiff + ripple
     vsp = v_s + probe / 2 + 1e-3 * np.cos(2 * np.pi * 4.88e9 * t)
     vsn = v_s - probe / 2 + 1e-3 * np.cos(2 * np.pi * 4.88e9 * t)
-    return Table("quad.txt", ["time", "ip", "in", "vsp", "vsn"], np.column_stack([t, ip, i_n, vsp, vsn]))
+    vg = 1.25 + vg_drift * x + 2e-3 * np.cos(2 * np.pi * 4.88e9 * t)
+    return Table("quad.txt", ["time", "ip", "in", "vsp", "vsn", "vg"], np.column_stack([t, ip, i_n, vsp, vsn, vg]))
 
 
 def test_quad_block_known_answer():
@@ -38,6 +42,15 @@ def test_quad_block_known_answer():
     assert qb.v_s == pytest.approx(0.55, abs=1e-5)
 
 
+def test_quad_block_refuses_an_unsettled_bias():
+    # A settled record drifts well under the limits (0.04 to 0.08 mV of VG in the runs).
+    model.quad_block(quad_record(32e-6, 3.6e-3, -13.2e-6, vg_drift=0.3e-3, idc_drift=0.008), F_IF, F_PROBE, A_PROBE, T0, T1)
+    with pytest.raises(MeasurementError, match="unsettled: VG"):
+        model.quad_block(quad_record(32e-6, 3.6e-3, -13.2e-6, vg_drift=-0.5e-3), F_IF, F_PROBE, A_PROBE, T0, T1)
+    with pytest.raises(MeasurementError, match="unsettled: the quad's DC current"):
+        model.quad_block(quad_record(32e-6, 3.6e-3, -13.2e-6, idc_drift=0.012), F_IF, F_PROBE, A_PROBE, T0, T1)
+
+
 def test_quad_block_refuses_a_negative_conductance():
     # A current that rises with the source voltage is not the quad's conductance (a sign slip).
     with pytest.raises(MeasurementError, match="not a conductance"):
@@ -46,11 +59,11 @@ def test_quad_block_refuses_a_negative_conductance():
 
 def test_quad_block_missing_and_garbled_input(tmp_path):
     rec = quad_record(32e-6, 3.6e-3, -13.2e-6)
-    short = Table("quad.txt", ["time", "ip", "vsp", "vsn"], rec.data[:, [0, 1, 3, 4]])
+    short = Table("quad.txt", ["time", "ip", "vsp", "vsn", "vg"], rec.data[:, [0, 1, 3, 4, 5]])
     with pytest.raises(MeasurementError, match="no column 'in'"):
         model.quad_block(short, F_IF, F_PROBE, A_PROBE, T0, T1)
     path = tmp_path / "quad.txt"
-    write_table(path, rec.names, [rec.data[:, k] for k in range(5)])
+    write_table(path, rec.names, [rec.data[:, k] for k in range(6)])
     text = path.read_text().splitlines()
     text[7] = text[7].replace("e", "x", 1)
     path.write_text("\n".join(text) + "\n")

@@ -273,17 +273,20 @@ the upper) and M that of the product; the figure is the lower (worse) of the two
 most 2 ns; the four frequencies are fitted (section 2, "Tone fit") over 5.4 to 15.4 us, two
 periods of the 0.2 MHz spacing after about 70 time constants of the narrow pole.
 
-Level: A = 30 mV a tone (P = -29.5 dBm, a peak of 60 mV for the pair). The same test at 15 mV
-(6 dB lower) gives `iip3_narrow_low_dbm`, and `iip3_shift_db` is the absolute difference of
-the two intercepts; a shift of at most 0.5 dB (project row iip3_level) shows that 30 mV is
-inside the range where the intercept extrapolates. Figure `iip3_narrow_dbm` (30 mV);
-`iip3_c3_dbm` is the intercept of the cubic term alone, P at A_IP3 = sqrt(4 / (3 |c3|)),
-printed beside it.
+Level: A = 30 mV a tone (P = -29.5 dBm, a peak of 60 mV for the pair, the peak of the 60 mV
+single tone that fits the cubic term, section 14). Figure `iip3_narrow_dbm`, with the two sides
+`iip3_lower_dbm` and `iip3_upper_dbm`; `iip3_c3_dbm` is the intercept of the cubic term alone,
+P at A_IP3 = sqrt(4 / (3 |c3|)), printed beside it.
 
-The transistor two-tone of `make sweep` (sweep/twotone.sp, sweep/twotone.py, recorded in
-doc/two_tone.md, not in CI) runs the whole circuit at 30 mV and 15 mV a tone; it reports
-IIP3 = P + (fundamental - IM3)/2 with the fundamental and IM3 each the mean of their two tones.
-It is the check of the model's cubic term, not the iip3 row.
+The model's intercept does not depend on the level: its cubic term is exact, so only the
+fundamental's own compression moves it (0.05 to 0.07 dB between 30 and 15 mV a tone at tt and
+ss_cold). Whether 30 mV lies inside the circuit's weakly nonlinear range is shown on the
+transistors instead, by the two-tone of `make sweep` (sweep/twotone.sp, sweep/twotone.py,
+recorded in doc/two_tone.md, not in CI): the whole circuit at 30 and 15 mV a tone at tt and
+ss_cold, fitted over 2.4 to 7.4 us and analysed as the model's record (livmix_meas.model.two_tone:
+both sides, the lower as the figure). sweep/twotone.py fails a record whose products stand less
+than 20 dB above the bins at 0.4 and 1.8 MHz, which hold no product (the record's own floor). It
+is the check of the model's cubic term, not the iip3 row.
 
 ## 11. Model gain
 
@@ -456,19 +459,18 @@ Project row mode_switch, at up = 0 and up = 1.
 
 ### 13.9 iip3 (command)
 
-Row iip3_narrow; project row iip3_level. `python3 benches/model_params.py iip3` (a command
+Row iip3_narrow. `python3 benches/model_params.py iip3` (a command
 bench: signoff gives it the corner's header and the cells quad, tia, rbias and buf, the drawn
 quad's and TIA's extractions).
 
-1. benches/model_quad.sp at 20 mV and at 60 mV EMF, narrow (two ngspice runs at once, 0.8 us
+1. benches/model_quad.sp at 20 mV and at 60 mV EMF, narrow (two ngspice runs at once, 1.3 us
    each at steps of at most 25 ps), then benches/model_tia.sp, narrow (section 14).
 2. The parameters g0, fp, c3 and sn of narrow mode, written as the model's card to
    model_params.txt in the run folder and printed (`g0_narrow`, `fp_narrow`, `c3_narrow`,
    `sn_narrow`, with the blocks' figures `gq_narrow`, `g_s_narrow`, `c3_quad_narrow`,
    `c3_tia_narrow`, `cg_blocks_db_narrow`).
-3. benches/model_bb.sp with that card: one tone at 2 mV, then two tones of 30 mV, then of 15 mV
-   (section 10); prints `iip3_c3_dbm`, `iip3_narrow_low_dbm`, `iip3_shift_db` and
-   `iip3_narrow_dbm`.
+3. benches/model_bb.sp with that card: one tone at 2 mV, then two tones of 30 mV (section 10);
+   prints `iip3_c3_dbm`, `iip3_lower_dbm`, `iip3_upper_dbm` and `iip3_narrow_dbm`.
 
 ### 13.10 model (command)
 
@@ -476,8 +478,10 @@ Row model_gain. `python3 benches/model_params.py model`.
 
 1. The whole-circuit transient of benches/conv_narrow.sp (section 13.1), started first and run
    beside the rest.
-2. As iip3 steps 1 and 2, for narrow and for wide mode (four quad runs at once, then the two
-   TIA runs); the wide quad runs return through both feedback resistors (the kit's RF1 twice).
+2. As iip3 steps 1 and 2, for narrow and for wide mode (the four quad runs and the two TIA runs,
+   at most three ngspice runs at once with step 1's); the wide quad runs return through both
+   feedback resistors (the kit's RF1 twice). No row reads the wide parameters; the datasheet
+   sets them against conv_wide and bw_wide.
 3. benches/model_bb.sp with the card; prints the parameters of both modes, `cg_model_db`,
    `cg_circuit_db` and `gain_err_db` (section 11).
 
@@ -499,8 +503,11 @@ quad's sources). The TIA's input is stood in for by what it is to the quad: a 0 
 across the sources (the differential virtual ground), each source returning at DC through the
 kit's feedback resistor RF1 (two in wide mode) to an ideal follower of vref (the TIA's output
 common mode, which its CMFB holds at vref), and 1.5 pF a side to ground (the TIA's CIN, for the
-LO's harmonics). The 0 V source carries a probe of 2 mV at 6 MHz. Over 0.3 to 0.8 us (one
-period of 2 MHz, three of 6 MHz, after 0.3 us of LO-on settling):
+LO's harmonics). The 0 V source carries a probe of 2 mV at 6 MHz. Over 0.8 to 1.3 us (one
+period of 2 MHz, three of 6 MHz, after 0.8 us of LO-on settling; a record whose VG moves more
+than 0.2 mV, or whose DC current moves more than 0.5 %, between the two halves of the window
+fails as unsettled: the runs move 0.04 to 0.08 mV and 0.02 to 0.04 %, while over 0.3 to 0.8 us
+VG still moved 1.6 to 2.9 mV and the quad's cubic term read up to 20 % high):
 
 - I = (i_p - i_n)/2, the quad's IF current as a floating source, its peak at 2 MHz;
 - g_s = -Re(I(6 MHz) / (v_probe / 2)), the LO-averaged conductance of one source;
@@ -512,7 +519,11 @@ small-signal g_q = a1 by the single-tone law G(A) = a1 (1 + 3/4 c A^2):
     c = (4/3) (r - 1) / (a_hi^2 - r a_lo^2),   r = G(a_hi)/G(a_lo),   a1 = G(a_lo) / (1 + 3/4 c a_lo^2).
 
 The quad's conversion is flat in the IF (its RF balun and gates are broadband about 2.44 GHz),
-so the 2 MHz IF lets one period fit in 0.5 us.
+so the 2 MHz IF lets one period fit in 0.5 us. The 20/60 mV pair matches the two-tone test's
+peak (60 mV). A pair 6 dB lower (10/30 mV; the runs of this section repeated once at those
+levels, not kept as a bench) gives a cubic term 14 % (tt) and 21 % (ss_cold) smaller: c3 = -6.19
+against -7.20 /V^2 at tt, -7.51 against -9.45 at ss_cold, the higher-order compression of the
+TIA and buffers at the larger pair; of the two, the 20/60 mV pair gives the lower intercept.
 
 **TIA** (benches/model_tia.sp). The drawn TIA with rbias, the buffers and the next-stage
 load; the quad stood in for at the IF by i_dc drawn from each input into VCM, g_s from each
