@@ -264,3 +264,23 @@ that showed it; figures are from schematic simulations unless a line says otherw
      (`signoff sim signoff/livmix.toml startup --samples 0`): every run settles, 6.83 us worst
      (ss -20 C; pbt settles through RBT with 1.3 us there), against 10 us; mode switch
      0.57 us worst. The cell grew from 322.1 to 408.1 um in height.
+
+## baseband model and its benches
+
+- **The quad block fitted before its bias settled.** The first model_quad deck ran 0.8 us and
+  was fitted over 0.3 to 0.8 us: VG, which follows the quad's LO-on source voltage through
+  rbias's VS copy and its filter, still moved 1.6 mV (tt) to 2.9 mV (ss_cold) between the
+  window's halves, and the quad's cubic term, a 0.7 % gain difference between two runs, read
+  7 % (tt) to 23 % (ss_cold) high (design review Z5). Fix: 1.3 us, fitted over 0.8 to 1.3 us
+  (0.04 to 0.08 mV), and a settling check on VG and the rectified current that fails an
+  unsettled record.
+- **The transistor two-tone fitted over an unsettled window.** Fitted over 0.4 to 5.4 us, the
+  record's slow settling left about -70 dBV at ss_cold in every bin from 0.2 to 2 MHz, within 4 dB
+  of the lower product at 15 mV, and that product fell only 14 dB for 6 dB less input (design
+  review Z3). Fix: a 7.4 us record fitted over 2.4 to 7.4 us (floor -100 dBV or lower), and
+  sweep/twotone.py fails a record whose products stand less than 20 dB above the bins at 0.4
+  and 1.8 MHz.
+- **A level row that could not fail.** iip3_level compared the model's intercept at 30 and
+  15 mV, but the model's cubic term is exact, so the row moved only with the fundamental's own
+  compression (0.05 dB) and could not fail before iip3_narrow had (design review Z1). Removed;
+  the level is shown on the transistors (doc/two_tone.md).
