@@ -12,7 +12,8 @@
 *   n_rf in parallel: 1 narrow, 2 wide) to the TIA's output common mode, which its CMFB holds at
 *   rbias's vref (an ideal follower of vref here, so that the stand-in does not load the divider);
 * - at the LO's harmonics the TIA's input capacitor CIN (about 1.5 pF a side) to ground.
-* Lead sources vlp/vln measure the quad's source currents (out of the quad, into the TIA).
+* Zero-volt sources vlp/vln in the quad's source wires measure its source currents (out of the
+* quad, into the TIA).
 *
 * Hand numbers (tt; doc/kappa.md): a quad device (12 um) has kappa = dgds/dVGS = 14.5 mS/V and
 * g0 = 1.27 mS at the bias; the gates swing n A / 2 each (n = 1.75, the RF balun's step-up into

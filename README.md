@@ -32,10 +32,13 @@ tools/merge_fingers.py), with rbias and buf as xschem schematics with junction a
 estimated wire loads, all simulated in ngspice with the kit's models (Gear integration).
 signoff's table labels such a run "met on the schematic" because rbias and buf are schematics.
 
-Whole circuit: `.ci/run` on a clean clone of commit 071d01b (signoff run of
-signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF OPEN, 23.1 min); worst over the
+Whole circuit: `.ci/run` on a clean clone of commit 4afc229 (signoff run of
+signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF PASS, 27.1 min); worst over the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
-85 C), and for the loop and startup rows at -20 and 85 C at each.
+85 C), and for the loop and startup rows at -20 and 85 C at each. The circuit is that of commit
+071d01b, whose run gave the same transistor figures. The two model rows are the baseband
+model's (model/livmix_bb.va), with its parameters from the extracted quad and TIA blocks at each
+corner (doc/measurements.md, section 14).
 
 | row | limit | worst (corner) | range | bench |
 |---|---|---|---|---|
@@ -54,10 +57,20 @@ corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_
 | project: VCM shift, LO on against off | <= 10 mV | 1.21 mV (ff_hot) | 0.85 to 1.21 mV | conv_wide |
 | project: VCM driver / VS copy loop PM | >= 50 deg | 85.8 / 58.8 deg (ff_hot, -20 C) | | loop |
 | project: mode-switch recovery (both directions) | <= 0.75 us | 0.575 us (ff_hot, wide to narrow) | 0.45 to 0.575 us | mode_switch |
-| narrow IIP3 (model) | >= -12 dBm | not built yet (pending) | | iip3 |
-| model gain against transistors | <= 1 dB | not built yet (pending) | | model |
+| narrow IIP3, model, two tones of 30 mV | >= -12 dBm | -7.80 dBm (ss_cold) | -7.80 to -5.25 dBm; -6.54 dBm at tt | iip3 |
+| model's narrow CG against the whole-circuit transient | <= 1 dB | 0.036 dB (ss_cold) | 0.0006 to 0.036 dB | model |
 
-Each drawn block alone, same run (071d01b): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
+The model against a transistor two-tone at tt and ss_cold (`make sweep`, doc/two_tone.md): the
+transistors' worse side reads -7.39 and -8.48 dBm, the model 0.85 and 0.68 dB higher; the
+transistors' intercept moves 0.46 and 0.34 dB for 6 dB less input. The datasheet
+(doc/datasheet.md) gives the ports, the operating conditions, these results, the model's
+parameters at each corner and the main curves.
+
+Planted faults, same run: replica_length_slip (rbias) caught by the kappa row, buf_sink_ratio_slip
+(the buffers' bias mirror) by iip3_narrow (-21.4 to -16.1 dBm), and in signoff/quad.toml
+quad_finger_swap (the quad's layout) and quad_length_slip (its schematic) by LVS.
+
+Each drawn block alone, same run (4afc229): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
 rejection of the extracted quad 89.7 dB or more against 60 dB, the layout fault
 quad_finger_swap and the schematic fault quad_length_slip both caught by LVS); signoff/tia.toml
 SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 86.3 deg or more against 50;
@@ -69,13 +82,13 @@ of that change is round Y in doc/design_review.rst). The crossed corners (make c
 drawn TIA since commit 7af951e) are in doc/corners.md: all hold but ss 1.62 V with res/cap low
 at -20 C, listed in signoff/pending; the kappa analysis of the quad device is in doc/kappa.md.
 
-Run time, same run (tools/bench_times.py, wall time of each ngspice run with eight at once on
-8 cores): whole-circuit transients 153 to 245 s (noise_narrow at ss_cold the longest, 4.09
-min), kappa 81 to 107 s, startup 42 to 53 s, loop 24 to 30 s; the whole .ci/run 23.1 min (the
-run of a41ddbe, before the tail dummies were merged into one device: 23.3 min). Alone on one
-thread the longest whole-circuit run, conv_wide at tt, takes 3.12 min (signoff sim, nothing else
-running). The budgets are 3 min a run and 20 min for CI: 21 of the 40 whole-circuit transients
-and CI itself are still over (signoff/pending, run_budget).
+Run time, same run (tools/bench_times.py, wall time of each ngspice run with eight or more at
+once on 8 cores): whole-circuit transients 165 to 319 s (noise_narrow's mismatch sample 7 the
+longest, 5.32 min), kappa 101 to 121 s, startup 42 to 56 s, loop 28 to 36 s; the model command
+226 to 295 s a corner (its own whole-circuit transient, with the block runs beside it), iip3 61
+to 73 s; the whole .ci/run 27.1 min. The budgets are 3 min a run and 20 min for CI: 30 of the 40
+whole-circuit transients, the model command and CI itself are over (signoff/pending,
+run_budget).
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 
