@@ -102,9 +102,9 @@ corner in CI) take the parameters from the quad with its LO on and the closed-lo
 loaded buffers (doc/measurements.md, section 14) and write the card to model_params.txt in each
 run folder.
 
-Parameters at each corner (`signoff sim signoff/livmix.toml model` and `iip3 --samples 0`,
-commit 4afc229; the .ci/run of that commit printed the same figures; model, from the extracted
-quad and TIA blocks):
+Parameters at each corner (the model and iip3 commands of the `.ci/run` of commit 4afc229, as
+each run folder's model_params.txt and log give them; model, from the extracted quad and TIA
+blocks):
 
 | corner | g0 narrow (V/V) | fp narrow (MHz) | c3 narrow (1/V^2) | sn narrow (nV/sqrt(Hz)) | g0 wide (V/V) | fp wide (MHz) | c3 wide (1/V^2) | sn wide (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The model against the transistors (whole circuit, extracted quad and TIA):
 | ff_hot | 16.14 / 16.15 | 11.14 / 11.16 | 19.32 / 19.46 | -5.25 (-5.25, -5.05) |
 
 The narrow transistor CG is the model bench's own whole-circuit transient; the wide transistor
-figures are conv_wide's and bw_wide's (`.ci/run` of commit 071d01b, the same circuit). The wide
+figures are conv_wide's and bw_wide's (the same `.ci/run`). The wide
 columns test the wide parameter set, which no row judges. The model's two-tone intercept
 against a transistor two-tone at tt and ss_cold is in doc/two_tone.md: the model reads 0.85 dB
 (tt) and 0.68 dB (ss_cold) above the transistors' worse side. What the model leaves out: the mode change's
