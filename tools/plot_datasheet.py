@@ -16,7 +16,8 @@ and build/signoff/datasheet_commit.txt (the commit the Makefile ran, and any unc
 Every figure follows doc/measurements.md through livmix_meas:
 
   CG(f_i) = 20 log10(A_i / 0.25 mV), A_i from one joint fit of DC and all sixteen tones over the
-  window (section 3), with the settling check of section 2 on the 1 MHz tone;
+  window (section 3), with the settling check of section 2 on the 1 MHz tone (on the 0.25 MHz
+  grid: its output common mode, and its gains at 1 and 3 MHz within 0.05 dB of the odd-MHz run's);
   f_-3dB by livmix_meas.bw.crossing_3db against a reference tone: wide against 1 MHz (section 3,
   the bw_wide figure), narrow against its lowest tone, 0.25 MHz (the passband), and against 1 MHz;
   NF_SSB(f) = 10 log10(F_RF + S(f) / (2 G(f)^2 4 k T0 Rs)) + 3.01 dB (section 4), S(f) the mean
@@ -45,6 +46,7 @@ A_TONE = 0.25e-3                          # V, peak differential EMF of each ton
 ODD_TONES = [1e6 + 2e6 * k for k in range(16)]          # grid = 0, window 0.8 to 1.8 us
 LOW_TONES = [0.25e6 * (k + 1) for k in range(16)]       # grid = 1, window 0.8 to 4.8 us
 F_REF = 1e6
+MAX_OVERLAP_DB = 0.05                     # the two narrow runs at their shared tones (1 and 3 MHz)
 LO_LEVELS = (0.1, 0.2, 0.3, 0.45, 0.6)    # V, peak differential EMF (the Makefile's --at list)
 LO_NOMINAL = 0.3
 N_PHASES = 8
@@ -100,30 +102,27 @@ def stamp(base):
 
 # ---- conversion gain against IF --------------------------------------------------------------
 
-def check_settled_low(t, p, n, t0, t1, tones, ph):
-    """The settling check of section 2 for the 0.25 MHz grid, whose half windows (2 us) cannot
-    resolve tones 0.25 MHz apart: the other fifteen tones, as fitted over the whole window, are
-    taken off ifp - ifn, and each half is fitted for DC and the 1 MHz tone alone (two whole
-    periods); the two amplitudes, and the mean output common mode of the halves, must agree
-    within 1 % (fourier.SETTLE_TOL)."""
-    k = tones.index(F_REF)
+def check_settled_low(t, p, n, t0, t1):
+    """The part of section 2's settling check that the 0.25 MHz grid allows: the mean output
+    common mode of the window's two halves agrees within 1 % (fourier.SETTLE_TOL). Its halves
+    (2 us) cannot resolve tones 0.25 MHz apart, and a fit that takes the other tones off first
+    cannot see a drift of the 1 MHz tone either (a linear drift's sidebands fall on the
+    neighbouring tones of the grid, which absorb it); the IF amplitude is checked instead
+    against the odd-MHz run, which passes section 2's whole check (MAX_OVERLAP_DB, in cg_if)."""
     tm = 0.5 * (t0 + t1)
-    amps, cms = [], []
+    cms = []
     for a, b in ((t0, tm), (tm, t1)):
-        grid, (gp, gn) = fourier.resample(t, [p, n], a, b, max(tones))
-        others = sum((ph[i] * np.exp(2j * np.pi * f * grid)).real for i, f in enumerate(tones) if i != k)
-        _, ref = fourier.fit_tones(grid, gp - gn - others, [F_REF])
-        amps.append(abs(ref[0]))
+        grid, (gp, gn) = fourier.resample(t, [p, n], a, b, F_REF)
         cms.append(float(np.mean(0.5 * (gp + gn))))
-    for what, (x, y) in (("IF amplitude at 1 MHz", amps), ("output common mode", cms)):
-        if abs(x - y) > fourier.SETTLE_TOL * abs(0.5 * (x + y)):
-            raise MeasurementError("unsettled: %s %.6g V in the first half of the window, %.6g V in the "
-                                   "second (more than 1 %% apart)" % (what, x, y))
+    x, y = cms
+    if abs(x - y) > fourier.SETTLE_TOL * abs(0.5 * (x + y)):
+        raise MeasurementError("unsettled: output common mode %.6g V in the first half of the window, %.6g V "
+                               "in the second (more than 1 %% apart)" % (x, y))
 
 
 def tone_gains(path, tones, t0, t1):
     """CG (dB) of each tone from one joint fit, after the settling check on the 1 MHz tone:
-    section 2's on the odd-MHz grid, check_settled_low on the 0.25 MHz grid."""
+    section 2's on the odd-MHz grid, check_settled_low (the output common mode) on the 0.25 MHz grid."""
     data = read(path)
     t, p, n = data.column("time"), data.column("ifp"), data.column("ifn")
     try:
@@ -131,7 +130,7 @@ def tone_gains(path, tones, t0, t1):
         grid, (gp, gn) = fourier.resample(t, [p, n], t0, t1, max(tones))
         _, ph = fourier.fit_tones(grid, gp - gn, tones)
         if tones == LOW_TONES:
-            check_settled_low(t, p, n, t0, t1, tones, ph)
+            check_settled_low(t, p, n, t0, t1)
         else:
             fourier.check_settled(t, p, n, t0, t1, tones, F_REF)
     except MeasurementError as exc:
@@ -160,6 +159,10 @@ def cg_if(base):
     f_n = np.r_[LOW_TONES, odd[above]]
     g_n = np.r_[narrow_low, narrow_odd[above]]
     overlap = [(f, float(narrow_low[LOW_TONES.index(f)] - narrow_odd[ODD_TONES.index(f)])) for f in (1e6, 3e6)]
+    for f, d in overlap:
+        if abs(d) > MAX_OVERLAP_DB:
+            raise DatasheetError("the 0.25 MHz grid's gain at %g MHz is %.3f dB from the odd-MHz run's (more than "
+                                 "%g dB): a drift the fine grid's own check cannot see" % (f / 1e6, d, MAX_OVERLAP_DB))
     return {"odd": odd, "wide": wide, "f_n": f_n, "g_n": g_n, "overlap": overlap,
             "wide_3db": f3db(odd, wide, F_REF), "narrow_3db": f3db(f_n, g_n, LOW_TONES[0]),
             "narrow_3db_1m": f3db(f_n, g_n, F_REF)}

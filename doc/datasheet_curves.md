@@ -33,9 +33,13 @@ pole (hand estimate from the TIA's feedback, 3.7 kohm || 17.1 pF, 2.5 MHz) falls
 needs a 4 us window (a 0.2 MHz grid would need 5 us). The narrow curve takes that run up to
 4 MHz and the odd-MHz run above. Settling: the odd-MHz runs pass section 2's check on the 1 MHz
 tone and the output common mode. The 4 us window's halves (2 us) cannot resolve tones 0.25 MHz
-apart, so there each half is fitted for DC and the 1 MHz tone alone after the other fifteen
-tones, as fitted over the whole window, are taken off; both halves agree within 1 %. The two
-narrow runs agree within 0.001 dB at 1 and 3 MHz, the tones they share.
+apart, and a fit that takes the other fifteen tones off first cannot see a drift of the 1 MHz
+tone either (a linear drift's sidebands fall on the grid's neighbouring tones, which absorb it;
+tests/unit/test_plot_datasheet.py shows it). So on that run the halves are checked on the output
+common mode alone, and its gains at 1 and 3 MHz, the tones the two narrow runs share, must lie
+within 0.05 dB of the odd-MHz run's, which passes the whole check: they agree within 0.001 dB.
+(A first version of tools/plot_datasheet.py fitted the 1 MHz tone in each half after taking the
+others off; the plots and tables here are unchanged by the fix.)
 
 The -3 dB frequency is section 3's interpolation against a reference tone: wide mode against
 1 MHz, as the bw_wide bench (which gives the same 15.07 MHz at tt); narrow mode against its

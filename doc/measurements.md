@@ -73,8 +73,10 @@ every tone). The IF amplitude at the reference tone (here the 1 MHz IF) and the 
 common mode (ifp + ifn)/2 of the two halves must each agree within 1 % of their mean; otherwise
 the measurement fails as "unsettled" with both values, and no figure is printed. Each half
 must resolve the fitted tones on its own: tones closer than 2 / (t1 - t0) fail there as "the
-window does not resolve the tones" (a bench with a finer tone grid checks its settling on one
-tone after taking the others off, as tools/plot_datasheet.py does for sweep/ds_cg_if.sp).
+window does not resolve the tones". A finer tone grid needs another check: taking the other
+tones off and fitting one in each half does not see a drift of that tone, whose sidebands fall on
+its neighbours on the grid; tools/plot_datasheet.py checks sweep/ds_cg_if.sp's 0.25 MHz grid on
+its output common mode and against the odd-MHz run at the tones both hold (within 0.05 dB).
 
 No IF signal (a zero amplitude) is also a failure. Figure `cg_db` (livmix_meas conv), from
 conv_narrow (narrow mode) and conv_wide (wide mode).
