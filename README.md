@@ -136,7 +136,7 @@ corners, doc/corners.md; not in CI). One bench at one corner while designing:
 | benches/ | plain ngspice decks, one a bench, and their harness; the model's block decks (model_quad.sp, model_tia.sp, model_bb.sp) and the command that runs them per corner (model_params.py) |
 | model/ | the baseband model, livmix_bb.va (Verilog-A; `make model` compiles it with OpenVAF into build/model/) |
 | livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling with absolute windows, kappa penalty, mode-switch recovery, the model's parameters and two-tone intercept), with tests in tests/unit |
-| tools/ | bench CPU times, the IF plot, the layout plot, the datasheet's plots, the finger merge of the TIA's extraction (tested in tests/unit) |
+| tools/ | bench CPU times, the IF plot, the layout plot, the datasheet's plots (plot_datasheet.py, plot_model_twotone.py), the finger merge of the TIA's extraction (the finger merge and the datasheet script's measurements tested in tests/unit) |
 | doc/measurements.md | the definition of every figure, and what each bench runs and prints |
 | doc/corners.md | the crossed corners: each block's shortest bench, figures against the limits |
 | signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), quad.toml and tia.toml (the drawn blocks alone), pending |
