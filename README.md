@@ -86,9 +86,11 @@ Run time, same run (tools/bench_times.py, wall time of each ngspice run with eig
 once on 8 cores): whole-circuit transients 165 to 319 s (noise_narrow's mismatch sample 7 the
 longest, 5.32 min), kappa 101 to 121 s, startup 42 to 56 s, loop 28 to 36 s; the model command
 226 to 295 s a corner (its own whole-circuit transient, with the block runs beside it), iip3 61
-to 73 s; the whole .ci/run 27.1 min. The budgets are 3 min a run and 20 min for CI: 30 of the 40
-whole-circuit transients, the model command and CI itself are over (signoff/pending,
-run_budget).
+to 73 s; the whole .ci/run 27.1 min. A second clean-clone run, of commit a6d74a5 (documents and
+tests only since 4afc229; the same figures): 25.8 min, 19 of the 40 whole-circuit transients
+over 3 min (the longest 4.55 min), the model command 181 to 274 s, iip3 50 to 51 s. The budgets
+are 3 min a run and 20 min for CI: those transients, the model command and CI itself are over
+(signoff/pending, run_budget).
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 
