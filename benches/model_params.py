@@ -123,16 +123,17 @@ def quad_runs(work, mode, pool):
     return runs
 
 
-def mode_parameters(work, mode, runs):
-    """The four model parameters of one mode from its quad runs and its TIA run."""
+def mode_parameters(work, mode, runs, pool):
+    """The four model parameters of one mode from its quad runs and its TIA run (run in the pool,
+    so that the command never holds more ngspice runs at once than the pool's workers)."""
     q_lo, g_lo = quad_figures(runs["lo"].result(), A_LO)
     q_hi, g_hi = quad_figures(runs["hi"].result(), A_HI)
     c_quad, a1_quad = model.compression(g_lo, g_hi, A_LO, A_HI)
 
     values = {"mode_v": MODES[mode]["mode_v"], "i_dc": "%.6e" % q_lo.i_dc, "g_s": "%.6e" % q_lo.g_s,
               "i_lo": "%.6e" % q_lo.i_if, "i_hi": "%.6e" % q_hi.i_if}
-    tia = ngspice(write_deck(work / ("tia_%s" % mode), "model_tia.sp", values),
-                  ["tia_op.txt", "tia_ac.txt", "tia_ac1.txt", "tia_lo.txt", "tia_hi.txt", "tia_noise.txt"])
+    tia = pool.submit(ngspice, write_deck(work / ("tia_%s" % mode), "model_tia.sp", values),
+                      ["tia_op.txt", "tia_ac.txt", "tia_ac1.txt", "tia_lo.txt", "tia_hi.txt", "tia_noise.txt"]).result()
     ac = table.read_table(tia / "tia_ac.txt")
     z = abs(ac.column("zb_re") + 1j * ac.column("zb_im"))
     g0_z, fp = model.pole(ac.column("frequency"), z, F_LOW)
@@ -147,7 +148,7 @@ def mode_parameters(work, mode, runs):
         raise MeasurementError("the TIA's output noise reads %r" % sn)
     p = {"g0": a1_quad * g0_z, "fp": fp, "c3": c_quad + c_tia * a1_quad ** 2, "sn": sn,
          "cg_blocks_db": 20 * math.log10(a1_quad * z1), "gq": a1_quad, "g_s": q_lo.g_s,
-         "i_dc": q_lo.i_dc, "v_s": q_lo.v_s, "c3_quad": c_quad, "c3_tia": c_tia * a1_quad ** 2, "vocm": vocm}
+         "c3_quad": c_quad, "c3_tia": c_tia * a1_quad ** 2, "vocm": vocm}
     return p
 
 
@@ -159,9 +160,9 @@ def model_card(params, vdd):
     return ".model livmix_bb_m livmix_bb %s vocm=%.6f vth=%.4f" % (" ".join(parts), vocm, vdd / 2)
 
 
-def circuit_gain(folder):
-    rec = table.read_table(folder / "conv.txt")
-    return conv.from_table(rec, 1e6, A_CG, *CONV_WINDOW).cg_db
+def cg_db(path):
+    """The conversion gain of one 2 mV tone at 1 MHz (doc/measurements.md, section 2)."""
+    return conv.from_table(table.read_table(path), 1e6, A_CG, *CONV_WINDOW).cg_db
 
 
 def main(argv):
@@ -176,11 +177,11 @@ def main(argv):
         if bench == "model":
             circuit = pool.submit(ngspice, write_deck(work / "circuit", "conv_narrow.sp", None), ["conv.txt"])
         runs = {mode: quad_runs(work, mode, pool) for mode in modes}
-        params = {mode: mode_parameters(work, mode, runs[mode]) for mode in modes}
+        params = {mode: mode_parameters(work, mode, runs[mode], pool) for mode in modes}
         card = model_card(params, float(env("SIGNOFF_VDD")))
         (work / "model_params.txt").write_text("* the model's card at this corner (benches/model_params.py)\n" + card + "\n", encoding="ascii")
-        bb = ngspice(write_deck(work / "model", "model_bb.sp", {"a_cg": "%g" % A_CG, "a_tt": "%g" % A_TT}, card),
-                     ["model_cg.txt", "model_tt.txt"])
+        bb = pool.submit(ngspice, write_deck(work / "model", "model_bb.sp", {"a_cg": "%g" % A_CG, "a_tt": "%g" % A_TT}, card),
+                         ["model_cg.txt", "model_tt.txt"]).result()
         for mode, p in params.items():
             for k in ("g0", "fp", "c3", "sn", "cg_blocks_db", "gq", "g_s", "c3_quad", "c3_tia"):
                 print("%s_%s = %.6g" % (k, mode, p[k]))
@@ -193,8 +194,8 @@ def main(argv):
             print("iip3_upper_dbm = %.4f" % res.iip3_upper_dbm)
             print("iip3_narrow_dbm = %.4f" % res.iip3_dbm)
         else:
-            cg_model = conv.from_table(table.read_table(bb / "model_cg.txt"), 1e6, A_CG, *CONV_WINDOW).cg_db
-            cg_circuit = circuit_gain(circuit.result())
+            cg_model = cg_db(bb / "model_cg.txt")
+            cg_circuit = cg_db(circuit.result() / "conv.txt")
             print("cg_model_db = %.4f" % cg_model)
             print("cg_circuit_db = %.4f" % cg_circuit)
             print("gain_err_db = %.4f" % model.gain_error(cg_model, cg_circuit))
