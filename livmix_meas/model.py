@@ -60,10 +60,6 @@ def _finite(name, value):
     return float(value)
 
 
-def _column(table, name):
-    return table.column(name)
-
-
 def _halves(t, y, t0, t1):
     """Means of y over [t0, tm] and [tm, t1], tm the middle (linear interpolation, 4001 points)."""
     tm = (t0 + t1) / 2.0
@@ -88,13 +84,13 @@ def quad_block(table, f_if, f_probe, a_probe, t0, t1):
     if f_probe == f_if:
         raise MeasurementError("the probe must be at another frequency than the IF")
     fourier.check_whole_periods(t0, t1, [f_if, f_probe])
-    t = _column(table, "time")
-    ip, i_n = _column(table, "ip"), _column(table, "in")
-    vs = (_column(table, "vsp") + _column(table, "vsn")) / 2.0
-    vg = _column(table, "vg")
-    grid, (idf, icm, vsm) = fourier.resample(t, [(ip - i_n) / 2.0, (ip + i_n) / 2.0, vs], t0, t1, f_probe)
-    vg_h = _halves(t, vg, t0, t1)
-    idc_h = _halves(t, (ip + i_n) / 2.0, t0, t1)
+    t = table.column("time")
+    ip, i_n = table.column("ip"), table.column("in")
+    i_cm = (ip + i_n) / 2.0
+    vs = (table.column("vsp") + table.column("vsn")) / 2.0
+    grid, (idf, icm, vsm) = fourier.resample(t, [(ip - i_n) / 2.0, i_cm, vs], t0, t1, f_probe)
+    vg_h = _halves(t, table.column("vg"), t0, t1)
+    idc_h = _halves(t, i_cm, t0, t1)
     if abs(vg_h[1] - vg_h[0]) > SETTLE_VG:
         raise MeasurementError("unsettled: VG %.6g V in the first half of the window, %.6g V in the second"
                                % tuple(vg_h))
