@@ -523,7 +523,7 @@ small-signal g_q = a1 by the single-tone law G(A) = a1 (1 + 3/4 c A^2):
 The quad's conversion is flat in the IF (its RF balun and gates are broadband about 2.44 GHz),
 so the 2 MHz IF lets one period fit in 0.5 us. The 20/60 mV pair matches the two-tone test's
 peak (60 mV). A pair 6 dB lower (10/30 mV; the runs of this section repeated once at those
-levels, not kept as a bench) gives a cubic term 14 % (tt) and 21 % (ss_cold) smaller: c3 = -6.19
+levels on the extracted quad and TIA, the circuit of commit 4afc229, not kept as a bench) gives a cubic term 14 % (tt) and 21 % (ss_cold) smaller: c3 = -6.19
 against -7.20 /V^2 at tt, -7.51 against -9.45 at ss_cold, the higher-order compression of the
 TIA and buffers at the larger pair; of the two, the 20/60 mV pair gives the lower intercept.
 
