@@ -51,12 +51,14 @@ build/model/%.osdi: model/%.va
 test:
 	$(PYTHON) -m pytest -q tests/unit
 
-# The whole-circuit transient at tt: prints the conversion gain and writes build/demo/demo_if.png
+# The whole-circuit transient at tt: prints the conversion gain and writes build/demo/demo_if.png,
+# titled with what the run simulated (extracted or schematic, from its cells.spice) and its commit
 # (doc/demo_if.png is the committed picture and is not overwritten).
 demo: netlists layout extract model
 	signoff sim signoff/livmix.toml conv_narrow --corner tt --samples 0
 	@mkdir -p build/demo
-	$(PYTHON) tools/plot_if.py build/signoff/livmix.sim.conv_narrow/spec/conv_narrow/tt build/demo/demo_if.png
+	$(PYTHON) tools/plot_if.py build/signoff/livmix.sim.conv_narrow/spec/conv_narrow/tt build/demo/demo_if.png \
+	  "$$(git describe --always --dirty 2>/dev/null || echo 'an unversioned tree')"
 
 # What CI runs: netlists, layouts, the measurement tests, then the whole sign-off of each
 # configuration in signoff/ (each drawn block alone, then the whole circuit, whose verdict is

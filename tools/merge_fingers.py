@@ -28,8 +28,12 @@ element is copied unchanged. Usage:
 
     merge_fingers.py EXTRACTED.spice SCHEMATIC.spice OUT.spice
 
-Fails (exit 1, reason on stderr) on a line it cannot read or a merged group that matches no
-schematic device.
+A group of parallel fingers that matches no schematic multi-finger device (same model, length
+and total width, as many fingers) is not merged: its fingers are written out as the separate
+devices they are, with their own widths and areas (the matched mirror devices, drawn as separate
+2 um instances, stay so). Whether the drawing's devices are the schematic's is LVS's to judge,
+not this script's. Fails (exit 1, reason on stderr) on a MOSFET line without w, l, ad, as, pd or
+ps, a number it cannot read, or an extraction with no MOSFET at all.
 """
 
 import collections
