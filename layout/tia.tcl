@@ -225,27 +225,31 @@ foreach net {n1p n1n inp inn vk} {
 # ---- First-stage loads: M3/M4 with M3c/M4c, M3d/M4d and the replica MB3 --------------------
 # Rows of nfet_01v8 (and lvt) fingers 2 um wide, top to bottom: six rows of M3 (A) / M4 (B),
 # units of 5 fingers, AB over BA (a checkerboard: one centroid, and the mirror maps A on B);
-# two rows M3c/M4c (units of 2 lvt fingers, AB / BA); two rows M3d/M4d (units of 2 fingers, W 2
-# L 4 each, their drains sharing the middle strip, AB / BA); one row MB3 (two units of 5 fingers, the loads' finger and length). Dummies (tied to vss)
+# two rows M3c/M4c (units of 2 lvt fingers, AB / BA); the CM-only load, a row of the diodes
+# M3d/M4d (A: drain and gate n1n, B: n1p) over a row of the cross-coupled M3x/M4x (A: drain n1n,
+# gate n1p; B: drain n1p, gate n1n), units of 2 lvt fingers 2/2 as M3c, their drains sharing the
+# middle strip, each unit's gate taken to its own side's strap of its gate net; one row MB3 (two
+# units of 5 fingers, the loads' finger and length). Dummies (tied to vss)
 # end each row; a p-tap column at x = 0 and a ring around (vss). In each row the four tracks at
 # yr -0.69, -0.23, 0.23, 0.69 carry the two sources and the two drains; the gate track at
 # yr + 1.275 lies over the gate bars.
 set YL 61.4                ;# centre of the top row
 set LP 3.4                 ;# row pitch
-array set lstrapL {n1p -29.6 n1n -30.4 s4 -31.2 s3 -32.0 vb3 -32.8 cmi -33.6 n1c -34.4}
-array set lstrapR {n1n 29.6 n1p 30.4 s3 31.2 s4 32.0 vb3 32.8 cmi 33.6 n1c 34.4}
+array set lstrapL {n1p -29.6 n1n -30.4 s4 -31.2 s3 -32.0 vb3 -32.8 cmi -33.6}
+array set lstrapR {n1n 29.6 n1p 30.4 s3 31.2 s4 32.0 vb3 32.8 cmi 33.6}
 # rows: kind, left unit, right unit
-set lrows {{L A B} {L B A} {L A B} {L B A} {L A B} {L B A} {C A B} {C B A} {E A B} {E B A} {M M M}}
-array set lsrc {L,A s3 L,B s4 C,A vss C,B vss E,A vss E,B vss M,M sb3}
-array set ldrn {L,A n1n L,B n1p C,A n1n C,B n1p E,A n1n E,B n1p M,M vb3}
-array set lgate {L vb3 C cmi E n1c M vb3}
+set lrows {{L A B} {L B A} {L A B} {L B A} {L A B} {L B A} {C A B} {C B A} {D A B} {X A B} {M M M}}
+array set lsrc {L,A s3 L,B s4 C,A vss C,B vss D,A vss D,B vss X,A vss X,B vss M,M sb3}
+array set ldrn {L,A n1n L,B n1p C,A n1n C,B n1p D,A n1n D,B n1p X,A n1n X,B n1p M,M vb3}
+array set lgate {L vb3 C cmi M vb3}
+# D and X rows: each unit's own gate net (left unit, right unit)
+array set lugate {D,A n1n D,B n1p X,A n1p X,B n1n}
 for {set r 0} {$r < [llength $lrows]} {incr r} {
     set yr [g [expr {$YL - $r * $LP}]]
     lassign [lindex $lrows $r] kind ul ur
     switch $kind {
         L - M { set model nfet_01v8; set l 4; set nf 5; set dl 1; set dnf 1 }
-        C { set model nfet_01v8_lvt; set l 2; set nf 2; set dl 2; set dnf 1 }
-        E { set model nfet_01v8; set l 4; set nf 2; set dl 4; set dnf 1 }
+        C - D - X { set model nfet_01v8_lvt; set l 2; set nf 2; set dl 2; set dnf 1 }
     }
     set hd [expr {($nf * ($l + 0.29) + 0.29) / 2.0}]      ;# half the unit's diffusion
     set xc [g [expr {0.85 + $hd}]]
@@ -256,7 +260,6 @@ for {set r 0} {$r < [llength $lrows]} {incr r} {
     set tracks {}
     foreach {side u x} [list L $ul [expr {-$xc}] R $ur $xc] {
         set n xl${r}$side
-        if {$kind eq "E"} { set model nfet_01v8 }
         mos $n $model 2 $l $nf $x $yr
         gbar $n t
         v1h $x [gtop $n]
@@ -300,15 +303,25 @@ for {set r 0} {$r < [llength $lrows]} {incr r} {
         }
     }
     set gy [gtop xl${r}L]
-    set gnet $lgate($kind)
-    hw metal2 [expr {$lstrapL($gnet) - 0.25}] [expr {$lstrapR($gnet) + 0.25}] $gy 0.15
-    v2 $lstrapL($gnet) $gy
-    v2 $lstrapR($gnet) $gy
+    if {$kind eq "D" || $kind eq "X"} {
+        # each unit's gate to its own side's strap of its gate net
+        set ga $lugate($kind,$ul)
+        set gb $lugate($kind,$ur)
+        hw metal2 [expr {$lstrapL($ga) - 0.25}] [expr {-$xc + 0.2}] $gy 0.15
+        v2 $lstrapL($ga) $gy
+        hw metal2 [expr {$xc - 0.2}] [expr {$lstrapR($gb) + 0.25}] $gy 0.15
+        v2 $lstrapR($gb) $gy
+    } else {
+        set gnet $lgate($kind)
+        hw metal2 [expr {$lstrapL($gnet) - 0.25}] [expr {$lstrapR($gnet) + 0.25}] $gy 0.15
+        v2 $lstrapL($gnet) $gy
+        v2 $lstrapR($gnet) $gy
+    }
 }
 set ylb [expr {$YL - ([llength $lrows] - 1) * $LP - 2.0}]
 tapring psd psc -28.4 $ylb 28.4 [expr {$YL + 2.1}] 0.5
 tap psd psc -0.25 $ylb 0.25 [expr {$YL + 2.1}]
-foreach net {n1p n1n s4 s3 vb3 cmi n1c} {
+foreach net {n1p n1n s4 s3 vb3 cmi} {
     vw metal3 $lstrapL($net) $ylb [expr {$YL + 2.1}] 0.15
     vw metal3 $lstrapR($net) $ylb [expr {$YL + 2.1}] 0.15
 }
@@ -453,7 +466,7 @@ rect metal1 -57.8 [expr {[gtop xmt1_0] - 0.115}] 57.8 [expr {[gtop xmt1_0] + 0.1
 
 # row 3: MPref (the ibias diode, four 8/1 fingers) and MPB on the left; the small devices in the
 # centre channel
-mos xmpb pfet_01v8_lvt 19.7 4 7 -28.66 190.0
+mos xmpb pfet_01v8_lvt 17.6 4 7 -28.66 190.0
 mos xmpref pfet_01v8_lvt 8 1 4 -52.0 190.0
 mos xmtea pfet_01v8_lvt 18 2 2 -8.0 190.0
 mos xmteb pfet_01v8_lvt 18 2 2 8.0 190.0
@@ -776,12 +789,13 @@ foreach {s side} {-1 p 1 n} {
 }
 
 # ---- Resistor bank (res_high_po 0.35 um, segments in series) under the loads ------------------
-# 38 segments at a 1.6 um pitch, x = -29.6 .. 29.6: RA2 (n1p-n1c), RK1 (vdd-vk), RQ (two and
-# two), RDE (te1-te2), RK2 (vk-vss), RA1 (n1c-n1n); the mirror maps RA2 on RA1 and RK1 on RK2.
-# RA and RK end at their tops, RQ and RDE at their bottoms.
+# 22 segments at a 1.6 um pitch, k = 8 .. 29 (x = -16.8 .. 16.8): RK1 (vdd-vk), RQ (two and
+# two), RDE (te1-te2), RK2 (vk-vss); the mirror maps RK1 on RK2. RK ends at its tops, RQ and
+# RDE at their bottoms. (Segments 0 to 7 and 30 to 37 were RA2 and RA1, the n1 averaging of the
+# earlier CM-only load; their places are left empty so that nothing else moves.)
 set YB -12.0
 proc bx {k} { return [g [expr {-29.6 + 1.6 * $k}]] }
-for {set k 0} {$k < 38} {incr k} {
+for {set k 8} {$k < 30} {incr k} {
     if {$k >= 16 && $k <= 21} { set l 25.0 } else { set l 24.75 }
     res xrb$k 0.35 $l [bx $k] $YB
 }
@@ -790,7 +804,7 @@ proc rjoin {k1 k2 where} {
     set y [expr {$where eq "t" ? [rtop xrb$k1] : [rbot xrb$k1]}]
     rect metal1 [expr {[bx $k1] - 0.125}] [expr {$y - 0.3}] [expr {[bx $k2] + 0.125}] [expr {$y + 0.3}]
 }
-foreach base {0 8 22 30} {
+foreach base {8 22} {
     for {set j 0} {$j < 7} {incr j} {
         rjoin [expr {$base + $j}] [expr {$base + $j + 1}] [expr {$j % 2 == 0 ? "b" : "t"}]
     }
@@ -802,20 +816,13 @@ rjoin 18 19 t
 v1v [bx 17] -25.0
 v1v [bx 20] -25.0
 hw metal2 [expr {[bx 17] - 0.2}] [expr {[bx 20] + 0.2}] -25.0 0.15
-# tops: n1c (RA2 and RA1 to the loads' n1c straps), vk (RK1 and RK2, up to the pair's vk track)
-set yt [rtop xrb0]
-v1v [bx 7] 0.7
-v1v [bx 30] 0.7
-hw metal2 -34.65 34.65 0.7 0.15
-foreach x {-34.4 34.4} { v2 $x 0.7; vw metal3 $x 0.5 25.7 0.15 }
+# tops: vk (RK1 and RK2, up to the pair's vk track)
 v1v [bx 15] 1.3
 v1v [bx 22] 1.3
 hw metal2 [expr {[bx 15] - 0.2}] 6.65 1.3 0.15
 v2 6.4 1.3
 vw metal3 6.4 1.05 72.57 0.15
 v2 6.4 72.32
-# n1p / n1n: the end segments under the loads' straps
-foreach {k x} {0 -29.6 37 29.6} { up3 $x 1.6; vw metal3 $x 1.4 25.7 0.15 }
 # vdd (RK1) and vss (RK2) to the centre trunks
 v1v [bx 8] 2.0
 hw metal2 [expr {[bx 8] - 0.2}] -10.15 2.0 0.15
