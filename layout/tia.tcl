@@ -587,11 +587,17 @@ proc flank {s side} {
     hw metal2 [expr {$s * 27.35}] [expr {$s * 56.2}] 93.1 0.15
     v2 [expr {$s * 27.6}] 93.1
     v1v [expr {$s * 56.0}] 93.1
-    # csp: from the outer edge (metal 3 down from CF2's top plates) to MSC's other strips
+    # swp: MSC's other strips out to RCF's bottom pad; RCF (1 kohm, upright at 77.0) in series
+    # with Cf2; csp: RCF's top pad to the metal-3 line at the outer edge (down from CF2's top
+    # plates)
     sv xmsc$side [strips xmsc$side [sp xmsc$side 1 $s]] 92.4
-    hw metal2 [expr {$s * 79.55}] [expr {$xmsc - $s * 3.9}] 92.4 0.15
-    v2 [expr {$s * 79.3}] 92.4
-    vw metal3 [expr {$s * 79.3}] 92.15 173.55 0.15
+    hw metal2 [expr {$s * 77.15}] [expr {$xmsc - $s * 3.9}] 92.4 0.15
+    res xrcf$side 1.41 3.2 [expr {$s * 77.0}] 96.9
+    v1v [expr {$s * 77.0}] [rbot xrcf$side]
+    vw metal2 [expr {$s * 77.0}] 92.25 [expr {[rbot xrcf$side] + 0.2}] 0.15
+    up3 [expr {$s * 77.0}] [rtop xrcf$side]
+    hw metal3 [expr {$s * 76.85}] [expr {$s * 79.45}] [rtop xrcf$side] 0.15
+    vw metal3 [expr {$s * 79.3}] [expr {[rtop xrcf$side] - 0.15}] 173.55 0.15
     # rsp: MSR's other strips to RF2's top
     sv xmsr$side [strips xmsr$side [sp xmsr$side 1 $s]] 93.7
     hw metal2 [expr {$xmsr - $s * 1.4}] [expr {$s * 59.2}] 93.7 0.15
