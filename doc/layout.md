@@ -89,11 +89,33 @@ the quad its layout (build/layout/quad.gds, parasitics "c"), gives a narrow conv
 ![tia layout](layout_tia.png)
 
 Cell: 159.8 um x 408.1 um (65,214 um2; figure tia.area_um2 in signoff/tia.toml's report), drawn
-by layout/tia.tcl (91 devices as 208 generator cells). The capacitors take 19,317 um2 of MIM and
+by layout/tia.tcl (91 devices as 194 generator cells). The capacitors take 19,317 um2 of MIM and
 MCB 6,336 um2 of gate. The cell's width is set by CF2 (7 units of 30 x 29.5 um a side), CF1
 (4 units of 30 x 19 um a side) and CIN, its height by those columns and MCB above them.
 
-Latest change: MCB, pbt's bypass to vdd (xschem/tia.sch; 36 fingers of 22/8 um, a pfet_01v8_lvt
+Latest changes (the cell's outline did not move):
+
+- The CM-only load: the two rows that held M3d/M4d (regular nfet 2/4 on the RA-averaged gate
+  n1c) now hold the diodes M3d/M4d (row `D`: left unit drain and gate n1n, right unit n1p) and,
+  below them, the cross-coupled M3x/M4x (row `X`: left unit drain n1n and gate n1p, right unit
+  the mirror), units of two nfet_01v8_lvt fingers of 2/2 as in M3c's rows, their drains on the
+  shared middle strip and their sources (vss) on the outer ones. In these rows the gate track is
+  split at the centre: each unit's gate bar goes by metal 2 to its own side's strap of its gate
+  net (n1n at -30.4 or 29.6, n1p at -29.6 or 30.4). The n1c straps (x -34.4 and 34.4) and their
+  metal-3 risers are gone, and so are RA1 and RA2 (the bank's segments 0 to 7 and 30 to 37);
+  the other segments keep their places.
+- MPB's fingers are 17.6 um wide instead of 19.7 (the same seven fingers, rails and gate bar).
+- RCFp/RCFn (res_high_po 1.41 x 3.2 um, 1 kohm, in series with CF2): upright at x -77.0 and
+  77.0 um, y 94 to 100 um, on the substrate beside the cell's outer edge, between the switch
+  MSC's metal-2 rail at 92.4 um (now swp/swn, ending at the resistor's bottom pad) and the
+  metal-3 line at x -/+79.3 um from CF2's top plates (csp/csn), which now starts at the
+  resistor's top pad.
+
+Extraction after these changes (`signoff extract signoff/tia.toml tia`): 8.02 pF of wiring in
+all; n1p 323 fF and n1n 330 fF (321 and 319 before; n1p-n1n 105 fF, 101 before), swp/swn 16 fF
+each (11 fF of it to inp/inn beside MSC's rail), csp-inp down from 13 to 2 fF.
+
+Earlier change: MCB, pbt's bypass to vdd (xschem/tia.sch; 36 fingers of 22/8 um, a pfet_01v8_lvt
 with its gate on vdd and its strips and its own n-well on pbt: 16 to 37 pF over the corners at
 its bias, 49 pF of oxide). The cell grew
 by 86 um at the top; nothing below y 266 um moved but pbt's new wire.
@@ -149,12 +171,12 @@ about x = 0 on the right):
   CIN.
 - y 66 to 100: the input pair in a vdd well (its body) and, below it, the clamps MK1/MK2 in a
   well of their own (tail), with the mode switches (MSC, MSR) and the feedback resistors (RF1,
-  RF2) beside them on each side, under the edge of CF1 and CIN.
+  RF2) beside them on each side, under the edge of CF1 and CIN; RCF at the outer edge.
 - y 25 to 64: the first-stage loads; beside them on each side the output stage: M7 over M7w in
   a vdd well with MSW7 (pfet, vdd to s7w) at the well's outer end; M5w over M5 with MSW5 (s5w to
   vss) beside them on the outer side; RZ below M5; CC and CS stacked, RS at the outer edge.
-- y -56 to 24: RLB and RL3/RL4, the resistor bank (38 segments of res_high_po 0.35 um at a
-  1.6 um pitch: RA2, RK1, RQ, RDE, RQ, RK2, RA1), the CMFB (ME1 and ME2 in their own wells,
+- y -56 to 24: RLB and RL3/RL4, the resistor bank (22 segments of res_high_po 0.35 um at a
+  1.6 um pitch: RK1, RQ, RDE, RQ, RK2), the CMFB (ME1 and ME2 in their own wells,
   MD1, MD2, MXI, MQ) and CIa/CIb.
 
 Symmetry and matching:
@@ -170,15 +192,17 @@ Symmetry and matching:
   and the two gate tracks above the row; alternate rows swap n1p/n1n and inp/inn on their
   tracks, so each net sits as often on either.
 - Loads: M3 (A) and M4 (B) as six rows of two 5-finger units, `A B` over `B A` (a checkerboard);
-  M3c/M4c (units of 2 lvt fingers) and M3d/M4d (units of 2 fingers) in two rows each, `A B` / `B A`,
-  beside them in the same array; MB3 (two 5-finger units, the loads' finger and length) in the
+  M3c/M4c (units of 2 lvt fingers) in two rows, `A B` / `B A`, and the CM-only load, M3d/M4d
+  over M3x/M4x (units of 2 lvt fingers, `A B` in each row, the mirror mapping A on B), in the
+  same array; MB3 (two 5-finger units, the loads' finger and length) in the
   last row. One-finger dummies (vss) end every row; a p-tap ring and a centre tap column.
 - Mirror pairs: CF1, CF2, CIN; MSC, MSR, RF1, RF2; M7, M7w, MSW7, M5, M5w, MSW5, RZ, CC, CS,
-  RS, RL; RA1/RA2 and RK1/RK2 in the bank; ME1/ME2 and MD1/MD2. Not mirrored: the bias mirror's
+  RS, RL, RCF; RK1/RK2 in the bank; ME1/ME2 and MD1/MD2. Not mirrored: the bias mirror's
   third row (MPref and MPB on the left), MT1's odd finger count, MXI and MQ, CIa/CIb.
-- Unit devices: M3c/M4c, MD1/MD2, M3d/M4d (four W = 2 instances each) and MXI (two) are
-  drawn as two-finger units (M3c/M4c, M3d/M4d) and four- and two-finger devices (MD1/MD2,
-  MXI); LVS merges them to the schematic's totals (8, 8, 8 and 4 um).
+- Unit devices: M3c/M4c and MD1/MD2 (four W = 2 instances each), M3d/M4d, M3x/M4x and MXI
+  (two each) are drawn as two-finger units (M3c/M4c, M3d/M4d, M3x/M4x) and four- and
+  two-finger devices (MD1/MD2, MXI); LVS merges them to the schematic's totals (8, 8, 4, 4 and
+  4 um).
 - Virtual ground: CF1's bottom plate sits on the pair's inp strap (inn on the right), CIN's top
   plate reaches CF1's bottom-plate contact across the 1.2 um gap between them, and one 29 um
   metal-2 rail takes inp to MSC, MSR and RF1.
@@ -208,6 +232,33 @@ drain strips; 0.7 fF to pbt across RBT); csp/csn 14 fF to vss each; inp/inn 0.56
 (77 fF of it to vss); n1p/n1n 0.32 pF each (0.10 pF between them); outp/outn 81 fF each.
 
 ### Results
+
+With the CM-only load of diodes and cross-coupled pairs and RCF: `signoff run signoff/tia.toml`
+on commit 94b85c7, on the extracted layout:
+
+| check | result |
+|---|---|
+| drc | 0 errors (KLayout deck and Magic's full rules) |
+| lvs | match (91 devices and 13 ports) |
+| pex | capacitance extracted, 8.02 pF (tia.wiring_fF 8020.2) |
+| area | 65,214 um2 (tia.area_um2) |
+| verdict | SIGNOFF PASS |
+
+Row pm_dm, narrow / wide, deg, at -20 C and 85 C: tt 97.5 / 96.1 and 101.4 / 102.2, ss_cold and
+ss_hot 99.3 / 95.9 and 103.7 / 102.9, ff_hot 95.3 / 95.8 and 98.7 / 101.5 (95.3 deg at worst,
+86.3 before). The whole circuit on this drawing (`signoff sim signoff/livmix.toml loop --corner
+tt,ss_cold,ff_hot --samples 0`; ss_hot runs the same loop decks as ss_cold), narrow / wide, deg,
+least of the two LO phases, at -20 / 85 C:
+
+| corner | pm_dm | pm_cm |
+|---|---|---|
+| tt | 69.8 / 67.1, 69.4 / 67.4 | 103.7 / 115.6, 103.7 / 111.8 |
+| ss_cold, ss_hot | 75.0 / 70.2, 73.3 / 69.8 | 105.2 / 107.9, 105.1 / 109.9 |
+| ff_hot | 59.6 / 59.7, 62.1 / 61.8 | 103.0 / 113.1, 102.7 / 109.5 |
+
+Before (the drawing with MCB, below): narrow differential 53.6 deg at worst (ff_hot -20 C),
+common mode 67.6 / 69.0 deg, and the wide common-mode loop unreadable at lo90 in two of eight
+mismatch samples at ff_hot -20 C and at ss 1.62 V with res/cap low, -20 C.
 
 With MCB: `.ci/run` on a clean clone of commit a41ddbe (signoff run signoff/tia.toml), on the
 extracted layout:
