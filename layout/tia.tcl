@@ -796,13 +796,13 @@ foreach {s side} {-1 p 1 n} {
 
 # ---- Resistor bank (res_high_po 0.35 um, segments in series) under the loads ------------------
 # 22 segments at a 1.6 um pitch, k = 8 .. 29 (x = -16.8 .. 16.8): RK1 (vdd-vk), RQ (two and
-# two), RDE (te1-te2), RK2 (vk-vss); the mirror maps RK1 on RK2. RK ends at its tops, RQ and
-# RDE at their bottoms. (Segments 0 to 7 and 30 to 37 were RA2 and RA1, the n1 averaging of the
+# two), RDE (te1-te2, two segments of 8 um, shorter than the rest and centred with them), RK2
+# (vk-vss); the mirror maps RK1 on RK2. RK ends at its tops, RQ and RDE at their bottoms. (Segments 0 to 7 and 30 to 37 were RA2 and RA1, the n1 averaging of the
 # earlier CM-only load; their places are left empty so that nothing else moves.)
 set YB -12.0
 proc bx {k} { return [g [expr {-29.6 + 1.6 * $k}]] }
 for {set k 8} {$k < 30} {incr k} {
-    if {$k >= 16 && $k <= 21} { set l 25.0 } else { set l 24.75 }
+    if {$k == 18 || $k == 19} { set l 8.0 } elseif {$k >= 16 && $k <= 21} { set l 25.0 } else { set l 24.75 }
     res xrb$k 0.35 $l [bx $k] $YB
 }
 # series joints: metal-1 bars between neighbouring pads
@@ -837,12 +837,13 @@ v1v [bx 29] 2.0
 hw metal2 5.35 [expr {[bx 29] + 0.2}] 2.0 0.15
 v2 5.6 2.0
 # RDE: te1 / te2 at the bottom to the trunks; RQ: sq to MQ, vss to the trunk
-v1v [bx 18] -26.0
-hw metal2 -9.05 [expr {[bx 18] + 0.2}] -26.0 0.15
-v2 -8.8 -26.0
-v1v [bx 19] -26.0
-hw metal2 [expr {[bx 19] - 0.2}] 9.05 -26.0 0.15
-v2 8.8 -26.0
+set yde [expr {[rbot xrb18] - 0.5}]
+v1v [bx 18] $yde
+hw metal2 -9.05 [expr {[bx 18] + 0.2}] $yde 0.15
+v2 -8.8 $yde
+v1v [bx 19] $yde
+hw metal2 [expr {[bx 19] - 0.2}] 9.05 $yde 0.15
+v2 8.8 $yde
 v1v [bx 21] -25.0
 hw metal2 [expr {[bx 21] - 0.2}] 5.85 -25.0 0.15
 v2 5.6 -25.0
