@@ -105,6 +105,9 @@ Latest changes (the cell's outline did not move):
   metal-3 risers are gone, and so are RA1 and RA2 (the bank's segments 0 to 7 and 30 to 37);
   the other segments keep their places.
 - MPB's fingers are 17.6 um wide instead of 19.7 (the same seven fingers, rails and gate bar).
+- RDE (16 kohm instead of 51): the bank's two RDE segments (18 and 19) are 8 um long instead of
+  25, centred with the others; te1/te2 leave their bottom pads on metal 2 at y -17.5 um to the
+  trunks at x -8.8 and 8.8 um.
 - RCFp/RCFn (res_high_po 1.41 x 3.2 um, 1 kohm, in series with CF2): upright at x -77.0 and
   77.0 um, y 94 to 100 um, on the substrate beside the cell's outer edge, between the switch
   MSC's metal-2 rail at 92.4 um (now swp/swn, ending at the resistor's bottom pad) and the
@@ -112,7 +115,7 @@ Latest changes (the cell's outline did not move):
   resistor's top pad.
 
 Extraction after these changes (`signoff extract signoff/tia.toml tia`): 8.02 pF of wiring in
-all; n1p 323 fF and n1n 330 fF (321 and 319 before; n1p-n1n 105 fF, 101 before), swp/swn 16 fF
+all (tia.wiring_fF 8019.9); n1p 323 fF and n1n 330 fF (321 and 319 before; n1p-n1n 105 fF, 101 before), swp/swn 16 fF
 each (11 fF of it to inp/inn beside MSC's rail), csp-inp down from 13 to 2 fF.
 
 Earlier change: MCB, pbt's bypass to vdd (xschem/tia.sch; 36 fingers of 22/8 um, a pfet_01v8_lvt
@@ -176,7 +179,7 @@ about x = 0 on the right):
   a vdd well with MSW7 (pfet, vdd to s7w) at the well's outer end; M5w over M5 with MSW5 (s5w to
   vss) beside them on the outer side; RZ below M5; CC and CS stacked, RS at the outer edge.
 - y -56 to 24: RLB and RL3/RL4, the resistor bank (22 segments of res_high_po 0.35 um at a
-  1.6 um pitch: RK1, RQ, RDE, RQ, RK2), the CMFB (ME1 and ME2 in their own wells,
+  1.6 um pitch: RK1, RQ, RDE (two shorter segments), RQ, RK2), the CMFB (ME1 and ME2 in their own wells,
   MD1, MD2, MXI, MQ) and CIa/CIb.
 
 Symmetry and matching:
@@ -233,28 +236,28 @@ drain strips; 0.7 fF to pbt across RBT); csp/csn 14 fF to vss each; inp/inn 0.56
 
 ### Results
 
-With the CM-only load of diodes and cross-coupled pairs and RCF: `signoff run signoff/tia.toml`
-on commit 94b85c7, on the extracted layout:
+With the CM-only load of diodes and cross-coupled pairs, RCF and RDE at 16 kohm: `signoff run
+signoff/tia.toml` on commit 96be2d6, on the extracted layout:
 
 | check | result |
 |---|---|
 | drc | 0 errors (KLayout deck and Magic's full rules) |
 | lvs | match (91 devices and 13 ports) |
-| pex | capacitance extracted, 8.02 pF (tia.wiring_fF 8020.2) |
+| pex | capacitance extracted, 8.02 pF (tia.wiring_fF 8019.9) |
 | area | 65,214 um2 (tia.area_um2) |
 | verdict | SIGNOFF PASS |
 
-Row pm_dm, narrow / wide, deg, at -20 C and 85 C: tt 97.5 / 96.1 and 101.4 / 102.2, ss_cold and
-ss_hot 99.3 / 95.9 and 103.7 / 102.9, ff_hot 95.3 / 95.8 and 98.7 / 101.5 (95.3 deg at worst,
+Row pm_dm, narrow / wide, deg, at -20 C and 85 C: tt 97.5 / 96.1 and 101.4 / 102.3, ss_cold and
+ss_hot 99.3 / 96.0 and 103.7 / 102.9, ff_hot 95.3 / 95.9 and 98.7 / 101.5 (95.3 deg at worst,
 86.3 before). The whole circuit on this drawing (`signoff sim signoff/livmix.toml loop --corner
 tt,ss_cold,ff_hot --samples 0`; ss_hot runs the same loop decks as ss_cold), narrow / wide, deg,
-least of the two LO phases, at -20 / 85 C:
+least of the two LO phases, at -20 C and 85 C:
 
 | corner | pm_dm | pm_cm |
 |---|---|---|
-| tt | 69.8 / 67.1, 69.4 / 67.4 | 103.7 / 115.6, 103.7 / 111.8 |
-| ss_cold, ss_hot | 75.0 / 70.2, 73.3 / 69.8 | 105.2 / 107.9, 105.1 / 109.9 |
-| ff_hot | 59.6 / 59.7, 62.1 / 61.8 | 103.0 / 113.1, 102.7 / 109.5 |
+| tt | 69.8 / 67.0, 69.4 / 67.3 | 107.1 / 95.8, 103.7 / 91.9 |
+| ss_cold, ss_hot | 75.0 / 70.2, 73.3 / 69.8 | 105.3 / 95.8, 103.5 / 94.5 |
+| ff_hot | 59.6 / 59.7, 62.0 / 61.8 | 106.1 / 89.3, 101.5 / 85.7 |
 
 Before (the drawing with MCB, below): narrow differential 53.6 deg at worst (ff_hot -20 C),
 common mode 67.6 / 69.0 deg, and the wide common-mode loop unreadable at lo90 in two of eight
