@@ -18,25 +18,25 @@ C {devices/iopin.sym} -600 -840 0 0 {name=p10 lab=vsb_o}
 C {devices/iopin.sym} -600 -800 0 0 {name=p11 lab=vsb_i}
 C {devices/iopin.sym} -600 -760 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -600 -720 0 0 {name=p13 lab=vss}
-T {REFERENCE AND MIRRORS: IREF 10 uA pushed into iref; NMOS unit 5 uA per W=2/L=2 finger, PMOS unit 2.5 uA per W=4/L=1 finger} -40 -1320 0 0 0.3 0.3 {}
+T {REFERENCE AND MIRRORS: IREF 10 uA pushed into iref; NMOS unit 5 uA per W=2/L=2 finger over 32 kohm of source degeneration, PMOS unit 2.5 uA per W=4/L=1 finger} -40 -1320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1200 0 0 {name=MN0 L=2 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1230 0 1 {name=l1 lab=iref}
-C {devices/lab_pin.sym} 20 -1170 0 1 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 20 -1170 0 1 {name=l2 lab=sn0}
 C {devices/lab_pin.sym} -20 -1200 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 20 -1200 0 1 {name=l4 lab=vss}
-T {MN0 diode 10 uA: W/L=2x2/2, VOV about 0.15 V; L=2 for mirror accuracy; VGS 0.75 V tt} 90 -1220 0 0 0.2 0.2 {}
+T {MN0 diode 10 uA: W/L=2x2/2, VOV about 0.2 V; L=2 for mirror accuracy; VGS 0.80 V tt over RM0 (0.16 V), iref 0.96 V tt, 1.01 V ss_cold} 90 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MN1 L=2 W=4 nf=2 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1030 0 1 {name=l5 lab=ibias_tia}
-C {devices/lab_pin.sym} 20 -970 0 1 {name=l6 lab=vss}
-C {devices/lab_pin.sym} -20 -1000 0 0 {name=l7 lab=iref}
+C {devices/lab_pin.sym} 20 -970 0 1 {name=l6 lab=sn1}
+C {devices/lab_pin.sym} -20 -1000 0 0 {name=l7 lab=nbg}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l8 lab=vss}
 T {MN1 sinks 40 uA (4 copies of MN0's unit, m = 4: the kit bins an nf device by its total width, so W 16 nf 8 against MN0's W 4 nf 2 gave 50 uA) from the TIA pfet diode: the TIA's bias line recovers 4x faster from a mode change; VDS about 0.8 V, VDSAT 0.12 V} 90 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MN2 L=2 W=2 nf=1 mult=1
@@ -45,10 +45,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -830 0 1 {name=l9 lab=pb}
-C {devices/lab_pin.sym} 20 -770 0 1 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l10 lab=sn2}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l11 lab=iref}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l12 lab=vss}
-T {MN2 5 uA into the PMOS reference MP0, half of MN0 to save current} 90 -820 0 0 0.2 0.2 {}
+T {MN2 5 uA into the PMOS reference MP0, half of MN0 to save current; VDS 0.26 V at ss_cold (pb 0.43 V less RM2 0.16 V) against VDSAT 0.17 V} 90 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP0 L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 20 -370 0 1 {name=l18 lab=ibias_buf}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l19 lab=pb}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l20 lab=vdd}
 T {MP1 sources 10 uA into the buffer nfet diode, 4 fingers} 90 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP2 L=1 W=52 nf=13 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP2 L=1 W=208 nf=52 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l22 lab=vg}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l23 lab=pb}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l24 lab=vdd}
-T {MP2 replica feed 34 uA = 13 fingers: diode VGS 0.71 V tt = kappa2/gds optimum; VSD 0.33 V at ss_cold vs VDSAT 0.15} 90 -220 0 0 0.2 0.2 {}
+T {MP2 replica feed 4 x 32 uA = 52 fingers (13 a replica finger, 129 uA at tt): the four-finger replica at the density of the quad finger, VGS 0.71 V tt = kappa2/gds optimum; VSD 0.30 V at ss_cold vs VDSAT 0.13} 90 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP3 L=1 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -115,8 +115,8 @@ C {devices/lab_pin.sym} 700 -570 0 1 {name=l38 lab=vss}
 C {devices/capa.sym} 700 -1200 0 0 {name=Cw_iref m=1 value=5f}
 C {devices/lab_pin.sym} 700 -1230 0 1 {name=l39 lab=iref}
 C {devices/lab_pin.sym} 700 -1170 0 1 {name=l40 lab=vss}
-T {REPLICA: one quad finger, diode-connected, source held at the quad source common mode} 1460 -1320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -1200 0 0 {name=MR L=0.15 W=2 nf=1 mult=1
+T {REPLICA: four quad fingers, diode-connected, source held at the quad source common mode} 1460 -1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -1200 0 0 {name=MR L=0.15 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1520 -1230 0 1 {name=l41 lab=vg}
 C {devices/lab_pin.sym} 1520 -1170 0 1 {name=l42 lab=vsr}
 C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l43 lab=vg}
 C {devices/lab_pin.sym} 1520 -1200 0 1 {name=l44 lab=vcm}
-T {MR quad finger W=2 L=0.15, body vcm in own deep n-well; 35 uA gives VGS 0.71 V tt, 0.78 ss_cold, 0.62 ff_hot, within 0.15 dB of the kappa2/gds peak} 1590 -1220 0 0 0.2 0.2 {}
+T {MR four quad fingers, W=8 nf=4 (2 um) L=0.15, body vcm in own deep n-well; 129 uA gives VGS 0.71 V tt, 0.78 ss_cold, 0.63 ff_hot, within 0.15 dB of the kappa2/gds peak. Four fingers, not one: VT sigma 5.456 mV / sqrt(0.15 x 8) = 5.0 mV against 10.0 mV, so VG - VS spreads half as much over mismatch. One nf device and not m copies (m shares one mismatch draw); W 8 nf 4 lands in the 2 um finger bin like the quad (W 12 nf 6), VT corrected by total width 8 um as the quad by 12 um} 1590 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1500 -1000 0 0 {name=DW model=model__parasitic__diode_pw2dn area=25 perim=20 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -970 0 1 {name=l45 lab=vcm}
 C {devices/lab_pin.sym} 1500 -1030 0 1 {name=l46 lab=vdd}
@@ -133,7 +133,7 @@ T {DW p-well of MR to its deep n-well at vdd, 5 x 5 um (kit units um2, um)} 1590
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -800 0 0 {name=CVG model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -830 0 1 {name=l47 lab=vg}
 C {devices/lab_pin.sym} 1500 -770 0 1 {name=l48 lab=vss}
-T {CVG 22 pF: RF ground at the balun centre tap, 3 ohm at 2.4 GHz; sets the VS-loop zero gm_MR/CVG = 0.48 mS / 22 pF = 3.5 MHz} 1590 -820 0 0 0.2 0.2 {}
+T {CVG 22 pF: RF ground at the balun centre tap, 3 ohm at 2.4 GHz; sets the VS-loop zero gm_MR/CVG = 1.77 mS / 22 pF = 12.8 MHz} 1590 -820 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2200 -1200 0 0 {name=Cw_vg m=1 value=20f}
 C {devices/lab_pin.sym} 2200 -1230 0 1 {name=l49 lab=vg}
 C {devices/lab_pin.sym} 2200 -1170 0 1 {name=l50 lab=vss}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 1520 670 0 1 {name=l73 lab=vsb_o}
 C {devices/lab_pin.sym} 1520 730 0 1 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 1480 700 0 0 {name=l75 lab=d_vs}
 C {devices/lab_pin.sym} 1520 700 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MN5 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MN5 L=0.5 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -202,11 +202,11 @@ C {devices/lab_pin.sym} 1520 870 0 1 {name=l77 lab=vsr}
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l79 lab=vsb_i}
 C {devices/lab_pin.sym} 1520 900 0 1 {name=l80 lab=vss}
-T {MN5 sinks 35 uA at VDS 0.5 V, VDSAT about 0.1 V} 1590 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=CCS model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 1070 0 1 {name=l81 lab=vsb_o}
+T {MN5 sinks the replica 129 uA at VDS 0.54 V (ss_cold) to 0.66 V (ff_hot), VDSAT 0.10 to 0.14 V; four times the old 8/0.5 at the same density, gm 1.7 mS} 1590 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=CCS model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1070 0 1 {name=l81 lab=zcs}
 C {devices/lab_pin.sym} 1500 1130 0 1 {name=l82 lab=vss}
-T {CCS 0.46 pF dominant pole: UGB = gm_MP7 gm_MN5 / (CCS gm_MR) = 15 MHz, about 4x the zero gm_MR/CVG} 1590 1080 0 0 0.2 0.2 {}
+T {CCS 2 pF with RZS 16 kohm: the amp output is an integrator with a zero at 1/(2 pi RZS CCS) = 5 MHz. The four-finger replica moved the zero gm_MR/CVG from 3.5 to 12.8 MHz, onto the old 15 MHz crossover (PM 30 deg at ff_hot -20 C). Now two zeros, 5 and 12.8 MHz, lift the phase of the two integrators (CCS, CVG) before the crossover; above both the loop is flat at gm_MP7 RZS gm_MN5 / gm_MR = 50 uS x 16 k x 1.7 mS / 1.77 mS = 0.77, halved again above the mirror pole, so it crosses near 13 MHz with 75 deg or more} 1590 1080 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2200 -500 0 0 {name=Cw_vsavg m=1 value=10f}
 C {devices/lab_pin.sym} 2200 -530 0 1 {name=l83 lab=vsavg}
 C {devices/lab_pin.sym} 2200 -470 0 1 {name=l84 lab=vss}
@@ -301,10 +301,50 @@ C {devices/lab_pin.sym} 3700 -970 0 1 {name=l128 lab=vss}
 C {devices/capa.sym} 3700 -800 0 0 {name=Cw_vcb_o m=1 value=5f}
 C {devices/lab_pin.sym} 3700 -830 0 1 {name=l129 lab=vcb_o}
 C {devices/lab_pin.sym} 3700 -770 0 1 {name=l130 lab=vss}
+T {MIRROR DEGENERATION AND FILTER} 4360 -1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -1200 0 0 {name=RM0 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4400 -1230 0 1 {name=l131 lab=sn0}
+C {devices/lab_pin.sym} 4400 -1170 0 1 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 4380 -1200 0 0 {name=l133 lab=vss}
+T {RM0 16 kohm under MN0: 0.16 V at 10 uA, gm0 RM0 = 94 uS x 16 k = 1.5, so the channel noise of MN0 (thermal and 1/f, alike at 1 MHz) reaches the mirror outputs 1 / 2.5^2 = -8 dB, the resistor adding 4kT/RM0 x 0.36; mirror offset from VT falls 2.5 times} 4490 -1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -1000 0 0 {name=RM1 W=0.35 L=15 model=res_high_po spiceprefix=X mult=4}
+C {devices/lab_pin.sym} 4400 -1030 0 1 {name=l134 lab=sn1}
+C {devices/lab_pin.sym} 4400 -970 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 4380 -1000 0 0 {name=l136 lab=vss}
+T {RM1 four copies of RM0 (m = 4, as MN1): 4 kohm, 0.16 V at 40 uA; MN1 VDS 0.63 V at ss_cold} 4490 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -800 0 0 {name=RM2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4400 -830 0 1 {name=l137 lab=sn2}
+C {devices/lab_pin.sym} 4400 -770 0 1 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 4380 -800 0 0 {name=l139 lab=vss}
+T {RM2 twice RM0 for the half-width MN2: 32 kohm, 0.16 V at 5 uA} 4490 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -600 0 0 {name=RFL W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4400 -630 0 1 {name=l140 lab=iref}
+C {devices/lab_pin.sym} 4400 -570 0 1 {name=l141 lab=nbg}
+C {devices/lab_pin.sym} 4380 -600 0 0 {name=l142 lab=vss}
+T {RFL 200 kohm, no DC current: with CFL a low-pass 1 / (2 pi (200 k + 26 k) 5 pF) = 140 kHz on MN1's gate only. Under mismatch the TIA turns noise on ibias_tia into differential output noise: without it, MN0 gave 31 % of the output noise of a tt sample at the LO zero crossing. At 1 MHz the reference side (MN0, RM0, and any IREF noise) is 17 dB down; RFL's own noise is 4kT 200 k x 0.019 = 4kT 3.9 k, below the 4kT 26 k of the reference. MN2 keeps the unfiltered line: pb and the replica start as before, and their noise reaches the output far less} 4490 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -400 0 0 {name=CFL L=10 W=60 nf=6 mult=1
+ad=0 pd=0 as=0 ps=0
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 -430 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 4420 -370 0 1 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 4380 -400 0 0 {name=l145 lab=nbg}
+C {devices/lab_pin.sym} 4420 -400 0 1 {name=l146 lab=vss}
+T {CFL MOS capacitor, gate on nbg at 0.96 V (inverted), source, drain and body at vss: 600 um2 x 8.4 fF/um2 = 5 pF; tau 1.1 us, which the start-up does not see (the TIA output common mode, 6.8 us at ss_cold -20 C, is the slowest node)} 4490 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -200 0 0 {name=RZS W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4400 -230 0 1 {name=l147 lab=vsb_o}
+C {devices/lab_pin.sym} 4400 -170 0 1 {name=l148 lab=zcs}
+C {devices/lab_pin.sym} 4380 -200 0 0 {name=l149 lab=vss}
+T {RZS 16 kohm in series with CCS: the VS copy loop's zero, see CCS} 4490 -220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4400 0 0 0 {name=Cw_nbg m=1 value=5f}
+C {devices/lab_pin.sym} 4400 -30 0 1 {name=l150 lab=nbg}
+C {devices/lab_pin.sym} 4400 30 0 1 {name=l151 lab=vss}
 T {HAND CALCULATION at tt 1.8 V 27 C
-Replica: 34 uA in one 2 um finger at VS 0.56 V gives VGS 0.71 V, the kappa2/gds optimum; a fixed current tracks VT and mobility over corners.
-Supply: IREF 10 + MN2 5 + replica 34 + VS amp 10 + VCM amp 5 + divider 4 + standing 80 uA = 148 uA, 0.27 mW; mirror outputs 40 uA (TIA) and 10 uA (buffer) belong to those blocks.
+Replica: 32 uA a 2 um finger at VS 0.60 V gives VGS 0.71 V, the kappa2/gds optimum; four fingers take 129 uA. A fixed current tracks VT and mobility over corners.
+Replica mismatch: VT sigma of four fingers 5.0 mV (one finger 10.0 mV); with the VS copy offset (about 3 mV) and the replica feed (MP0 against MP2, about 2.5 % or 2 mV) VG - VS spreads about 6.5 mV rms against 12.5 mV with one finger.
+Supply: IREF 10 + MN2 5 + replica 129 + VS amp 10 + VCM amp 5 + divider 4 + standing 80 uA = 243 uA, 0.44 mW; mirror outputs 40 uA (TIA) and 10 uA (buffer) belong to those blocks.
+Bias noise: the TIA turns common-mode noise of ibias_tia into output noise under mismatch. Output noise current of the 40 uA, thermal: (4^2 + 4) x 4kT gamma gm_unit = 20 x 4kT x 0.8 x 94 uS; RM0 to RM2 take it about 8 dB down (gm R = 1.5), RFL with CFL the 16 of those 20 parts that come from the reference another 17 dB.
 VCM: 0.3 mA more into vcm moves the MN8 gate by about 0.1 V; VCM amp gain gm/gds = 35 uS / 0.8 uS = 44: shift about 2.5 mV.
 VCM loop: UGB = gm_MP9 / CCM = 35 uS / 1.8 pF = 3 MHz; output pole gm8 / CVCM = 2.2 mS / 29 pF = 12 MHz at zero load, cancelled by the RZ CCM zero; PM about 70 deg.
-VS loop: load at vsr is CVG through 1/gm_MR: zero 3.5 MHz; UGB 15 MHz; PM = atan(15 / 3.5) minus the mirror pole = 65 deg.
+VS loop: load at vsr is CVG through 1/gm_MR: zero gm_MR/CVG = 12.8 MHz; the amp output CCS with RZS: zero 5 MHz; flat above both at 0.77, crossover about 13 MHz; PM = 180 - 90 - 90 + atan(13/5) + atan(13/12.8) minus the mirror pole, about 75 deg.
 VS copy error: amp offset only, resistors carry no current; systematic part dV_gate / A under 1.5 mV.} -600 1400 0 0 0.25 0.25 {}
