@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l22 lab=vg}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l23 lab=pb}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l24 lab=vdd}
-T {MP2 replica feed 4 x 32 uA = 52 fingers (13 a replica finger, 129 uA at tt): the four-finger replica at the density of the quad finger, VGS 0.71 V tt = kappa2/gds optimum; VSD 0.30 V at ss_cold vs VDSAT 0.13} 90 -220 0 0 0.2 0.2 {}
+T {MP2 replica feed 4 x 31.6 uA = 52 fingers (13 a replica finger, 126 uA at tt): the four-finger replica at the density of the quad finger, VGS 0.71 V tt = kappa2/gds optimum; VSD 0.30 V at ss_cold vs VDSAT 0.13} 90 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP3 L=1 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1520 -1230 0 1 {name=l41 lab=vg}
 C {devices/lab_pin.sym} 1520 -1170 0 1 {name=l42 lab=vsr}
 C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l43 lab=vg}
 C {devices/lab_pin.sym} 1520 -1200 0 1 {name=l44 lab=vcm}
-T {MR four quad fingers, W=8 nf=4 (2 um) L=0.15, body vcm in own deep n-well; 129 uA gives VGS 0.71 V tt, 0.78 ss_cold, 0.63 ff_hot, within 0.15 dB of the kappa2/gds peak. Four fingers, not one: VT sigma 5.456 mV / sqrt(0.15 x 8) = 5.0 mV against 10.0 mV, so VG - VS spreads half as much over mismatch. One nf device and not m copies (m shares one mismatch draw); W 8 nf 4 lands in the 2 um finger bin like the quad (W 12 nf 6), VT corrected by total width 8 um as the quad by 12 um} 1590 -1220 0 0 0.2 0.2 {}
+T {MR four quad fingers, W=8 nf=4 (2 um) L=0.15, body vcm in own deep n-well; 126 uA gives VGS 0.71 V tt, 0.78 ss_cold, 0.63 ff_hot, within 0.15 dB of the kappa2/gds peak. Four fingers, not one: VT sigma 5.456 mV / sqrt(0.15 x 8) = 5.0 mV against 10.0 mV, so VG - VS spreads half as much over mismatch. One nf device and not m copies (m shares one mismatch draw); W 8 nf 4 lands in the 2 um finger bin like the quad (W 12 nf 6), VT corrected by total width 8 um as the quad by 12 um} 1590 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1500 -1000 0 0 {name=DW model=model__parasitic__diode_pw2dn area=25 perim=20 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -970 0 1 {name=l45 lab=vcm}
 C {devices/lab_pin.sym} 1500 -1030 0 1 {name=l46 lab=vdd}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1520 870 0 1 {name=l77 lab=vsr}
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l79 lab=vsb_i}
 C {devices/lab_pin.sym} 1520 900 0 1 {name=l80 lab=vss}
-T {MN5 sinks the replica 129 uA at VDS 0.54 V (ss_cold) to 0.66 V (ff_hot), VDSAT 0.10 to 0.14 V; four times the old 8/0.5 at the same density, gm 1.7 mS} 1590 880 0 0 0.2 0.2 {}
+T {MN5 sinks the replica 126 uA at VDS 0.54 V (ss_cold) to 0.66 V (ff_hot), VDSAT 0.10 to 0.14 V; four times the old 8/0.5 at the same density, gm 1.7 mS} 1590 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=CCS model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1070 0 1 {name=l81 lab=zcs}
 C {devices/lab_pin.sym} 1500 1130 0 1 {name=l82 lab=vss}
@@ -307,16 +307,16 @@ C {devices/lab_pin.sym} 4400 -1230 0 1 {name=l131 lab=sn0}
 C {devices/lab_pin.sym} 4400 -1170 0 1 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 4380 -1200 0 0 {name=l133 lab=vss}
 T {RM0 16 kohm under MN0: 0.16 V at 10 uA, gm0 RM0 = 94 uS x 16 k = 1.5, so the channel noise of MN0 (thermal and 1/f, alike at 1 MHz) reaches the mirror outputs 1 / 2.5^2 = -8 dB, the resistor adding 4kT/RM0 x 0.36; mirror offset from VT falls 2.5 times} 4490 -1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4400 -1000 0 0 {name=RM1 W=0.35 L=15 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 4400 -1000 0 0 {name=RM1 W=0.35 L=14.6 model=res_high_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 4400 -1030 0 1 {name=l134 lab=sn1}
 C {devices/lab_pin.sym} 4400 -970 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 4380 -1000 0 0 {name=l136 lab=vss}
-T {RM1 four copies of RM0 (m = 4, as MN1): 4 kohm, 0.16 V at 40 uA; MN1 VDS 0.63 V at ss_cold} 4490 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4400 -800 0 0 {name=RM2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+T {RM1 four copies (m = 4, as MN1) of a unit 2.7 % shorter than RM0: 3.9 kohm, 0.16 V at 40.8 uA. MN1 sits at VDS 0.97 V against MN0 0.80 V; with RM0 length the mirror gave 40.1 uA, and the TIA (sized and measured at the 40.8 uA of the undegenerated mirror) lost 0.05 dB of nominal NF. MN1 VDS 0.63 V at ss_cold} 4490 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -800 0 0 {name=RM2 W=0.35 L=31 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4400 -830 0 1 {name=l137 lab=sn2}
 C {devices/lab_pin.sym} 4400 -770 0 1 {name=l138 lab=vss}
 C {devices/lab_pin.sym} 4380 -800 0 0 {name=l139 lab=vss}
-T {RM2 twice RM0 for the half-width MN2: 32 kohm, 0.16 V at 5 uA} 4490 -820 0 0 0.2 0.2 {}
+T {RM2 about twice RM0 for the half-width MN2: 33 kohm, 0.16 V at 4.97 uA; 31 um rather than 30 keeps MN2 (VDS 0.53 V against MN0 0.80 V) at its former 4.97 uA, so the replica runs 126 uA and VG - VS 709.5 mV at tt as before} 4490 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 -600 0 0 {name=RFL W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4400 -630 0 1 {name=l140 lab=iref}
 C {devices/lab_pin.sym} 4400 -570 0 1 {name=l141 lab=nbg}
@@ -340,9 +340,9 @@ C {devices/capa.sym} 4400 0 0 0 {name=Cw_nbg m=1 value=5f}
 C {devices/lab_pin.sym} 4400 -30 0 1 {name=l150 lab=nbg}
 C {devices/lab_pin.sym} 4400 30 0 1 {name=l151 lab=vss}
 T {HAND CALCULATION at tt 1.8 V 27 C
-Replica: 32 uA a 2 um finger at VS 0.60 V gives VGS 0.71 V, the kappa2/gds optimum; four fingers take 129 uA. A fixed current tracks VT and mobility over corners.
+Replica: 31.6 uA a 2 um finger at VS 0.60 V gives VGS 0.71 V, the kappa2/gds optimum; four fingers take 126 uA. A fixed current tracks VT and mobility over corners.
 Replica mismatch: VT sigma of four fingers 5.0 mV (one finger 10.0 mV); with the VS copy offset (about 3 mV) and the replica feed (MP0 against MP2, about 2.5 % or 2 mV) VG - VS spreads about 6.5 mV rms against 12.5 mV with one finger.
-Supply: IREF 10 + MN2 5 + replica 129 + VS amp 10 + VCM amp 5 + divider 4 + standing 80 uA = 243 uA, 0.44 mW; mirror outputs 40 uA (TIA) and 10 uA (buffer) belong to those blocks.
+Supply: IREF 10 + MN2 5 + replica 126 + VS amp 10 + VCM amp 5 + divider 4 + standing 80 uA = 240 uA, 0.43 mW; mirror outputs 40 uA (TIA) and 10 uA (buffer) belong to those blocks.
 Bias noise: the TIA turns common-mode noise of ibias_tia into output noise under mismatch. Output noise current of the 40 uA, thermal: (4^2 + 4) x 4kT gamma gm_unit = 20 x 4kT x 0.8 x 94 uS; RM0 to RM2 take it about 8 dB down (gm R = 1.5), RFL with CFL the 16 of those 20 parts that come from the reference another 17 dB.
 VCM: 0.3 mA more into vcm moves the MN8 gate by about 0.1 V; VCM amp gain gm/gds = 35 uS / 0.8 uS = 44: shift about 2.5 mV.
 VCM loop: UGB = gm_MP9 / CCM = 35 uS / 1.8 pF = 3 MHz; output pole gm8 / CVCM = 2.2 mS / 29 pF = 12 MHz at zero load, cancelled by the RZ CCM zero; PM about 70 deg.
