@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 -970 0 1 {name=l6 lab=sn1}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l7 lab=nbg}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l8 lab=vss}
 T {MN1 sinks 40 uA (4 copies of MN0's unit, m = 4: the kit bins an nf device by its total width, so W 16 nf 8 against MN0's W 4 nf 2 gave 50 uA) from the TIA pfet diode: the TIA's bias line recovers 4x faster from a mode change; VDS about 0.8 V, VDSAT 0.12 V} 90 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MN2 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MN2 L=2 W=4 nf=2 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 20 -830 0 1 {name=l9 lab=pb}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l10 lab=sn2}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l11 lab=iref}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l12 lab=vss}
-T {MN2 5 uA into the PMOS reference MP0, half of MN0 to save current; VDS 0.26 V at ss_cold (pb 0.43 V less RM2 0.16 V) against VDSAT 0.17 V} 90 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP0 L=1 W=8 nf=2 mult=1
+T {MN2 20 uA into the PMOS reference MP0: two copies of MN0 (m = 2, as MN1); VDS 0.26 V at ss_cold (pb 0.43 V less RM2 0.16 V) against VDSAT 0.17 V} 90 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP0 L=1 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l14 lab=pb}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l15 lab=pb}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l16 lab=vdd}
-T {MP0 PMOS diode 5 uA, 2 fingers W=4 L=1, VSG about 1.1 V at ss_cold} 90 -620 0 0 0.2 0.2 {}
+T {MP0 PMOS diode 20 uA, 8 fingers W=4 L=1 at the unit density (pb as with 5 uA in 2 fingers), VSG about 1.1 V at ss_cold. Four times the area of the old 5 uA diode: its VT mismatch set the replica feed MP2 to within 3.6 % sigma (VG - VS 2.6 mV, the largest part after the replica itself), now 1.8 %. +15 uA} 90 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP1 L=1 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -206,7 +206,7 @@ T {MN5 sinks the replica 126 uA at VDS 0.54 V (ss_cold) to 0.66 V (ff_hot), VDSA
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=CCS model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1070 0 1 {name=l81 lab=zcs}
 C {devices/lab_pin.sym} 1500 1130 0 1 {name=l82 lab=vss}
-T {CCS 2 pF with RZS 16 kohm: the amp output is an integrator with a zero at 1/(2 pi RZS CCS) = 5 MHz. The four-finger replica moved the zero gm_MR/CVG from 3.5 to 12.8 MHz, onto the old 15 MHz crossover (PM 30 deg at ff_hot -20 C). Now two zeros, 5 and 12.8 MHz, lift the phase of the two integrators (CCS, CVG) before the crossover; above both the loop is flat at gm_MP7 RZS gm_MN5 / gm_MR = 50 uS x 16 k x 1.7 mS / 1.77 mS = 0.77, halved again above the mirror pole, so it crosses near 13 MHz with 75 deg or more} 1590 1080 0 0 0.2 0.2 {}
+T {CCS 2 pF with RZS 16 kohm: the amp output is an integrator with a zero at 1/(2 pi RZS CCS) = 5 MHz. The four-finger replica moved the zero gm_MR/CVG from 3.5 to 12.8 MHz, onto the old 15 MHz crossover (PM 30 deg at ff_hot -20 C). Now two zeros, 5 and 12.8 MHz, lift the phase of the two integrators (CCS, CVG) before the crossover; above both the loop is flat at gm_MP7 RZS gm_MN5 / gm_MR = 50 uS x 16 k x 1.7 mS / 1.77 mS = 0.77, halved again above the mirror pole, so it crosses at 9 to 14 MHz with 72 deg (ff_hot 85 C) to 100 deg (ss -20 C)} 1590 1080 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2200 -500 0 0 {name=Cw_vsavg m=1 value=10f}
 C {devices/lab_pin.sym} 2200 -530 0 1 {name=l83 lab=vsavg}
 C {devices/lab_pin.sym} 2200 -470 0 1 {name=l84 lab=vss}
@@ -312,11 +312,11 @@ C {devices/lab_pin.sym} 4400 -1030 0 1 {name=l134 lab=sn1}
 C {devices/lab_pin.sym} 4400 -970 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 4380 -1000 0 0 {name=l136 lab=vss}
 T {RM1 four copies (m = 4, as MN1) of a unit 2.7 % shorter than RM0: 3.9 kohm, 0.16 V at 40.8 uA. MN1 sits at VDS 0.97 V against MN0 0.80 V; with RM0 length the mirror gave 40.1 uA, and the TIA (sized and measured at the 40.8 uA of the undegenerated mirror) lost 0.05 dB of nominal NF. MN1 VDS 0.63 V at ss_cold} 4490 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4400 -800 0 0 {name=RM2 W=0.35 L=31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4400 -800 0 0 {name=RM2 W=0.35 L=15 model=res_high_po spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 4400 -830 0 1 {name=l137 lab=sn2}
 C {devices/lab_pin.sym} 4400 -770 0 1 {name=l138 lab=vss}
 C {devices/lab_pin.sym} 4380 -800 0 0 {name=l139 lab=vss}
-T {RM2 about twice RM0 for the half-width MN2: 33 kohm, 0.16 V at 4.97 uA; 31 um rather than 30 keeps MN2 (VDS 0.53 V against MN0 0.80 V) at its former 4.97 uA, so the replica runs 126 uA and VG - VS 709.5 mV at tt as before} 4490 -820 0 0 0.2 0.2 {}
+T {RM2 two copies of RM0 (m = 2, as MN2): 8 kohm, 0.16 V at 19.9 uA} 4490 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 -600 0 0 {name=RFL W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4400 -630 0 1 {name=l140 lab=iref}
 C {devices/lab_pin.sym} 4400 -570 0 1 {name=l141 lab=nbg}
@@ -341,10 +341,10 @@ C {devices/lab_pin.sym} 4400 -30 0 1 {name=l150 lab=nbg}
 C {devices/lab_pin.sym} 4400 30 0 1 {name=l151 lab=vss}
 T {HAND CALCULATION at tt 1.8 V 27 C
 Replica: 31.6 uA a 2 um finger at VS 0.60 V gives VGS 0.71 V, the kappa2/gds optimum; four fingers take 126 uA. A fixed current tracks VT and mobility over corners.
-Replica mismatch: VT sigma of four fingers 5.0 mV (one finger 10.0 mV); with the VS copy offset (about 3 mV) and the replica feed (MP0 against MP2, about 2.5 % or 2 mV) VG - VS spreads about 6.5 mV rms against 12.5 mV with one finger.
-Supply: IREF 10 + MN2 5 + replica 126 + VS amp 10 + VCM amp 5 + divider 4 + standing 80 uA = 240 uA, 0.43 mW; mirror outputs 40 uA (TIA) and 10 uA (buffer) belong to those blocks.
+Replica mismatch: VT sigma of four fingers 5.0 mV (one finger 10.0 mV); with the VS copy offset (about 3 mV) and the replica feed (MP0 against MP2, 1.8 % or 1.3 mV) VG - VS spreads about 6.5 mV rms against 12.5 mV with one finger.
+Supply: IREF 10 + MN2 20 + replica 126 + VS amp 10 + VCM amp 5 + divider 4 + standing 80 uA = 255 uA, 0.46 mW; mirror outputs 40 uA (TIA) and 10 uA (buffer) belong to those blocks.
 Bias noise: the TIA turns common-mode noise of ibias_tia into output noise under mismatch. Output noise current of the 40 uA, thermal: (4^2 + 4) x 4kT gamma gm_unit = 20 x 4kT x 0.8 x 94 uS; RM0 to RM2 take it about 8 dB down (gm R = 1.5), RFL with CFL the 16 of those 20 parts that come from the reference another 17 dB.
 VCM: 0.3 mA more into vcm moves the MN8 gate by about 0.1 V; VCM amp gain gm/gds = 35 uS / 0.8 uS = 44: shift about 2.5 mV.
 VCM loop: UGB = gm_MP9 / CCM = 35 uS / 1.8 pF = 3 MHz; output pole gm8 / CVCM = 2.2 mS / 29 pF = 12 MHz at zero load, cancelled by the RZ CCM zero; PM about 70 deg.
-VS loop: load at vsr is CVG through 1/gm_MR: zero gm_MR/CVG = 12.8 MHz; the amp output CCS with RZS: zero 5 MHz; flat above both at 0.77, crossover about 13 MHz; PM = 180 - 90 - 90 + atan(13/5) + atan(13/12.8) minus the mirror pole, about 75 deg.
+VS loop: load at vsr is CVG through 1/gm_MR: zero gm_MR/CVG = 12.8 MHz; the amp output CCS with RZS: zero 5 MHz; flat above both at 0.77, crossover about 13 MHz; PM = 180 - 90 - 90 + atan(13/5) + atan(13/12.8) minus the mirror pole (25 MHz and its zero at 50 MHz), about 80 deg; 72 to 100 deg simulated.
 VS copy error: amp offset only, resistors carry no current; systematic part dV_gate / A under 1.5 mV.} -600 1400 0 0 0.25 0.25 {}
