@@ -1,6 +1,8 @@
 * kappa: gain penalty of the replica's bias against the kappa^2/gds optimum (project row kappa)
-* A lone quad finger beside the circuit is swept in DC after a reset, at the transient's LO-on
-* VS and VCM (doc/measurements.md, section 13 (Benches)).
+* A lone copy of one quad device (W 12 um in 6 fingers, as xschem/quad.sch) beside the circuit is
+* swept in DC after a reset, at the transient's LO-on VS and VCM (doc/measurements.md, section 13
+* (Benches)). The quad's own device, not one 2 um finger: the kit corrects an nf device's VT by its
+* total width at the ss and ff corners (about 6 mV between 2 and 12 um).
 .include ../netlist/livmix.spice
 .include ../netlist/balun.spice
 .include harness.spice
@@ -14,14 +16,14 @@ xlo lop lon gen_diff a=0.3 f=2.440e9
 x1 rfp rfn lop lon ifp ifn iref mode vdd 0 livmix
 xload ifp ifn if_load
 
-* the swept finger, apart from the circuit
+* the swept device, apart from the circuit (junctions as xschem's formulas give for W 12 nf 6)
 vks ks 0 dc 0.56
 vkb kb 0 dc 0.6
 vkg kg 0 dc 1.2
 vkdp kdp 0 dc 0.561
 vkdn kdn 0 dc 0.559
-xkp kdp kg ks kb sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xkn kdn kg ks kb sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xkp kdp kg ks kb sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.02417 nrs=0.02417
+xkn kdn kg ks kb sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.02417 nrs=0.02417
 
 .save v(x1.xopen.xcore.s_p) v(x1.xopen.xcore.s_n) v(x1.xopen.vg) v(x1.xopen.vcm) i(vkdp) i(vkdn) v(kg)
 .control

@@ -243,10 +243,12 @@ against the LO-on source voltage. The measurement:
 1. A 0.6 us transient of the whole circuit in narrow mode with the LO on gives, as means over
    0.5 to 0.6 us, the quad's LO-on source voltage VS (the mean of s_p and s_n), its body VCM,
    and the replica's VG.
-2. One finger of the quad device (nfet_01v8_lvt, W = 2 um, L = 0.15 um), source at that VS and
-   body at that VCM, is swept in VGS from 0.3 to 1.1 V in 5 mV steps; gds is the difference of
-   its drain currents at VDS = +1 mV and -1 mV over 2 mV. The optimum is per finger, so it holds
-   for the whole quad.
+2. A copy of one quad device (nfet_01v8_lvt, W = 12 um in 6 fingers of 2 um, L = 0.15 um, the
+   junction areas of xschem's formulas), source at that VS and body at that VCM, is swept in VGS
+   from 0.3 to 1.1 V in 5 mV steps; gds is the difference of its drain currents at VDS = +1 mV
+   and -1 mV over 2 mV. The quad's own device and not one 2 um finger: the kit corrects an nf
+   device's threshold by its total width at the ss and ff corners, which moves the optimum by
+   about 6 mV between 2 and 12 um.
 3. kappa is the numerical derivative of gds (second-order central differences, one-sided at the
    ends). M_max is the largest M of the sweep, refined by the vertex of the parabola through it
    and its two neighbours; M at the replica's VG - VS is interpolated linearly:
@@ -434,13 +436,13 @@ Row startup.
 
 Project row kappa.
 
-1. The whole circuit in narrow mode, RF and LO on, and beside it two lone fingers of the quad
-   device (W = 2 um, L = 0.15 um) with a common gate, source and body, each drain on a DC source
-   of its own.
+1. The whole circuit in narrow mode, RF and LO on, and beside it two lone copies of one quad
+   device (W = 12 um in 6 fingers, L = 0.15 um) with a common gate, source and body, each drain
+   on a DC source of its own.
 2. Transient, 0.6 us at steps of at most 25 ps: VS (mean of s_p and s_n), VCM and VG as means over 0.5 to
    0.6 us; prints VG - VS.
 3. `reset` (the DC sweep must start from a fresh operating point, not from the transient's last
-   state), then the fingers' source at VS, body at VCM, drains at VS +/- 1 mV; DC sweep of the
+   state), then the copies' source at VS, body at VCM, drains at VS +/- 1 mV; DC sweep of the
    gate from VS + 0.3 V to VS + 1.1 V in 5 mV steps (every step solves the whole circuit again,
    so the step sets the deck's time: 2 mV took 125 s at tt); writes kappa.txt (vgs, gds) and
    vgs_rep.txt (VG - VS).
