@@ -29,6 +29,25 @@ that showed it; figures are from schematic simulations unless a line says otherw
   area in m2 instead of the kit's um2. Fix: model__parasitic__diode_pw2dn, area 25 um2,
   perimeter 20 um, as in the quad.
 
+- **VS copy loop 30 deg with the four-finger replica** (dev Tian run, ff_hot -20 C). Cause: four
+  times gm_MR moved the loop's zero gm_MR/CVG from 3.5 to 12.8 MHz, onto the 15 MHz crossover.
+  Fix: CCS 2 pF in series with RZS 16 kohm, a second zero at 5 MHz: pm_vs 72.5 deg or more at the
+  locked corners and 69.6 deg or more over the eight mismatch samples at ff_hot (signoff sim on
+  commit 9de6e34).
+- **Nominal NF 0.05 dB worse after degenerating the reference mirror** (noise_narrow at tt:
+  15.857 against 15.806 dB). Cause: equal degeneration units moved ibias_tia from 40.77 to
+  40.13 uA and MN2 from 4.97 to 5.07 uA, which raised VG - VS by 1.3 mV and the TIA's noise gain
+  with it. Fix: RM1 2.7 % shorter and MN2 back to its old current: 15.804 dB.
+- **A 4 % stronger replica, tried for the TIA's narrow margin, cost 0.05 dB of nominal NF** (dev
+  .noise). Cause: 2.75 mV more VG - VS raised the TIA input pair's noise share 5 % for 0.11 dB
+  of gain. Not kept; MP0, the replica feed's reference, got four times the area instead (the
+  feed's ratio error 3.6 % to 1.8 % sigma).
+- **The RC filter alone left a mismatch sample 0.57 dB above the nominal NF** (dev estimate). Cause:
+  MN1's own channel noise is not behind the filter, and a linear RC at 1 MHz that the start-up
+  can wait for needs a small resistor and a large capacitor (the resistor's own noise is 4kT R /
+  (omega tau)^2 at the output). Fix: 0.16 V of source degeneration under MN0, MN1 and MN2
+  (RM0 to RM2) with the RC (RFL, CFL) on MN1's gate: every tt sample within 0.42 dB of nominal.
+
 ## whole circuit
 
 - **Start-up latched and then relaxed** (bench startup at tt, -20 and 85 C; also wrong operating
@@ -128,7 +147,11 @@ that showed it; figures are from schematic simulations unless a line says otherw
   bin an nf device, and correct its VT, by its total width, so W = 8 nf = 4 is not four W = 2
   units. Fix: the matched mirror devices (M3c/M4c, MD1/MD2, M3d/M4d, MXI) are separate
   instances of the 2 um unit, each with its own mismatch draw; MN1 is four m copies of MN0's
-  unit.
+  unit. Read again later: under signoff's start-up file (`ngbehavior=hsa`) the kit bins an nf
+  device by its finger width (at tt, W 8 nf 4, W 2 nf 1 and W 12 nf 6 nfet_01v8_lvt at one bias
+  carry 33.73 uA a finger each, and a W 16 nf 8 nfet_01v8 within 0.01 % of four W 4 nf 2); plain
+  ngspice without it bins by total width (a W 8 nf 4 finger 25 % above W 2 nf 1), which is what
+  this entry saw. The threshold's corner correction uses the total width under both.
 
 - **Narrow gain 7.67 dB at fs 1.8 V 85 C and 9.89 dB at ff 1.62 V 85 C** (crossed corners,
   `make corners`, conv_narrow, on the circuit before the first stage stopped switching;
@@ -143,6 +166,45 @@ that showed it; figures are from schematic simulations unless a line says otherw
 - **Wide CMFB margin unreadable at ss 1.62 V, res/cap low, -20 C** (crossed corners, loop, lo90,
   same earlier circuit). Cause: a right-half-plane pole pair of T near 2.3 MHz with the CMFB cut
   (the phase turns +180 degrees through the peak); 56 degrees if read modulo 360.
+
+- **Narrow differential loop 53.6 deg at ff_hot -20 C, 45.5 deg in a mismatch sample** (loop bench;
+  sweep/mismatch_ff.toml at ff_hot). Cause: in narrow mode the feedback factor near the 160 to
+  180 MHz crossover is Cf/(Cf + Cin) = 0.85 against wide mode's 0.6, so narrow had 7 deg less
+  margin; the quad's conductance, which follows VG - VS, moved it 0.35 deg a mV under mismatch.
+  Tried and dropped (dev runs, extracted): a smaller Cf2 switch (+0.7 to 1.5 deg), Rz 2 kohm
+  (+1.7 deg, wide -3.3 deg), Cc 0.49, 0.55 and 0.6 pF (+4.4, +6.5 and +8.2 deg, but bw_wide at
+  ss_hot 11.25, 11.05 and 10.86 MHz against 11.61). Fix: RCF, 1 kohm in series with Cf2, which
+  takes the narrow feedback factor toward wide mode's above 12.7 MHz: +6.0 to 7.3 deg at every
+  corner, wide mode unchanged (and with the four-finger replica, 61.8 deg nominal and 58.0 deg
+  or more over the mismatch samples at ff_hot).
+- **Wide CMFB margin unreadable at lo90 in two of eight mismatch samples at ff_hot -20 C and at
+  ss 1.62 V, res/cap low, -20 C** (loop bench; the return ratio's phase rose above +180 deg near
+  1 MHz). Cause, from plain-ngspice reruns of sample 4 (signoff's start-up file): holding VCM
+  still made the wide CMFB loop read (84.7 deg), holding pbt, n1c, ibias, vb3 or cmi2 did not.
+  With the CMFB cut, the TIA's input common mode reaches its output common mode with a gain A of
+  1.5 to 2.4 (2.5 to 3.2 near 0.4 MHz, where the tail's coupling into pbt adds to its output
+  conductance), so the TIA's common-mode input is Rf/(1 - A), a negative conductance (-0.73 mS
+  at DC, -2.7 mS at 0.3 to 0.5 MHz at VCM through the quad). In samples 4 and 5 the TIA's
+  output common mode sat 53 and 50 mV below vref (the slow CMFB path's mirror mismatch referred
+  through the 16 uS error pair), which pulled about 50 uA out of VCM through Rf and the quad;
+  the sink-only VCM driver's MN8 fell from 60 to 10 to 32 uA and its admittance from 48.9 to
+  10.7 mS at DC and to 0.27 mS above 1.5 MHz, below the TIA side's: the loop-cut circuit had a
+  right-half-plane pole pair. The old CM-only load (regular nfet 2/4 on the RA-averaged n1c,
+  1.5 uA a side) was nearly off at ss -20 C, where A was largest; six times more of it put the
+  RA-n1c pole's peak in A (2.0 at 2 MHz) and the pair on the jw axis. Fix: the CM-only load as
+  two lvt 2/2 diodes and two cross-coupled lvt 2/2 devices a side (0.15 mS of common-mode
+  conductance, none differential, no averaging resistor): A 0.96 to 1.14; and RDE 51 to
+  16 kohm, so that the slow path's mirror mismatch leaves less common-mode offset (-53 to +3 mV
+  over the ff -20 C samples before, -25 to +11 mV after). Every sample and the crossed corner
+  read (84.6 deg or more over the samples, 84.3 deg at the crossed corner, -20 C).
+- **The first diode and cross-coupled load raised cmi2 to 1.07 to 1.21 V and the common-mode
+  error to +26 to +49 mV** (operating points). Cause: MXI's and MTI's output conductance; the
+  load's 13 uA a side came out of M3's share. Fix: MPB 36 to 32 uA: cmi2 0.83 to 0.97 V.
+- **One 2/2 unit of each type a side failed an offset stress at ss 1.62 V, res/cap low, -20 C**
+  (the TIA's common-mode reference moved -50 mV in a dev run). Fix: two units of each.
+- **An offset stress overstated the tolerance** (dev runs with the first diode load, which still
+  had the +26 to +49 mV systematic error). Rerun on the drawn circuit, the crossed corner failed
+  at -50 mV more; this led to RDE 16 kohm.
 
 ## layout
 
@@ -264,6 +326,26 @@ that showed it; figures are from schematic simulations unless a line says otherw
      (`signoff sim signoff/livmix.toml startup --samples 0`): every run settles, 6.83 us worst
      (ss -20 C; pbt settles through RBT with 1.3 us there), against 10 us; mode switch
      0.57 us worst. The cell grew from 322.1 to 408.1 um in height.
+
+- **tia: 8 met2.5 errors at RCF's bottom via** (Magic's DRC, layout/tia.tcl with LAYOUT_DRC=1).
+  Cause: the metal-2 rail ended at the via's centre. Fix: 0.2 um longer. DRC then 0.
+
+## simulation and benches
+
+- **A plain-ngspice rerun of a mismatch sample read 75.5 deg where signoff's run had no
+  figure** (the wide CMFB loop, ff_hot -20 C, sample 4). Cause: signoff's start-up file sets
+  `ngbehavior=hsa`, under which the kit's mismatch draws and its nf binning differ from plain
+  ngspice's. Fix: dev reruns of a run folder's deck use a start-up file with `set
+  ngbehavior=hsa` and `set num_threads=1`, which reproduces signoff's figures exactly.
+- **"Sample k" is not the same circuit after a netlist change.** Devices added before others, or
+  a new extraction, shift every later device's draw: comparisons of one sample across a circuit
+  change are statistical only. Parts added at the end of a schematic keep the draws before them
+  (rbias's new devices moved only the buffer's draws).
+- **The kappa bench swept one 2 um finger, not the quad's device** (read against the four-finger
+  replica). The kit corrects an nf device's threshold by its total width at ss and ff, so the
+  optimum of a 2 um finger sits about 6 mV from the quad's W 12 nf 6 device (ss_cold 0.754
+  against 0.760 V, ff_hot 0.650 against 0.644 V). Fix: the bench sweeps a copy of the quad's
+  device; the penalty at ff_hot reads 0.115 dB where the finger gave 0.070 dB.
 
 ## baseband model and its benches
 

@@ -200,6 +200,11 @@ its operating point is found from scratch.
 least margin over the two LO phases in their mode; pm_vcm_deg and pm_vs_deg the least over both
 modes and both phases (livmix_meas loop).
 
+**Under mismatch.** The rows pm_narrow_mm, pm_wide_mm, pm_cm_narrow_mm, pm_cm_wide_mm and
+pm_vs_mm judge the same figures at each of signoff's eight fixed-seed mismatch samples at ff_hot,
+at -20 and 85 C: every sample must read and meet its limit. A sample whose return ratio cannot be
+read (one of the failures by name above) prints no figure, and its row fails.
+
 ## 8. Start-up settling
 
 VDD ramps linearly from 0 to vdd in 1 us with IREF on, both generators connected at zero
@@ -400,7 +405,8 @@ Rows nf_narrow, nf_narrow_mismatch, nf_narrow_stretch.
 
 ### 13.5 loop
 
-Rows pm_narrow, pm_wide, pm_cm_narrow, pm_cm_wide; project rows pm_vcm, pm_vs.
+Rows pm_narrow, pm_wide, pm_cm_narrow, pm_cm_wide; project rows pm_vcm, pm_vs, and the same figures
+under mismatch at ff_hot: pm_narrow_mm, pm_wide_mm, pm_cm_narrow_mm, pm_cm_wide_mm, pm_vs_mm.
 
 1. `livmix_core` with both baluns, the RF generator at zero amplitude, DC sources vfzp/vfzn
    between the LO balun's secondary and the drains, and the four break pairs of section 7 as
