@@ -10,7 +10,9 @@ The first run was on commit c1f8d6b's circuit and the second, after the TIA's fi
 mended, on commit fdad2af's: in both the TIA, rbias and buf are
 schematics (xschem leaves with their estimated wire loads) and the quad is its extracted layout
 (build/layout/quad.gds, capacitance only), as signoff/livmix.toml gives it; quad_lo is the
-extracted quad alone (signoff/quad.toml). Single runs, no mismatch (`--samples 0`).
+extracted quad alone (signoff/quad.toml). Single runs, no mismatch (`--samples 0`). The third
+run (commit 7af951e) and the fourth (commit c8b6f42, the latest: every crossed corner holds) are
+on the drawn TIA's merged extraction; their sections are at the end.
 
 ## The eight corners
 
@@ -170,3 +172,39 @@ only): RDE 1.5 times longer reads narrow 57.5 deg but wide still none; 20 pF mor
 reads neither (48.4 deg narrow); both together 59.2 deg narrow, wide none. The wide case is thus
 not the pbt return that MCB closed at the locked corners. It stays in signoff/pending
 (crossed_ss_rclow_cold) with these figures.
+
+## Fourth run (commit c8b6f42): every crossed corner holds
+
+`make corners` (the commands above, -j 3 each) on commit c8b6f42, 10.0 min wall time on 8 cores
+with the datasheet's curves running beside it: the four-finger replica with its VS copy loop's
+second zero and the degenerated, filtered reference mirror (rbias); the TIA with RCF in series
+with Cf2, the common-mode load of lvt diodes and cross-coupled pairs on n1 and RDE 16 kohm,
+drawn and extracted; the kappa bench on a copy of the quad's own W 12 nf 6 device. Quad and TIA
+extracted, rbias and buf schematics. Each figure as in the tables above: the least of -20 and
+85 C (the greatest for start-up).
+
+| corner | pm_narrow | pm_wide | pm_cm_narrow | pm_cm_wide | pm_vcm | pm_vs | startup | kappa | cg_narrow | quad_lo_rej |
+|---|---|---|---|---|---|---|---|---|---|---|
+| limit | >= 50 deg | >= 50 deg | >= 50 deg | >= 50 deg | >= 50 deg | >= 50 deg | <= 10 us | <= 0.5 dB | >= 12 dB | >= 60 dB |
+| ss_hv_cold | 71.0 | 67.0 | 104.8 | 95.3 | 84.6 | 93.9 | 5.38 | 0.109 | 19.71 | 89.71 |
+| ff_lv_hot | 62.0 | 61.8 | 101.5 | 86.9 | 85.6 | 71.1 | 2.44 | 0.136 | 15.63 | 91.48 |
+| ss_rclow_hot | 66.3 | 65.1 | 96.3 (98.3 at -20 C) | 81.4 (84.2 at -20 C) | 84.5 | 73.6 | 3.88 | 0.032 | 15.46 | 90.19 |
+| ff_rchigh_cold | 66.9 | 62.3 | 104.6 | 97.7 | 86.5 | 91.5 | 3.43 | 0.167 | 19.88 | 91.02 |
+| sf_cold | 71.6 | 69.2 | 100.1 | 88.6 | 83.7 | 87.3 | 5.71 | 0.010 | 19.74 | 91.36 |
+| sf_hot | 71.6 | 69.2 | 100.1 | 88.6 | 83.7 | 87.3 | 5.71 | 0.001 | 17.20 | 91.56 |
+| fs_cold | 65.8 | 64.0 | 100.5 | 95.8 | 86.5 | 76.1 | 2.43 | 0.002 | 18.48 | 89.57 |
+| fs_hot | 65.8 | 64.0 | 100.5 | 95.8 | 86.5 | 76.1 | 2.43 | 0.011 | 16.19 | 90.07 |
+
+Every loop reads at both LO phases at every crossed corner. At ss 1.62 V, res/cap low, -20 C,
+the case that stayed open after the third run, the narrow common-mode loop reads 98.3 deg (47.3
+before) and the wide one 84.2 deg (none before). The cause of the wide case was the loop-cut
+circuit's right-half-plane pole pair: with the CMFB cut, the TIA's input common mode reached its
+output common mode with a gain above one (through the tail's output conductance and its coupling
+into pbt), so the TIA's common-mode input was a negative conductance that the quad put on VCM,
+against the sink-only VCM driver (doc/failures.md, section tia). The diode and cross-coupled
+common-mode load (0.15 mS a side, none differential) brings that gain to about one, and RDE
+16 kohm halves the common-mode offset that the CMFB's slow path leaves under mismatch (which had
+starved the VCM driver in two mismatch samples at ff_hot -20 C). The narrow common-mode margin
+rose with the same two changes; which of them moved it was not split. The narrow differential
+loop is 62.0 deg or more (53.6 in the third run) with RCF. No row is open at a crossed corner:
+signoff/pending's crossed_ss_rclow_cold is closed by this run.
