@@ -131,9 +131,11 @@ def mode_parameters(work, mode, runs, pool):
     c_quad, a1_quad = model.compression(g_lo, g_hi, A_LO, A_HI)
 
     values = {"mode_v": MODES[mode]["mode_v"], "i_dc": "%.6e" % q_lo.i_dc, "g_s": "%.6e" % q_lo.g_s,
-              "i_lo": "%.6e" % q_lo.i_if, "i_hi": "%.6e" % q_hi.i_if}
+              "i_lo": "%.6e" % q_lo.i_if, "i_hi": "%.6e" % q_hi.i_if, "v_s": "%.6f" % q_lo.v_s}
     tia = pool.submit(ngspice, write_deck(work / ("tia_%s" % mode), "model_tia.sp", values),
                       ["tia_op.txt", "tia_ac.txt", "tia_ac1.txt", "tia_lo.txt", "tia_hi.txt", "tia_noise.txt"]).result()
+    op = table.read_table(tia / "tia_op.txt")
+    model.tia_operating_point((float(op.column("vinp")[0]), float(op.column("vinn")[0])), q_lo.v_s)
     ac = table.read_table(tia / "tia_ac.txt")
     z = abs(ac.column("zb_re") + 1j * ac.column("zb_im"))
     g0_z, fp = model.pole(ac.column("frequency"), z, F_LOW)
@@ -142,7 +144,6 @@ def mode_parameters(work, mode, runs, pool):
     c_tia, _ = model.compression(tia_amplitude(tia, "tia_lo.txt") / q_lo.i_if,
                                  tia_amplitude(tia, "tia_hi.txt") / q_hi.i_if, q_lo.i_if, q_hi.i_if)
     sn = float(table.read_table(tia / "tia_noise.txt").column("sn")[0])
-    op = table.read_table(tia / "tia_op.txt")
     vocm = float((op.column("vifp")[0] + op.column("vifn")[0]) / 2)
     if not (sn > 0 and math.isfinite(sn)):
         raise MeasurementError("the TIA's output noise reads %r" % sn)

@@ -24,7 +24,13 @@
 * transients at two IF currents (i_lo, then i_hi after alterparam and reset) for the TIA's and
 * buffers' compression; .noise at 1 MHz (output density at ifp - ifn, the quad stand-in's
 * thermal noise included, the RF source's not).
-.param mode_v=0 i_dc=-13u g_s=3.6m i_lo=32u i_hi=96u f_tone=1e6
+.param mode_v=0 i_dc=-13u g_s=3.6m i_lo=32u i_hi=96u f_tone=1e6 v_s=0.55
+* The stand-in gives the inputs no DC path to VCM, so the DC solution is not unique: besides the
+* circuit's own, a latched state (inputs and outputs near vdd, the input pair off, the CMFB
+* integrator at its rail) is one too, and at ss -20 C the operating point found it. The inputs start
+* the solution at the quad block's source voltage v_s (a nodeset only starts the iteration), and
+* model_params.py fails a run whose inputs end more than 0.1 V from v_s.
+.nodeset v(inp)={v_s} v(inn)={v_s}
 .param i_amp={i_lo}
 .csparam i_hi_cs={i_hi}
 
@@ -52,12 +58,13 @@ set wr_singlescale
 set wr_vecnames
 op
 let vinp = v(inp)
+let vinn = v(inn)
 let vcm = v(vcm)
 let voutp = v(outp)
 let voutn = v(outn)
 let vifp = v(ifp)
 let vifn = v(ifn)
-wrdata tia_op.txt vinp vcm voutp voutn vifp vifn
+wrdata tia_op.txt vinp vinn vcm voutp voutn vifp vifn
 ac dec 40 1e3 1e8
 let zt = v(outp) - v(outn)
 let zb = v(ifp) - v(ifn)

@@ -109,6 +109,25 @@ def quad_block(table, f_if, f_probe, a_probe, t0, t1):
     return QuadBlock(i_if, g_s, float(np.mean(icm)), float(np.mean(vsm)))
 
 
+# V: how far the TIA block's inputs may sit from the quad block's source voltage at the operating
+# point (a common-mode shift of i_dc RF1 and the stand-in's tolerance are a few mV; the latched
+# state that the block's floating inputs allow sits near the supply).
+TIA_OP_TOL = 0.1
+
+
+def tia_operating_point(v_in, v_s, tol=TIA_OP_TOL):
+    """Fails unless the TIA block's inputs (v_in, each side) sit within tol of the quad block's
+    source voltage v_s: the TIA block's stand-in has no DC path from the inputs to VCM, so its
+    operating point could be a latched state (inputs and outputs near the supply, the input pair
+    off) that the circuit with its quad never holds."""
+    v_s = _finite("the quad's source voltage", v_s)
+    for v in v_in:
+        v = _finite("the TIA's input voltage", v)
+        if abs(v - v_s) > tol:
+            raise MeasurementError("the TIA block's inputs sit at %.4f V against the quad's source voltage "
+                                   "%.4f V: not the circuit's operating point" % (v, v_s))
+
+
 def compression(g_lo, g_hi, a_lo, a_hi):
     """(c, a1) of y = a1 x (1 + c x^2) from single-tone gains G at peak levels a_lo < a_hi."""
     g_lo, g_hi = _positive("G(a_lo)", g_lo), _positive("G(a_hi)", g_hi)

@@ -184,3 +184,31 @@ def test_gain_error_either_order():
     assert model.gain_error(18.35, 18.38) == pytest.approx(0.03)
     with pytest.raises(MeasurementError):
         model.gain_error(float("nan"), 18.35)
+
+
+def test_tia_operating_point_at_the_quads_source_voltage_passes():
+    model.tia_operating_point((0.4754, 0.4756), 0.4912)          # 16 mV apart: the circuit's own
+
+
+def test_tia_operating_point_latched_near_the_supply_fails():
+    # ss -20 C, the block's latched state: inputs 1.48 V against the quad's 0.49 V
+    with pytest.raises(MeasurementError):
+        model.tia_operating_point((1.4801, 1.4801), 0.4912)
+
+
+def test_tia_operating_point_one_side_off_fails_in_either_order():
+    for v_in in ((0.49, 0.62), (0.62, 0.49)):
+        with pytest.raises(MeasurementError):
+            model.tia_operating_point(v_in, 0.49)
+
+
+def test_tia_operating_point_below_by_more_than_the_tolerance_fails():
+    with pytest.raises(MeasurementError):
+        model.tia_operating_point((0.38, 0.38), 0.49)             # 0.11 V under
+    model.tia_operating_point((0.40, 0.40), 0.49)                 # 0.09 V under
+
+
+def test_tia_operating_point_garbled_input_fails():
+    for v_in, v_s in (((float("nan"), 0.49), 0.49), ((0.49, 0.49), None), (("0.49", 0.49), 0.49)):
+        with pytest.raises(MeasurementError):
+            model.tia_operating_point(v_in, v_s)

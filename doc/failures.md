@@ -349,6 +349,17 @@ that showed it; figures are from schematic simulations unless a line says otherw
 
 ## baseband model and its benches
 
+- **The model's TIA block latched at ss_cold** (`.ci/run` of commit 54b128e: iip3 and model
+  failed at ss_cold, "the AC curve does not fall 3 dB below its value at 100000 Hz"; |Z| read
+  134 ohm). Cause: the block's quad stand-in gives the TIA's inputs no DC path to VCM (its
+  conductance is AC-coupled), so besides the circuit's own DC solution a latched one exists
+  (inputs 1.48 V, outputs 1.54 V, the input pair off, the CMFB integrator at vdd; a 10 us
+  transient from it stays there), and with the four-finger replica's rbias the operating point
+  found it; with the former rbias it found the right one. The circuit with its quad never holds
+  it (the quad ties the inputs to VCM; start-up settles at every corner). Fix: model_tia.sp
+  starts the operating point at the quad block's source voltage (.nodeset), and model_params.py
+  fails a run whose TIA inputs end more than 0.1 V from it (livmix_meas.model.tia_operating_point,
+  tested): iip3 at ss_cold -6.47 dBm, model gain error 0.040 dB.
 - **The quad block fitted before its bias settled.** The first model_quad deck ran 0.8 us and
   was fitted over 0.3 to 0.8 us: VG, which follows the quad's LO-on source voltage through
   rbias's VS copy and its filter, still moved 1.6 mV (tt) to 2.9 mV (ss_cold) between the
