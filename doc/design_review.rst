@@ -548,3 +548,114 @@ noise_narrow's frozen-LO density at tt, which includes the quad's flicker noise;
 it); no silent pass (exit codes, error lines, output files, record coverage, non-finite values,
 emptied run folders); the parameters taken from the bench's own corner; the fault a plausible
 slip with no schematic changed for it; the iip3 bench's 33 to 62 s a corner.
+
+Ninth round: loop margins under mismatch (AA1 to AA6)
+-----------------------------------------------------
+
+One reviewer with the landed single channel at commit 3382681, by reading, hand arithmetic and
+runs of its own: the loop bench at ff_hot under signoff's eight fixed-seed mismatch samples at
+-20 and 85 C (a configuration that includes signoff/livmix.toml and adds one mismatch row), the
+narrow conversion's operating points over CI's eight tt samples, the loop bench with a DC source
+in series with the replica's gate at ff_hot -20 C, a .noise of tt sample 1 at the LO's zero
+crossing, and conv_wide at the crossed corner ss 1.62 V, res/cap low, -20 C. The fixes were
+then made and run as the last column says; AA3's cause was found while fixing it (doc/failures.md,
+section tia).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - AA1
+     - The specification's loop limit is crossed under mismatch: at lo90 the quad's conductance
+       sets the TIA's feedback factor and follows VG - VS, and VG came from a replica of one
+       2 um x 0.15 um finger. Over CI's eight tt samples VG - VS read 691.1 to 723.9 mV
+       against 709.7 mV nominal (sigma about 13 mV); a DC source in series with the replica's
+       gate at ff_hot -20 C gave 46.6 / 54.5 deg (narrow / wide) at -19 mV and 40.8 / 49.5 at
+       -37 mV, about 0.35 deg a mV. The narrow differential margin read 45.5 to 60.0 deg over
+       the samples at ff_hot -20 C (53.6 nominal; samples 3 and 6 under 50) and 49.95 to 60.1 at
+       85 C. The narrow gain's spread over the tt samples (17.34 to 18.84 dB) has the same cause.
+     - medium
+     - The replica as four of the quad's 2 um fingers (W 8 nf 4, one mismatch draw a device,
+       not m copies) at the same current density (129 uA), its feed's reference MP0 at four
+       times the area, the VS copy loop's zero (gm_MR/CVG, now 12.8 MHz) met by a second zero
+       (CCS 2 pF with RZS 16 kohm); in the TIA, RCF (1 kohm in series with Cf2), which takes the
+       narrow feedback factor near the crossover toward wide mode's: +6 to 7 deg nominal at
+       every corner. Clean-clone `.ci/run` of 6fe0107: narrow differential margin 61.8 deg nominal at
+       ff_hot -20 C (53.6 before) and 58.0 to 67.6 deg over the sixteen mismatch runs; VS copy
+       loop 72.7 deg nominal, 71.7 deg or more under mismatch; the narrow gain over the tt
+       samples 17.70 to 18.59 dB (a 0.88 dB span against 1.50). VG - VS over the tt samples
+       700.1 to 717.1 mV (rms 7.4 mV, against 12.6), a dev deck with signoff's seeds on the
+       rbias of commit 9de6e34.
+     - rows pm_narrow_mm, pm_wide_mm, pm_vs_mm (ff_hot, eight samples, -20 and 85 C),
+       cg_narrow_mismatch, pm_narrow, pm_vs
+   * - AA2
+     - Noise on the bias lines becomes differential under mismatch: every tt sample read a worse
+       NF than nominal (16.07 to 17.82 dB against 15.81), sample 1 with 0.49 dB more gain and
+       1.20 dB more NF. In a .noise of sample 1 at the LO's zero crossing rbias's reference
+       diode MN0 gave 1.70e-15 of 5.45e-15 V^2/Hz (31 %) and MN1 0.42e-15, against 1.2e-21 and
+       3.2e-22 nominal: the reference's noise reaches the TIA on ibias_tia.
+     - low
+     - 0.16 V of source degeneration under MN0, MN1 and MN2 (RM0 to RM2, gm R = 1.5: the
+       devices' noise about 8 dB down) and a 140 kHz RC (RFL 200 kohm, CFL a 5 pF MOS capacitor)
+       on MN1's gate. What stays under mismatch is the VS copy amplifier's and the TIA's own
+       bias devices' (each about 5 % of the density). Same run: the tt samples' NF 15.94 to 16.41 dB against 16.00 dB nominal (within
+       0.41 dB). The nominal NF is 0.19 dB above the earlier 15.81 dB: the TIA's new
+       common-mode load (AA3) adds its channel noise.
+     - rows nf_narrow_mismatch, nf_narrow (the spread is read from the same runs; no row
+       judges it)
+   * - AA3
+     - The wide CMFB margin could not be read under mismatch: at ff_hot -20 C samples 4 and 5
+       printed no pm_cm_wide ("the unwrapped phase rose above +180 deg"), as at the crossed
+       corner ss 1.62 V, res/cap low, -20 C, where conv_wide settles (12.91 dB, the output
+       common mode flat to 0.17 mV) and the closed loop is stable: the loop-cut circuit had a
+       right-half-plane pole pair near 1 MHz. Its cause: with the CMFB cut the TIA's input
+       common mode reached its output common mode with a gain of 1.5 to 2.4 (up to 3.2 near
+       0.4 MHz), so the TIA's common-mode input, through the quad, was a negative conductance
+       on VCM; in samples 4 and 5 the output common mode sat 50 mV below vref (the slow path's
+       mirror mismatch through the 16 uS error pair), which drew about 50 uA out of VCM and
+       starved the sink-only VCM driver. The crossed corner's narrow CMFB margin read 47.3 deg.
+     - medium
+     - The TIA's common-mode-only load as two lvt 2/2 diodes and two cross-coupled lvt 2/2
+       devices a side on n1 (0.15 mS common mode, none differential, no averaging resistor):
+       that gain 0.96 to 1.14; RDE 51 to 16 kohm: the common-mode offset over the ff -20 C
+       samples -25 to +11 mV (-53 to +3 before). Drawn (layout/tia.tcl), DRC 0, LVS match.
+       Same run: pm_cm_wide 84.9 to 89.9 deg and pm_cm_narrow 98.0 to 107.7 deg over the
+       sixteen mismatch runs, every one read; crossed corners (`make corners`, commit c8b6f42):
+       ss 1.62 V, res/cap low, -20 C reads 84.2 deg wide and 98.3 deg narrow, and every crossed
+       corner holds.
+     - rows pm_cm_wide_mm, pm_cm_narrow_mm (ff_hot, eight samples, -20 and 85 C),
+       pm_cm_wide, pm_cm_narrow; make corners (doc/corners.md, fourth run)
+   * - AA4
+     - tools/merge_fingers.py's docstring said that a merged group matching no schematic device
+       fails, while the code keeps such a group as its separate fingers (as it must for the
+       matched mirror devices, drawn as separate 2 um instances).
+     - low
+     - The docstring says what the code does; LVS, not the merge, judges the drawing's devices.
+     - tests/unit/test_merge_fingers.py (single-finger instances stay apart)
+   * - AA5
+     - `make demo`'s plot (tools/plot_if.py) titled a run on the extracted quad and TIA
+       "(schematic)", and the committed doc/demo_if.png was of an older schematic run.
+     - low
+     - The title reads what each cell was from the run's cells.spice (signoff's header before
+       each cell) and names the run's commit (`git describe --always --dirty`); doc/demo_if.png
+       redrawn from `make demo` on the new circuit. The picture now reads "conv_narrow, run of daca8a4; extracted quad and TIA, rbias
+       and buf schematics", CG 18.21 dB.
+     - tests/unit/test_plot_if.py
+   * - AA6
+     - signoff/pending's run_budget quoted one machine's minutes (27.1 min for CI), while a
+       clean-clone `.ci/run` of 3382681 took 11.5 min on another machine of eight cores (longest
+       run 2.23 min).
+     - low
+     - run_budget restated with the figures of both machines, and kept only for what misses on
+       the machine that runs CI (its whole run and its longest transients, estimated at twice
+       the 13.2 min and 77 to 119 s of the faster machine's run of 6fe0107).
+     - signoff/pending; .ci/run's bench times
+
+The reviewer also found sound, by hand: the IF amplitude, the common mode and the power; merge_fingers
+(every device group keeps its W, AD + AS and PD + PS; only floating and all-terminals-tied
+dummies drop); and the model's Norton split.

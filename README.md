@@ -32,65 +32,76 @@ tools/merge_fingers.py), with rbias and buf as xschem schematics with junction a
 estimated wire loads, all simulated in ngspice with the kit's models (Gear integration).
 signoff's table labels such a run "met on the schematic" because rbias and buf are schematics.
 
-Whole circuit: `.ci/run` on a clean clone of commit 4afc229 (signoff run of
-signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF PASS, 27.1 min); worst over the
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
-85 C), and for the loop and startup rows at -20 and 85 C at each. The circuit is that of commit
-071d01b, whose run gave the same transistor figures. The two model rows are the baseband
-model's (model/livmix_bb.va), with its parameters from the extracted quad and TIA blocks at each
-corner (doc/measurements.md, section 14).
+Whole circuit: `.ci/run` on a clean clone of commit 6fe0107 (signoff run of
+signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF PASS, 13.2 min on a machine of eight
+cores); worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
+and ff_hot (1.98 V, 85 C), and for the loop and startup rows at -20 and 85 C at each. The
+circuit: the replica as four fingers of the quad's 2 um unit with its VS copy loop's second zero
+and a degenerated, filtered reference mirror (rbias); the TIA with RCF in series with Cf2, a
+common-mode load of diodes and cross-coupled pairs on its first stage, and RDE 16 kohm (drawn).
+The two model rows are the baseband model's (model/livmix_bb.va), with its parameters from the
+extracted quad and TIA blocks at each corner (doc/measurements.md, section 14).
 
 | row | limit | worst (corner) | range | bench |
 |---|---|---|---|---|
-| narrow conversion gain, 1 MHz IF | >= 12 dB | 16.15 dB (ff_hot) | 16.15 to 19.77 dB; 18.35 dB at tt | conv_narrow |
-| same, 8 mismatch samples at tt | >= 12 dB | 17.34 dB (sample 3) | 17.34 to 18.84 dB, all eight settled | conv_narrow |
-| wide IF -3 dB bandwidth | >= 8 MHz (12 stretch) | 11.61 MHz (ss_hot) | 11.61 to 19.46 MHz; the stretch is missed at ss_hot | bw_wide |
-| narrow SSB noise figure, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.56 dB (ss_hot) | 14.55 to 17.56 dB | noise_narrow |
-| same, 8 mismatch samples at tt | <= 28 dB | 17.82 dB (sample 3) | 16.07 to 17.82 dB | noise_narrow |
-| TIA differential loop PM, narrow / wide | >= 50 deg | 53.6 / 60.8 deg (ff_hot, -20 C) | 53.6 to 67.7 / 60.8 to 70.6 deg | loop |
-| TIA CMFB loop PM, narrow / wide | >= 50 deg | 67.6 / 69.0 deg (ff_hot, -20 C) | 67.6 to 80.0 / 69.0 to 76.3 deg | loop |
-| power, wide mode, tt | <= 3.0 mW | 2.17 mW | 1.87 to 2.50 mW over corners (not a row) | conv_wide |
-| whole-circuit downconversion, narrow, tt | >= 12 dB | 18.35 dB | | conv_narrow |
-| whole-circuit downconversion, wide | >= 6 dB | 11.16 dB (ff_hot) | 11.16 to 15.35 dB | conv_wide |
-| start-up settling (both modes) | <= 10 us | 6.83 us (ss 1.62 V, -20 C) | 1.70 to 6.83 us | startup |
-| project: replica's kappa^2/gds penalty | <= 0.5 dB | 0.094 dB (ff_hot) | 0.0003 to 0.094 dB | kappa |
-| project: VCM shift, LO on against off | <= 10 mV | 1.21 mV (ff_hot) | 0.85 to 1.21 mV | conv_wide |
-| project: VCM driver / VS copy loop PM | >= 50 deg | 85.8 / 58.8 deg (ff_hot, -20 C) | | loop |
-| project: mode-switch recovery (both directions) | <= 0.75 us | 0.575 us (ff_hot, wide to narrow) | 0.45 to 0.575 us | mode_switch |
-| narrow IIP3, model, two tones of 30 mV | >= -12 dBm | -7.80 dBm (ss_cold) | -7.80 to -5.25 dBm; -6.54 dBm at tt | iip3 |
-| model's narrow CG against the whole-circuit transient | <= 1 dB | 0.036 dB (ss_cold) | 0.0006 to 0.036 dB | model |
+| narrow conversion gain, 1 MHz IF | >= 12 dB | 16.19 dB (ff_hot) | 16.19 to 19.38 dB; 18.21 dB at tt | conv_narrow |
+| same, 8 mismatch samples at tt | >= 12 dB | 17.70 dB (sample 1) | 17.70 to 18.59 dB (a 0.88 dB span; 1.50 dB with the one-finger replica), all eight settled | conv_narrow |
+| wide IF -3 dB bandwidth | >= 8 MHz (12 stretch) | 11.68 MHz (ss_hot) | 11.68 to 19.34 MHz; the stretch is missed at ss_hot | bw_wide |
+| narrow SSB noise figure, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.68 dB (ss_hot) | 14.65 to 17.68 dB; 16.00 dB at tt | noise_narrow |
+| same, 8 mismatch samples at tt | <= 28 dB | 16.41 dB (sample 3) | 15.94 to 16.41 dB, within 0.41 dB of the nominal 16.00 dB | noise_narrow |
+| TIA differential loop PM, narrow / wide | >= 50 deg | 61.8 / 61.6 deg (ff_hot, -20 C) | 61.8 to 72.6 / 61.6 to 68.1 deg | loop |
+| same, 8 mismatch samples at ff_hot, -20 and 85 C (project) | >= 50 deg | 58.0 / 58.6 deg (-20 C, sample 1) | 58.0 to 67.6 / 58.6 to 67.0 deg | loop |
+| TIA CMFB loop PM, narrow / wide | >= 50 deg | 101.3 / 85.7 deg (ff_hot, 85 C) | 101.3 to 107.0 / 85.7 to 95.9 deg | loop |
+| same, 8 mismatch samples at ff_hot, -20 and 85 C (project) | >= 50 deg | 98.0 / 84.9 deg (85 C, samples 5 and 2) | 98.0 to 107.7 / 84.9 to 89.9 deg, every sample read | loop |
+| power, wide mode, tt | <= 3.0 mW | 2.37 mW | 2.06 to 2.69 mW over corners (not a row) | conv_wide |
+| whole-circuit downconversion, narrow, tt | >= 12 dB | 18.21 dB | | conv_narrow |
+| whole-circuit downconversion, wide | >= 6 dB | 11.29 dB (ff_hot) | 11.29 to 15.22 dB | conv_wide |
+| start-up settling (both modes) | <= 10 us | 5.84 us (ss 1.62 V, -20 C) | 1.40 to 5.84 us | startup |
+| project: replica's kappa^2/gds penalty | <= 0.5 dB | 0.115 dB (ff_hot) | 0.0006 to 0.115 dB | kappa |
+| project: VCM shift, LO on against off | <= 10 mV | 1.22 mV (ff_hot) | 0.72 to 1.22 mV | conv_wide |
+| project: VCM driver / VS copy loop PM | >= 50 deg | 84.8 deg (ss_cold, -20 C) / 72.7 deg (ff_hot, 85 C) | 84.8 to 86.0 / 72.7 to 99.8 deg | loop |
+| project: VS copy loop PM, 8 mismatch samples at ff_hot, -20 and 85 C | >= 50 deg | 71.7 deg (85 C, sample 7) | 71.7 to 79.4 deg | loop |
+| project: mode-switch recovery (both directions) | <= 0.75 us | 0.51 us (ss_cold, wide to narrow) | 0.34 to 0.51 us | mode_switch |
+| narrow IIP3, model, two tones of 30 mV | >= -12 dBm | -6.96 dBm (ss_hot) | -6.96 to -5.70 dBm; -6.40 dBm at tt | iip3 |
+| model's narrow CG against the whole-circuit transient | <= 1 dB | 0.040 dB (ss_cold) | 0.018 to 0.040 dB | model |
 
-The model against a transistor two-tone at tt and ss_cold (`make sweep`, doc/two_tone.md): the
-transistors' worse side reads -7.39 and -8.48 dBm, the model 0.85 and 0.68 dB higher; the
-transistors' intercept moves 0.46 and 0.34 dB for 6 dB less input. The datasheet
-(doc/datasheet.md) gives the ports, the operating conditions, these results, the model's
-parameters at each corner and the main curves.
+The loop rows under mismatch are the project's (pm_narrow_mm, pm_wide_mm, pm_cm_narrow_mm,
+pm_cm_wide_mm, pm_vs_mm: signoff's eight fixed-seed samples at ff_hot, where the TIA's margins
+are least). Before this circuit the narrow differential margin read 45.5 deg in one of those
+samples and the wide CMFB margin could not be read in two (design review, round AA;
+doc/failures.md).
 
-Planted faults, same run: replica_length_slip (rbias) caught by the kappa row, buf_sink_ratio_slip
-(the buffers' bias mirror) by iip3_narrow (-21.4 to -16.1 dBm), and in signoff/quad.toml
-quad_finger_swap (the quad's layout) and quad_length_slip (its schematic) by LVS.
+The model against a transistor two-tone at tt and ss_cold (`make sweep`, doc/two_tone.md, on
+the earlier circuit of commit 071d01b; not rerun on this one): the transistors' worse side read
+-7.39 and -8.48 dBm, the model 0.85 and 0.68 dB higher; the transistors' intercept moved 0.46 and
+0.34 dB for 6 dB less input. The datasheet (doc/datasheet.md) gives the ports, the operating
+conditions, these results, the model's parameters at each corner and the main curves.
 
-Each drawn block alone, same run (4afc229): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
+Planted faults, same run: replica_length_slip (rbias) caught by the kappa row (3.78 to 4.51 dB),
+buf_sink_ratio_slip (the buffers' bias mirror) by iip3_narrow (-21.2 to -16.4 dBm), and in
+signoff/quad.toml quad_finger_swap (the quad's layout) and quad_length_slip (its schematic) by
+LVS.
+
+Each drawn block alone, same run (6fe0107): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
 rejection of the extracted quad 89.7 dB or more against 60 dB, the layout fault
 quad_finger_swap and the schematic fault quad_length_slip both caught by LVS); signoff/tia.toml
-SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 86.3 deg or more against 50;
+SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 95.3 deg or more against 50;
 65,214 um2). The layouts are shown in doc/layout_quad.png and doc/layout_tia.png and described
 in doc/layout.md. The drawn TIA has MCB, a MOS capacitor from the tail's gate line pbt to vdd:
 without it the tail's and the outputs' coupling into that line left the wide CMFB margin
 unreadable at -20 C and the ss -20 C wide start-up in a wrong state (doc/failures.md; the review
 of that change is round Y in doc/design_review.rst). The crossed corners (make corners, on the
-drawn TIA since commit 7af951e) are in doc/corners.md: all hold but ss 1.62 V with res/cap low
-at -20 C, listed in signoff/pending; the kappa analysis of the quad device is in doc/kappa.md.
+drawn TIA; fourth run on commit c8b6f42, the present circuit) are in doc/corners.md: every
+crossed corner holds; the kappa analysis of the quad device is in doc/kappa.md.
 
 Run time, same run (tools/bench_times.py, wall time of each ngspice run with eight or more at
-once on 8 cores): whole-circuit transients 165 to 319 s (noise_narrow's mismatch sample 7 the
-longest, 5.32 min), kappa 101 to 121 s, startup 42 to 56 s, loop 28 to 36 s; the model command
-226 to 295 s a corner (its own whole-circuit transient, with the block runs beside it), iip3 61
-to 73 s; the whole .ci/run 27.1 min. A second clean-clone run, of commit a6d74a5 (documents and
-tests only since 4afc229; the same figures): 25.8 min, 19 of the 40 whole-circuit transients
-over 3 min (the longest 4.55 min), the model command 181 to 274 s, iip3 50 to 51 s. The budgets
-are 3 min a run and 20 min for CI: those transients, the model command and CI itself are over
-(signoff/pending, run_budget).
+once on 8 cores): whole-circuit transients 77 to 119 s (noise_narrow's mismatch sample 6 the
+longest, 1.98 min), kappa 43 to 60 s, startup 24 to 28 s, loop 13 to 20 s; the model command
+110 to 116 s a corner (its own whole-circuit transient, with the block runs beside it), iip3 31
+to 33 s; the whole .ci/run 13.2 min (sum of runs 82.4 min). The budgets are 3 min a run and
+20 min for CI: on this machine every run and CI are within them. On the machine that runs CI,
+about twice as slow, the earlier circuit's clean-clone runs took 25.5 to 27.1 min, with up to 30
+of 40 whole-circuit transients over 3 min (signoff/pending, run_budget).
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 
@@ -114,8 +125,10 @@ Two commands do all the set-up on a fresh machine with the tools above:
     make check   # what CI runs (.ci/run): netlists, layouts, the TIA's merged extraction,
                  # the measurement tests, signoff run of quad, tia and livmix
 
-doc/demo_if.png is the committed picture of the IF output: conv_narrow at tt on the circuit of
-commit a2a0954 (schematic), CG 17.36 dB as its title says, plotted by tools/plot_if.py.
+doc/demo_if.png is the committed picture of the IF output: `make demo` on commit daca8a4 (the
+present circuit), conv_narrow at tt on the extracted quad and TIA with rbias and buf schematics,
+CG 18.21 dB, as its title says (tools/plot_if.py reads what each cell was from the run's
+cells.spice and names the commit).
 `make demo` writes its own plot to build/demo/demo_if.png and leaves the committed one alone.
 
 Other targets: `make netlists` (xschem netlists of the leaves into build/xschem/), `make layout`
@@ -138,10 +151,10 @@ corners, doc/corners.md; not in CI). One bench at one corner while designing:
 | benches/ | plain ngspice decks, one a bench, and their harness; the model's block decks (model_quad.sp, model_tia.sp, model_bb.sp) and the command that runs them per corner (model_params.py) |
 | model/ | the baseband model, livmix_bb.va (Verilog-A; `make model` compiles it with OpenVAF into build/model/) |
 | livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling with absolute windows, kappa penalty, mode-switch recovery, the model's parameters and two-tone intercept), with tests in tests/unit |
-| tools/ | bench CPU times, the IF plot, the layout plot, the datasheet's plots (plot_datasheet.py, plot_model_twotone.py), the finger merge of the TIA's extraction (the finger merge and the datasheet script's measurements tested in tests/unit) |
+| tools/ | bench CPU times, the IF plot, the layout plot, the datasheet's plots (plot_datasheet.py, plot_model_twotone.py), the finger merge of the TIA's extraction (the finger merge, the IF plot's title and the datasheet script's measurements tested in tests/unit) |
 | doc/measurements.md | the definition of every figure, and what each bench runs and prints |
 | doc/corners.md | the crossed corners: each block's shortest bench, figures against the limits |
 | signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), quad.toml and tia.toml (the drawn blocks alone), pending |
 | tests/faults/ | planted faults (patches applied by signoff to a copy): replica_length_slip (rbias), buf_sink_ratio_slip (the buffers' bias mirror, caught by the model's iip3_narrow), quad_length_slip (the quad's schematic), quad_finger_swap (the quad's layout script) |
-| sweep/ | the kappa sweep and two-tone (make sweep), the crossed corners (make corners), the forced high start (sweep/forced.toml) and loop and start-up under mismatch at ff_hot (sweep/mismatch_ff.toml) |
+| sweep/ | the kappa sweep and two-tone (make sweep), the crossed corners (make corners), the forced high start (sweep/forced.toml) and start-up under mismatch at ff_hot (sweep/mismatch_ff.toml; the loops under mismatch are rows of signoff/livmix.toml) |
 | doc/ | the datasheet (doc/datasheet.md), design review, failures, kappa note, two-tone record, plots |

@@ -28,7 +28,7 @@ below the table.
 |---|---|---|---|
 | rf_p, rf_n | in | RF balun primary (1:2, centre tap of the secondary = VG) | the BLE band, 2.400 to 2.4835 GHz; every figure here is at 2.441 GHz with the LO at 2.440 GHz; 100 ohm differential source |
 | lo_p, lo_n | in | LO balun primary (1:1.5, centre tap = VCM) | 2.44 GHz, 300 mV peak differential EMF, 100 ohm differential source |
-| ifp, ifn | out | IF pair, source-follower outputs | common mode 0.54 V (ss_cold) to 0.88 V (ff_hot), 0.70 V at tt (the model bench's TIA block, vocm of its card); drives 40 kohm across the pair and 1 pF a side |
+| ifp, ifn | out | IF pair, source-follower outputs | common mode 0.55 V (ss_cold) to 0.88 V (ff_hot), 0.70 V at tt (the model bench's TIA block, vocm of its card); drives 40 kohm across the pair and 1 pF a side |
 | iref | in | bias reference current, into the IP | 10 uA, drawn from vdd |
 | mode | in | 0 V = narrow (low noise), vdd = wide | static; every bench drives it from a pad through 1 kohm |
 | vdd | supply | | 1.62 to 1.98 V |
@@ -59,36 +59,37 @@ schematics), ngspice with the kit's models, worst over the corners tt (1.8 V, 27
 "model" marks a figure of the baseband model (below), whose parameters come from the extracted
 blocks at the same corner.
 
-Run: `.ci/run` on a clean clone of commit 4afc229 (exit 0; SIGNOFF PASS for signoff/quad.toml,
-signoff/tia.toml and signoff/livmix.toml; 27.1 min on 8 cores). "Extracted": the whole circuit
+Run: `.ci/run` on a clean clone of commit 6fe0107 (exit 0; SIGNOFF PASS for signoff/quad.toml,
+signoff/tia.toml and signoff/livmix.toml; 13.2 min on a machine of 8 cores). "Extracted": the whole circuit
 on the extracted quad and TIA. "Model": the baseband model with its parameters from the
 extracted blocks at the same corner.
 
 | figure | condition | limit | worst (corner) | typical (tt) | from |
 |---|---|---|---|---|---|
-| conversion gain, narrow | 1 MHz IF, 2 mV RF | >= 12 dB | 16.15 dB (ff_hot) | 18.35 dB | extracted |
-| same, 8 mismatch samples | tt | >= 12 dB | 17.34 dB | 17.34 to 18.84 dB | extracted |
-| conversion gain, wide | 1 MHz IF | >= 6 dB (function) | 11.16 dB (ff_hot) | 13.62 dB | extracted |
-| IF -3 dB bandwidth, wide | against 1 MHz | >= 8 MHz (12 stretch) | 11.61 MHz (ss_hot; the stretch missed there) | 15.07 MHz | extracted |
-| SSB noise figure, narrow | 1 MHz IF, 100 ohm source, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.56 dB (ss_hot) | 15.81 dB | extracted |
-| same, 8 mismatch samples | tt | <= 28 dB | 17.82 dB | 16.07 to 17.82 dB | extracted |
-| IIP3, narrow | two tones of 30 mV at 1.0 and 1.2 MHz IF | >= -12 dBm | -7.80 dBm (ss_cold) | -6.54 dBm | model |
-| model gain against the transistors | narrow CG at 1 MHz | <= 1 dB | 0.036 dB (ss_cold) | 0.010 dB | model and extracted |
-| power, wide mode | tt | <= 3.0 mW | 2.17 mW | 2.17 mW | extracted |
-| TIA loop phase margin, differential, narrow / wide | LO frozen at least and most conductance, -20 and 85 C | >= 50 deg | 53.6 / 60.8 deg (ff_hot, -20 C) | | extracted |
-| TIA CMFB loop phase margin, narrow / wide | as above | >= 50 deg | 67.6 / 69.0 deg (ff_hot, -20 C) | | extracted |
-| start-up, both modes | vdd ramp 0 to vdd in 1 us | <= 10 us | 6.83 us (ss_cold, -20 C) | 4.57 us (-20 C) | extracted |
-| mode switch recovery | RF and LO on, to 1 % | <= 0.75 us (project) | 0.575 us (ff_hot, wide to narrow) | 0.52 us | extracted |
-| replica bias against the kappa^2/gds optimum | gain penalty | <= 0.5 dB (project) | 0.094 dB (ff_hot) | | extracted |
-| VCM shift, LO on against off | wide | <= 10 mV (project) | 1.21 mV (ff_hot) | | extracted |
+| conversion gain, narrow | 1 MHz IF, 2 mV RF | >= 12 dB | 16.19 dB (ff_hot) | 18.21 dB | extracted |
+| same, 8 mismatch samples | tt | >= 12 dB | 17.70 dB | 17.70 to 18.59 dB | extracted |
+| conversion gain, wide | 1 MHz IF | >= 6 dB (function) | 11.29 dB (ff_hot) | 13.64 dB | extracted |
+| IF -3 dB bandwidth, wide | against 1 MHz | >= 8 MHz (12 stretch) | 11.68 MHz (ss_hot; the stretch missed there) | 15.08 MHz | extracted |
+| SSB noise figure, narrow | 1 MHz IF, 100 ohm source, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.68 dB (ss_hot) | 16.00 dB | extracted |
+| same, 8 mismatch samples | tt | <= 28 dB | 16.41 dB | 15.94 to 16.41 dB | extracted |
+| IIP3, narrow | two tones of 30 mV at 1.0 and 1.2 MHz IF | >= -12 dBm | -6.96 dBm (ss_hot) | -6.40 dBm | model |
+| model gain against the transistors | narrow CG at 1 MHz | <= 1 dB | 0.040 dB (ss_cold) | 0.026 dB | model and extracted |
+| power, wide mode | tt | <= 3.0 mW | 2.37 mW | 2.37 mW | extracted |
+| TIA loop phase margin, differential, narrow / wide | LO frozen at least and most conductance, -20 and 85 C | >= 50 deg | 61.8 / 61.6 deg (ff_hot, -20 C) | 69.3 / 67.0 deg | extracted |
+| same, 8 mismatch samples (project) | ff_hot, -20 and 85 C | >= 50 deg | 58.0 / 58.6 deg (-20 C) | | extracted |
+| TIA CMFB loop phase margin, narrow / wide | as above | >= 50 deg | 101.3 / 85.7 deg (ff_hot, 85 C) | 103.6 / 91.9 deg | extracted |
+| same, 8 mismatch samples (project) | ff_hot, -20 and 85 C | >= 50 deg | 98.0 / 84.9 deg (85 C) | | extracted |
+| start-up, both modes | vdd ramp 0 to vdd in 1 us | <= 10 us | 5.84 us (ss_cold, -20 C) | 3.67 us (-20 C) | extracted |
+| mode switch recovery | RF and LO on, to 1 % | <= 0.75 us (project) | 0.51 us (ss_cold, wide to narrow) | 0.395 us | extracted |
+| replica bias against the kappa^2/gds optimum | gain penalty | <= 0.5 dB (project) | 0.115 dB (ff_hot) | 0.0006 dB | extracted |
+| VCM shift, LO on against off | wide | <= 10 mV (project) | 1.22 mV (ff_hot) | 0.84 mV | extracted |
 | LO rejection at the quad's sources | drawn quad alone, 1 V LO | >= 60 dB (project) | 89.7 dB (ss_cold) | 90.5 dB | extracted |
 
 Not in CI (recorded runs, tt unless stated): the transistor two-tone's intercept -7.39 dBm (tt)
 and -8.48 dBm (ss_cold) on its worse side at 30 mV a tone (`make sweep`, doc/two_tone.md,
-extracted); the curves below (`make -C sweep datasheet`, extracted and model). The crossed
+extracted, on the earlier circuit of commit 071d01b; not rerun on the present one); the curves below (`make -C sweep datasheet`, extracted and model). The crossed
 corners (ss and ff with supply and res/cap crossed, sf and fs; `make corners`, doc/corners.md)
-hold every figure but the narrow and wide CMFB margins at ss 1.62 V, res/cap low, -20 C (listed
-in signoff/pending).
+hold every figure (fourth run, commit c8b6f42, the present circuit).
 
 ## The baseband model
 
@@ -102,58 +103,60 @@ corner in CI) take the parameters from the quad with its LO on and the closed-lo
 loaded buffers (doc/measurements.md, section 14) and write the card to model_params.txt in each
 run folder.
 
-Parameters at each corner (the model and iip3 commands of the `.ci/run` of commit 4afc229, as
+Parameters at each corner (the model and iip3 commands of the `.ci/run` of commit 6fe0107, as
 each run folder's model_params.txt and log give them; model, from the extracted quad and TIA
 blocks):
 
 | corner | g0 narrow (V/V) | fp narrow (MHz) | c3 narrow (1/V^2) | sn narrow (nV/sqrt(Hz)) | g0 wide (V/V) | fp wide (MHz) | c3 wide (1/V^2) | sn wide (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.01 | 2.33 | -7.20 | 59.6 | 4.82 | 14.98 | -4.42 | 37.7 |
-| ss_cold | 11.07 | 1.89 | -9.45 | 59.6 | 5.94 | 12.06 | -4.76 | 38.4 |
-| ss_hot | 8.50 | 1.80 | -8.64 | 66.0 | 4.55 | 11.50 | -6.11 | 43.8 |
-| ff_hot | 6.77 | 2.95 | -5.42 | 56.3 | 3.61 | 19.32 | -3.94 | 35.8 |
+| tt | 9.04 | 2.09 | -6.93 | 60.3 | 4.83 | 14.98 | -4.26 | 38.7 |
+| ss_cold | 10.85 | 1.70 | -6.94 | 58.1 | 5.82 | 12.16 | -3.31 | 38.3 |
+| ss_hot | 8.40 | 1.62 | -7.73 | 64.4 | 4.49 | 11.58 | -5.54 | 43.8 |
+| ff_hot | 6.91 | 2.65 | -5.98 | 58.6 | 3.68 | 19.22 | -4.34 | 37.4 |
 
 The model against the transistors (whole circuit, extracted quad and TIA):
 
 | corner | narrow CG at 1 MHz, model / transistors (dB) | wide CG at 1 MHz, blocks / transistors (dB) | wide -3 dB, model fp / transistors (MHz) | narrow IIP3, model (dBm): worse (lower, upper side) |
 |---|---|---|---|---|
-| tt | 18.36 / 18.35 | 13.64 / 13.62 | 14.98 / 15.07 | -6.54 (-6.54, -6.26) |
-| ss_cold | 19.81 / 19.77 | 15.44 / 15.35 | 12.06 / 12.14 | -7.80 (-7.80, -7.41) |
-| ss_hot | 17.42 / 17.42 | 13.13 / 13.13 | 11.50 / 11.61 | -7.42 (-7.42, -6.99) |
-| ff_hot | 16.14 / 16.15 | 11.14 / 11.16 | 19.32 / 19.46 | -5.25 (-5.25, -5.05) |
+| tt | 18.23 / 18.21 | 13.66 / 13.64 | 14.98 / 15.08 | -6.40 (-6.40, -6.07) |
+| ss_cold | 19.42 / 19.38 | 15.27 / 15.22 | 12.16 / 12.25 | -6.47 (-6.47, -6.01) |
+| ss_hot | 17.09 / 17.06 | 13.02 / 13.00 | 11.58 / 11.68 | -6.96 (-6.96, -6.47) |
+| ff_hot | 16.21 / 16.19 | 11.30 / 11.29 | 19.22 / 19.34 | -5.70 (-5.70, -5.47) |
 
 The narrow transistor CG is the model bench's own whole-circuit transient; the wide transistor
 figures are conv_wide's and bw_wide's (the same `.ci/run`). The wide
 columns test the wide parameter set, which no row judges. The model's two-tone intercept
-against a transistor two-tone at tt and ss_cold is in doc/two_tone.md: the model reads 0.85 dB
-(tt) and 0.68 dB (ss_cold) above the transistors' worse side. What the model leaves out: the mode change's
+against a transistor two-tone at tt and ss_cold is in doc/two_tone.md (the earlier circuit of
+commit 071d01b): the model read 0.85 dB (tt) and 0.68 dB (ss_cold) above the transistors' worse
+side. What the model leaves out: the mode change's
 transient, output impedance, noise other than white before the pole, and the circuit's memory
 (its two-tone sides differ by 1 to 2 dB, the model's by 0.3 to 0.4 dB).
 
 ## Curves
 
-Whole circuit at tt, extracted quad and TIA (`make -C sweep datasheet`, commit 64ae075;
+Whole circuit at tt, extracted quad and TIA (`make -C sweep datasheet`, commit c8b6f42, the
+present circuit;
 doc/datasheet_curves.md gives each run and its table), and the model's two-tone spectrum (the
 iip3 bench at tt, the model with the blocks' parameters).
 
-Conversion gain against IF frequency, both modes: narrow -3 dB at 2.35 MHz (against 0.25 MHz),
-wide at 15.07 MHz (against 1 MHz).
+Conversion gain against IF frequency, both modes: narrow -3 dB at 2.12 MHz (against 0.25 MHz),
+wide at 15.08 MHz (against 1 MHz).
 
 ![conversion gain against IF](ds_cg_vs_if.png)
 
 Narrow-mode SSB noise figure against IF frequency (frozen-LO .noise estimate; ngspice has no
-periodic noise analysis): 19.2 dB at 0.1 MHz, 15.8 dB at 1 MHz, 15.5 dB at 2 to 4 MHz, 18.1 dB
+periodic noise analysis): 19.3 dB at 0.1 MHz, 16.0 dB at 1 MHz, 15.85 dB at 3 MHz, 17.6 dB
 at 20 MHz.
 
 ![noise figure against IF](ds_nf_vs_if.png)
 
-Narrow-mode conversion gain against LO amplitude (peak differential EMF): 10.8, 16.1, 18.4,
-19.8 and 20.7 dB at 0.1, 0.2, 0.3, 0.45 and 0.6 V; the 300 mV test condition sits on the knee.
+Narrow-mode conversion gain against LO amplitude (peak differential EMF): 10.6, 16.0, 18.2,
+19.7 and 20.5 dB at 0.1, 0.2, 0.3, 0.45 and 0.6 V; the 300 mV test condition sits on the knee.
 
 ![conversion gain against LO amplitude](ds_cg_vs_lo.png)
 
 Mode switch, RF and LO on: the IF amplitude and the output common mode recover to 1 % in
-0.505 us (narrow to wide) and 0.520 us (wide to narrow) at tt; the output common mode sets the
+0.375 us (narrow to wide) and 0.395 us (wide to narrow) at tt; the output common mode sets the
 time.
 
 ![mode switch](ds_mode_switch.png)
