@@ -538,6 +538,10 @@ TIA and buffers at the larger pair; of the two, the 20/60 mV pair gives the lowe
 **TIA** (benches/model_tia.sp). The drawn TIA with rbias, the buffers and the next-stage
 load; the quad stood in for at the IF by i_dc drawn from each input into VCM, g_s from each
 input to VCM through 1 uF (AC only), and a floating current source between the inputs.
+- Operating point, started at the quad block's source voltage v_s on both inputs (.nodeset):
+  the stand-in leaves the inputs no DC path to VCM, so a latched state (inputs and outputs near
+  vdd, the input pair off) is a DC solution too. The run fails if either input ends more than
+  0.1 V from v_s (livmix_meas.model.tia_operating_point).
 - AC, 1 kHz to 100 MHz (40 points a decade) and at 1 MHz: Z(f) = v(ifp, ifn) / I.
 - Transients of 2 us at steps of at most 5 ns with I a 1 MHz sine of the quad's own peak
   currents at 20 mV and at 60 mV; the output amplitudes over 1 to 2 us give the TIA's and
