@@ -356,7 +356,10 @@ that showed it; figures are from schematic simulations unless a line says otherw
   (inputs 1.48 V, outputs 1.54 V, the input pair off, the CMFB integrator at vdd; a 10 us
   transient from it stays there), and with the four-finger replica's rbias the operating point
   found it; with the former rbias it found the right one. The circuit with its quad never holds
-  it (the quad ties the inputs to VCM; start-up settles at every corner). Fix: model_tia.sp
+  it (the quad ties the inputs to VCM): start-up settles at every corner, and the whole circuit
+  pulled to that state (sweep/forced_start.sp: VCM and both inputs held at 1.2 V for 1 us at
+  ss_cold, `signoff sim sweep/forced.toml forced_start --corner ss_cold --at wide=0,1` on commit
+  e5fb386) returns to its operating point in 0.53 us (narrow) and 0.47 us (wide). Fix: model_tia.sp
   starts the operating point at the quad block's source voltage (.nodeset), and model_params.py
   fails a run whose TIA inputs end more than 0.1 V from it (livmix_meas.model.tia_operating_point,
   tested): iip3 at ss_cold -6.47 dBm, model gain error 0.040 dB.
