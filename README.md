@@ -69,7 +69,8 @@ The loop rows under mismatch are the project's (pm_narrow_mm, pm_wide_mm, pm_cm_
 pm_cm_wide_mm, pm_vs_mm: signoff's eight fixed-seed samples at ff_hot, where the TIA's margins
 are least). Before this circuit the narrow differential margin read 45.5 deg in one of those
 samples and the wide CMFB margin could not be read in two (design review, round AA;
-doc/failures.md).
+doc/failures.md). doc/mismatch.md gives every sample's figures and the recorded runs beyond CI's
+rows.
 
 The model against a transistor two-tone at tt and ss_cold (`make sweep`, doc/two_tone.md, on
 the earlier circuit of commit 071d01b; not rerun on this one): the transistors' worse side read
@@ -153,6 +154,7 @@ corners, doc/corners.md; not in CI). One bench at one corner while designing:
 | livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling with absolute windows, kappa penalty, mode-switch recovery, the model's parameters and two-tone intercept), with tests in tests/unit |
 | tools/ | bench CPU times, the IF plot, the layout plot, the datasheet's plots (plot_datasheet.py, plot_model_twotone.py), the finger merge of the TIA's extraction (the finger merge, the IF plot's title and the datasheet script's measurements tested in tests/unit) |
 | doc/measurements.md | the definition of every figure, and what each bench runs and prints |
+| doc/mismatch.md | the circuit under the kit's mismatch samples: the loop, gain and noise rows of CI sample by sample, and the recorded runs (loops at ss_cold, kappa and start-up at ff_hot) |
 | doc/corners.md | the crossed corners: each block's shortest bench, figures against the limits |
 | signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), quad.toml and tia.toml (the drawn blocks alone), pending |
 | tests/faults/ | planted faults (patches applied by signoff to a copy): replica_length_slip (rbias), buf_sink_ratio_slip (the buffers' bias mirror, caught by the model's iip3_narrow), quad_length_slip (the quad's schematic), quad_finger_swap (the quad's layout script) |
