@@ -624,6 +624,9 @@ section tia).
        devices a side on n1 (0.15 mS common mode, none differential, no averaging resistor):
        that gain 0.96 to 1.14; RDE 51 to 16 kohm: the common-mode offset over the ff -20 C
        samples -25 to +11 mV (-53 to +3 before). Drawn (layout/tia.tcl), DRC 0, LVS match.
+       The sink-only VCM driver stays the limit: dev runs that moved the TIA's common-mode
+       reference read the loop-cut margin down to -65 mV of offset at tt, ss and ff -20 C and
+       to -48 mV in all at ss 1.62 V, res/cap low, -20 C; beyond that the driver is starved.
        Same run: pm_cm_wide 84.9 to 89.9 deg and pm_cm_narrow 98.0 to 107.7 deg over the
        sixteen mismatch runs, every one read; crossed corners (`make corners`, commit c8b6f42):
        ss 1.62 V, res/cap low, -20 C reads 84.2 deg wide and 98.3 deg narrow, and every crossed

@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 4420 -430 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 4420 -370 0 1 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 4380 -400 0 0 {name=l145 lab=nbg}
 C {devices/lab_pin.sym} 4420 -400 0 1 {name=l146 lab=vss}
-T {CFL MOS capacitor, gate on nbg at 0.96 V (inverted), source, drain and body at vss: 600 um2 x 8.4 fF/um2 = 5 pF; tau 1.1 us, which the start-up does not see (the TIA output common mode, 6.8 us at ss_cold -20 C, is the slowest node)} 4490 -420 0 0 0.2 0.2 {}
+T {CFL MOS capacitor, gate on nbg at 0.96 V (inverted), source, drain and body at vss: 600 um2 x 8.4 fF/um2 = 5 pF; tau 1.1 us, which the start-up does not see (the TIA output common mode, 5.8 us at ss_cold -20 C in the .ci/run of 6fe0107, is the slowest node)} 4490 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4400 -200 0 0 {name=RZS W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4400 -230 0 1 {name=l147 lab=vsb_o}
 C {devices/lab_pin.sym} 4400 -170 0 1 {name=l148 lab=zcs}
