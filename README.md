@@ -102,7 +102,10 @@ longest, 1.98 min), kappa 43 to 60 s, startup 24 to 28 s, loop 13 to 20 s; the m
 to 33 s; the whole .ci/run 13.2 min (sum of runs 82.4 min). The budgets are 3 min a run and
 20 min for CI: on this machine every run and CI are within them. On the machine that runs CI,
 about twice as slow, the earlier circuit's clean-clone runs took 25.5 to 27.1 min, with up to 30
-of 40 whole-circuit transients over 3 min (signoff/pending, run_budget).
+of 40 whole-circuit transients over 3 min (signoff/pending, run_budget). A later clean-clone
+`.ci/run` of commit 098abd8 (documents, a recorded sweep's configuration and signoff/pending
+only since 6fe0107) gave every figure above to the last digit, SIGNOFF PASS for all three
+configurations, in 13.9 min (sum of runs 88.8 min, longest run 2.34 min) on the same machine.
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 
