@@ -4,7 +4,8 @@ doc/ds_cg_vs_lo.png and doc/ds_mode_switch.png (make -C sweep datasheet; recorde
 and of the tables of their key numbers in doc/datasheet_curves.md, which it prints as markdown.
 
 It reads the run folders that `make -C sweep datasheet` leaves under build/signoff/ (the whole
-circuit at tt through signoff sim: extracted quad and TIA, rbias and buf schematics):
+circuit at tt through signoff sim: extracted quad and TIA, rbias and buf schematics; each plot's
+footer reads that from the run's cells.spice, as tools/plot_if.py does):
 
   datasheet_cg_if   ds_cg_if at wide = 0 and 1: IF tones 1, 3, ..., 31 MHz, window 0.8 to 1.8 us
   datasheet_cg_low  ds_cg_if at grid = 1, narrow: IF tones 0.25, 0.5, ..., 4 MHz, 0.8 to 4.8 us
@@ -41,6 +42,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from livmix_meas import bw, conv, fourier, modesw, nf, table  # noqa: E402  (root on the path above)
 from livmix_meas.errors import MeasurementError  # noqa: E402
+from plot_if import cell_sources, describe  # noqa: E402  (tools/, this script's own folder)
 
 A_TONE = 0.25e-3                          # V, peak differential EMF of each tone (ds_cg_if.sp)
 ODD_TONES = [1e6 + 2e6 * k for k in range(16)]          # grid = 0, window 0.8 to 1.8 us
@@ -368,7 +370,12 @@ def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     run = stamp(base)
-    source = "make -C sweep datasheet, %s; tt (1.8 V, 27 C); extracted quad and TIA, rbias and buf schematics" % run
+    cells = need_dir(base / "datasheet_cg_if" / "spec" / "ds_cg_if" / "tt_wide_0.0") / "cells.spice"
+    try:
+        made_from = describe(cell_sources(cells))
+    except OSError:
+        raise DatasheetError("%s: missing" % cells) from None
+    source = "make -C sweep datasheet, %s; tt (1.8 V, 27 C); %s" % (run, made_from)
     cg = cg_if(base)
     noise = nf_if(base, cg)
     levels, cg_levels = cg_lo(base)
