@@ -26,7 +26,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xrb iref vg vcm vref s_p s_n ibt ibb vcb vcb vsb vsb vdd 0 rbias
+xrb iref vg vcm vref s_p s_n s_p s_n ibt ibtq ibb ibbq ibd ibl vcb vcb vsb vsb vdd 0 rbias
 
 xrf rfp rfn gen_diff a={a_rf} f={f_lo+f_if}
 xlo lop lon gen_diff a=0.3 f={f_lo}

@@ -38,7 +38,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 10u
 vmode mode0 0 {mode_v}
 rmode mode0 mode 1k
-xrb iref vg vcm vref inp inn ibt ibb vcb vcb vsb vsb vdd 0 rbias
+xrb iref vg vcm vref inp inn inp inn ibt ibtq ibb ibbq ibd ibl vcb vcb vsb vsb vdd 0 rbias
 xtia inp inn outp outn outp outn cm cm vref ibt mode vdd 0 tia
 xbuf outp outn ifp ifn ibb vdd 0 buf
 xload ifp ifn if_load

@@ -14,11 +14,15 @@
 * the driven VCM node: tied to VCM, the CMFB followed VCM down whenever the TIA outputs pulled
 * VCM through Rf and the quad (the VCM driver only sinks), and the pair latched at power-up
 * with VCM near 0.14 V and the TIA outputs near 0 V (doc/failures.md).
+* rbias is the one bias block of the quadrature pair too (netlist/livmix_iq.spice): here its second
+* channel's source senses take this channel's sources, and the second channel's, div2's and
+* lodrv's bias outputs are left open (no current flows in them).
 .subckt livmix_core g_p g_n d_p d_n vg vcm ifp ifn outp outn fbp fbn cmo cmi
 + vcb_o vcb_i vsb_o vsb_i iref mode vdd vss
 xquad d_p d_n g_p g_n s_p s_n vcm vdd quad
 xtia s_p s_n outp outn fbp fbn cmo cmi vref ibias_tia mode vdd vss tia
-xrbias iref vg vcm vref s_p s_n ibias_tia ibias_buf vcb_o vcb_i vsb_o vsb_i vdd vss rbias
+xrbias iref vg vcm vref s_p s_n s_p s_n ibias_tia ibias_tia_q ibias_buf ibias_buf_q ibias_div ibias_lod
++ vcb_o vcb_i vsb_o vsb_i vdd vss rbias
 xbuf outp outn ifp ifn ibias_buf vdd vss buf
 .ends livmix_core
 

@@ -10,8 +10,14 @@ C {devices/iopin.sym} -600 -1120 0 0 {name=p3 lab=vcm}
 C {devices/iopin.sym} -600 -1100 0 0 {name=p14 lab=vref}
 C {devices/iopin.sym} -600 -1080 0 0 {name=p4 lab=vs_p}
 C {devices/iopin.sym} -600 -1040 0 0 {name=p5 lab=vs_n}
+C {devices/iopin.sym} -800 -1080 0 0 {name=p15 lab=vsq_p}
+C {devices/iopin.sym} -800 -1040 0 0 {name=p16 lab=vsq_n}
 C {devices/iopin.sym} -600 -1000 0 0 {name=p6 lab=ibias_tia}
+C {devices/iopin.sym} -800 -1000 0 0 {name=p17 lab=ibias_tia_q}
 C {devices/iopin.sym} -600 -960 0 0 {name=p7 lab=ibias_buf}
+C {devices/iopin.sym} -800 -960 0 0 {name=p18 lab=ibias_buf_q}
+C {devices/iopin.sym} -800 -920 0 0 {name=p19 lab=ibias_div}
+C {devices/iopin.sym} -800 -880 0 0 {name=p20 lab=ibias_lod}
 C {devices/iopin.sym} -600 -920 0 0 {name=p8 lab=vcb_o}
 C {devices/iopin.sym} -600 -880 0 0 {name=p9 lab=vcb_i}
 C {devices/iopin.sym} -600 -840 0 0 {name=p10 lab=vsb_o}
@@ -141,12 +147,12 @@ C {devices/capa.sym} 2200 -1000 0 0 {name=Cw_vsr m=1 value=10f}
 C {devices/lab_pin.sym} 2200 -1030 0 1 {name=l51 lab=vsr}
 C {devices/lab_pin.sym} 2200 -970 0 1 {name=l52 lab=vss}
 T {VS COPY: vsavg = mean of vs_p, vs_n; amp forces vsr = vsavg, MN5 sinks the replica current; loop break vsb_o / vsb_i} 1460 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -500 0 0 {name=RS1 W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -500 0 0 {name=RS1 W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -530 0 1 {name=l53 lab=vs_p}
 C {devices/lab_pin.sym} 1500 -470 0 1 {name=l54 lab=vsavg}
 C {devices/lab_pin.sym} 1480 -500 0 0 {name=l55 lab=vss}
-T {RS1 120 kohm: sense without loading the TIA input, 0.4 mV per uA} 1590 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RS2 W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+T {RS1 240 kohm, one of four (RS1 to RS4 on the I and Q channels' sources, 60 kohm in parallel as the two 120 kohm before): sense without loading the TIA input, 0.24 mV per uA; the replica follows the mean of all four sources, so both channels see one VG - VS} 1590 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RS2 W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -330 0 1 {name=l56 lab=vs_n}
 C {devices/lab_pin.sym} 1500 -270 0 1 {name=l57 lab=vsavg}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l58 lab=vss}
@@ -342,9 +348,64 @@ C {devices/lab_pin.sym} 4400 30 0 1 {name=l151 lab=vss}
 T {HAND CALCULATION at tt 1.8 V 27 C
 Replica: 31.6 uA a 2 um finger at VS 0.60 V gives VGS 0.71 V, the kappa2/gds optimum; four fingers take 126 uA. A fixed current tracks VT and mobility over corners.
 Replica mismatch: VT sigma of four fingers 5.0 mV (one finger 10.0 mV); with the VS copy offset (about 3 mV) and the replica feed (MP0 against MP2, 1.8 % or 1.3 mV) VG - VS spreads about 6.5 mV rms against 12.5 mV with one finger.
-Supply: IREF 10 + MN2 20 + replica 126 + VS amp 10 + VCM amp 5 + divider 4 + standing 80 uA = 255 uA, 0.46 mW; mirror outputs 40 uA (TIA) and 10 uA (buffer) belong to those blocks.
+Supply: IREF 10 + MN2 20 + replica 126 + VS amp 10 + VCM amp 5 + divider 4 + standing 80 uA = 255 uA, 0.46 mW; mirror outputs 40 uA (each TIA), 10 uA (each buffer), 10 uA (div2) and 10 uA (lodrv) belong to those blocks.
 Bias noise: the TIA turns common-mode noise of ibias_tia into output noise under mismatch. Output noise current of the 40 uA, thermal: (4^2 + 4) x 4kT gamma gm_unit = 20 x 4kT x 0.8 x 94 uS; RM0 to RM2 take it about 8 dB down (gm R = 1.5), RFL with CFL the 16 of those 20 parts that come from the reference another 17 dB.
 VCM: 0.3 mA more into vcm moves the MN8 gate by about 0.1 V; VCM amp gain gm/gds = 35 uS / 0.8 uS = 44: shift about 2.5 mV.
 VCM loop: UGB = gm_MP9 / CCM = 35 uS / 1.8 pF = 3 MHz; output pole gm8 / CVCM = 2.2 mS / 29 pF = 12 MHz at zero load, cancelled by the RZ CCM zero; PM about 70 deg.
 VS loop: load at vsr is CVG through 1/gm_MR: zero gm_MR/CVG = 12.8 MHz; the amp output CCS with RZS: zero 5 MHz; flat above both at 0.77, crossover about 13 MHz; PM = 180 - 90 - 90 + atan(13/5) + atan(13/12.8) minus the mirror pole (25 MHz and its zero at 50 MHz), about 80 deg; 72 to 100 deg simulated.
 VS copy error: amp offset only, resistors carry no current; systematic part dV_gate / A under 1.5 mV.} -600 1400 0 0 0.25 0.25 {}
+T {THE QUADRATURE PAIR'S OUTPUTS: one reference for both channels, the divider and the LO drivers; in livmix (one channel) vsq_p and vsq_n take the I channel's sources and these outputs are left open (no current)} 5160 -1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -1200 0 0 {name=MN1Q L=2 W=4 nf=2 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -1230 0 1 {name=lq_MN1Q_d lab=ibias_tia_q}
+C {devices/lab_pin.sym} 5220 -1170 0 1 {name=lq_MN1Q_s lab=sn1q}
+C {devices/lab_pin.sym} 5180 -1200 0 0 {name=lq_MN1Q_g lab=nbg}
+C {devices/lab_pin.sym} 5220 -1200 0 1 {name=lq_MN1Q_b lab=vss}
+T {MN1Q the Q channel's TIA bias, a copy of MN1 (40 uA) on the filtered line nbg, with RM1Q} 5290 -1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 -1000 0 0 {name=RM1Q W=0.35 L=14.6 model=res_high_po spiceprefix=X mult=4}
+C {devices/lab_pin.sym} 5200 -1030 0 1 {name=lq_rm1q_a lab=sn1q}
+C {devices/lab_pin.sym} 5200 -970 0 1 {name=lq_rm1q_b lab=vss}
+C {devices/lab_pin.sym} 5180 -1000 0 0 {name=lq_rm1q_s lab=vss}
+T {RM1Q as RM1} 5290 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -800 0 0 {name=MP1Q L=1 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -830 0 1 {name=lq_MP1Q_d lab=vdd}
+C {devices/lab_pin.sym} 5220 -770 0 1 {name=lq_MP1Q_s lab=ibias_buf_q}
+C {devices/lab_pin.sym} 5180 -800 0 0 {name=lq_MP1Q_g lab=pb}
+C {devices/lab_pin.sym} 5220 -800 0 1 {name=lq_MP1Q_b lab=vdd}
+T {MP1Q the Q channel's buffer bias, 10 uA, as MP1} 5290 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -600 0 0 {name=MP10 L=1 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -630 0 1 {name=lq_MP10_d lab=vdd}
+C {devices/lab_pin.sym} 5220 -570 0 1 {name=lq_MP10_s lab=ibias_div}
+C {devices/lab_pin.sym} 5180 -600 0 0 {name=lq_MP10_g lab=pb}
+C {devices/lab_pin.sym} 5220 -600 0 1 {name=lq_MP10_b lab=vdd}
+T {MP10 sources 10 uA into div2's reference diode, as MP1 (VSD >= 0.6 V at ss_cold into an nfet diode)} 5290 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -400 0 0 {name=MP11 L=1 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5220 -430 0 1 {name=lq_MP11_d lab=vdd}
+C {devices/lab_pin.sym} 5220 -370 0 1 {name=lq_MP11_s lab=ibias_lod}
+C {devices/lab_pin.sym} 5180 -400 0 0 {name=lq_MP11_g lab=pb}
+C {devices/lab_pin.sym} 5220 -400 0 1 {name=lq_MP11_b lab=vdd}
+T {MP11 sources 10 uA into lodrv's reference diode, as MP1} 5290 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 -200 0 0 {name=RS3 W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5200 -230 0 1 {name=lq_rs3_a lab=vsq_p}
+C {devices/lab_pin.sym} 5200 -170 0 1 {name=lq_rs3_b lab=vsavg}
+C {devices/lab_pin.sym} 5180 -200 0 0 {name=lq_rs3_s lab=vss}
+T {RS3, RS4 the Q channel's source senses, matched to RS1 and RS2} 5290 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 0 0 0 {name=RS4 W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5200 -30 0 1 {name=lq_rs4_a lab=vsq_n}
+C {devices/lab_pin.sym} 5200 30 0 1 {name=lq_rs4_b lab=vsavg}
+C {devices/lab_pin.sym} 5180 0 0 0 {name=lq_rs4_s lab=vss}
