@@ -15,15 +15,19 @@ measurement (values behind the figure) go to stderr.
            [--near NAME=REF:DIST ...] [--within NAME=LO:HI ...] [--name settle_us]
     kappa  FILE --vgs VALUE [--name penalty_db]
     modesw FILE --f-if 10e6 --t-edge 0.8e-6 [--tol 0.01] [--name recover_us]
+    iq     WANTED IMAGE --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6 --vdd 1.8
+    lo     FILE [FILE ...] --f-lo2 4.70e9,4.88e9,5.06e9,4.88e9 --t0 T --t1 T
+    lock   FILE --f-lo2 4.88e9 --t-on T [--name lock_ns]
 """
 
 import argparse
+import cmath
 import math
 import os
 import re
 import sys
 
-from . import bw, conv, kappa, loop, modesw, nf, settle
+from . import bw, conv, iq, kappa, lo, loop, modesw, nf, settle
 from .errors import MeasurementError
 from .table import read_table, resolve
 
@@ -65,6 +69,17 @@ def parse_tones(text):
     if not tones or not all(math.isfinite(f) and f > 0 for f in tones):
         raise argparse.ArgumentTypeError("tones %r: positive frequencies" % text)
     return tones
+
+
+def parse_freqs(text):
+    """'4.70e9,4.88e9,5.06e9': positive frequencies, in any order, repeats allowed."""
+    try:
+        freqs = [float(p) for p in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError("frequencies %r: give f1,f2,..." % text) from None
+    if not all(math.isfinite(f) and f > 0 for f in freqs):
+        raise argparse.ArgumentTypeError("frequencies %r: positive frequencies" % text)
+    return freqs
 
 
 def parse_near(text):
@@ -161,6 +176,46 @@ def run_modesw(args):
     return [(args.name, res.t_recover * 1e6)]
 
 
+def run_iq(args):
+    res = iq.from_tables(_table(args, args.wanted), _table(args, args.image), args.f_if, args.v_emf,
+                         args.t0, args.t1, args.vdd)
+    for run, ph in (("wanted", res.wanted), ("image", res.image)):
+        e, t = iq.amplitude_phase_error(ph, run)
+        a_i, a_q = math.degrees(cmath.phase(ph.i)), math.degrees(cmath.phase(ph.q))
+        _note("iq", "%s run: I %.6g V at %.3f deg, Q %.6g V at %.3f deg, Q - I %.3f deg; e = |Q|/|I| = %.5g, "
+              "phase error %.3f deg; kept component |I - jQ|/2 = %.6g V (its halves differ by %.3g V)"
+              % (run, abs(ph.i), a_i, abs(ph.q), a_q, iq.wrap_deg(a_q - a_i), e, t, iq.selected(ph) / 2,
+                 ph.kept_spread / 2))
+    e, t = iq.amplitude_phase_error(res.wanted, "wanted")
+    _note("iq", "IRR from the wanted run's e and phase error alone: %.3f dB; mean idd %.6g A"
+          % (iq.irr_from_errors_db(e, t), res.idd_mean))
+    return [("cg_i_db", res.cg_i_db), ("cg_q_db", res.cg_q_db), ("cg_iq_db", min(res.cg_i_db, res.cg_q_db)),
+            ("irr_db", res.irr_db), ("power_mw", res.power_mw)]
+
+
+def run_lo(args):
+    res = lo.from_tables([_table(args, p) for p in args.files], args.f_lo2, args.t0, args.t1)
+    for path, r in zip(args.files, res.records):
+        s, (h1, h2) = r.span, r.halves
+        _note("lo", "%s: f_LO %.6g Hz, %d periods; A_I %.6g V, A_Q %.6g V (%.4f dB); I %.3f deg, Q %.3f deg, "
+              "phase error %.3f deg (halves %.3f / %.3f); DC %s V, vcm %.6g V: dc_vcm %.4g mV, spread %.4g mV"
+              % (path, r.f_lo, r.periods, s.a_i, s.a_q, s.amp_err_db, s.phi_i, s.phi_q, s.err_deg,
+                 h1.err_deg, h2.err_deg, " ".join("%.6g" % x for x in s.dc), s.vcm, r.dc_vcm * 1e3,
+                 r.dc_spread * 1e3))
+    # lo_amp_mv once for each drain pair and record (signoff judges every value printed under a name)
+    amps = [("lo_amp_mv", a * 1e3) for r in res.records for a in (r.span.a_i, r.span.a_q)]
+    return amps + [("lo_amp_min_mv", res.amp_min * 1e3), ("lo_amp_max_mv", res.amp_max * 1e3),
+            ("lo_phase_err_deg", res.phase_err_deg), ("lo_amp_err_db", res.amp_err_db),
+            ("lo_dc_mv", res.dc_vcm * 1e3), ("lo_dc_iq_mv", res.dc_spread * 1e3)]
+
+
+def run_lock(args):
+    res = lo.lock_from_table(_table(args, args.file), args.f_lo2, args.t_on)
+    _note("lock", "divides from the rising crossing of d_I at %.6g ns; %.1f LO periods follow"
+          % (res.t_cross * 1e9, res.periods_after))
+    return [(args.name, res.t_lock * 1e9)]
+
+
 def build_parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
@@ -227,6 +282,26 @@ def build_parser():
     p.add_argument("--tol", type=_finite, default=0.01, help="relative tolerance")
     p.add_argument("--name", type=_name, default="recover_us")
     p.set_defaults(run=run_modesw)
+
+    p = sub.add_parser("iq", parents=[common, window], help="I/Q gains, image rejection (dB), power (mW)")
+    p.add_argument("wanted", help="RF at LO + f_if: time ifip ifin ifqp ifqn idd")
+    p.add_argument("image", help="RF at LO - f_if: time ifip ifin ifqp ifqn")
+    p.add_argument("--f-if", type=_finite, required=True, help="IF, Hz")
+    p.add_argument("--v-emf", type=_finite, required=True, help="RF generator EMF, differential peak, V")
+    p.add_argument("--vdd", type=_finite, required=True, help="supply of idd, V")
+    p.set_defaults(run=run_iq)
+
+    p = sub.add_parser("lo", parents=[common, window], help="LO drive: amplitude, quadrature, DC")
+    p.add_argument("files", nargs="+", help="one record per LO2 frequency: time loip loin loqp loqn vcm")
+    p.add_argument("--f-lo2", type=parse_freqs, required=True, help="LO2 frequency of each record, Hz")
+    p.set_defaults(run=run_lo)
+
+    p = sub.add_parser("lock", parents=[common], help="divider lock time, ns")
+    p.add_argument("file", help="time loip loin loqp loqn")
+    p.add_argument("--f-lo2", type=_finite, required=True, help="LO2 frequency, Hz")
+    p.add_argument("--t-on", type=_finite, required=True, help="start of the LO2 generator, s")
+    p.add_argument("--name", type=_name, default="lock_ns")
+    p.set_defaults(run=run_lock)
     return parser
 
 

@@ -21,6 +21,9 @@ Complex AC values are two real vectors, `NAME_re` and `NAME_im`.
 | `loop --name NAME FILE [FILE ...]` | `frequency v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im` | `NAME`, least phase margin over the files, deg |
 | `settle FILE [FILE ...] --targets FILE [FILE ...] --t-ramp 1e-6 --tol 0.01 [--name settle_us]` | record: `time` and node columns; targets: one row, a target for every node column | `settle_us`, largest over the pairs |
 | `kappa FILE --vgs VALUE [--name penalty_db]` | `vgs gds` | `penalty_db` |
+| `iq WANTED IMAGE --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6 --vdd 1.8` | `time ifip ifin ifqp ifqn idd` (idd: A drawn from the supply, positive; needed in WANTED) | `cg_i_db`, `cg_q_db`, `irr_db` (signed), `power_mw` |
+| `lo FILE [FILE ...] --f-lo2 4.70e9,4.88e9,5.06e9,4.88e9 --t0 T --t1 T` | `time loip loin loqp loqn vcm`, one file per `--f-lo2` value | `lo_amp_min_mv`, `lo_amp_max_mv`, `lo_phase_err_deg`, `lo_amp_err_db`, `lo_dc_mv`, `lo_dc_iq_mv` (worst over the files) |
+| `lock FILE --f-lo2 4.88e9 --t-on T [--name lock_ns]` | `time loip loin loqp loqn` | `lock_ns` |
 
 `--tones` takes a list, or a progression written first,second,...,last.
 
@@ -28,6 +31,30 @@ Transient windows must span whole periods of every fitted frequency and be sampl
 least 50 times a period of the highest one. conv, bw and nf's transient check their
 settling: the IF amplitude (at the reference tone) and the mean output common mode of the
 two halves of the window agree within 1 %.
+
+## The quadrature pair (iq, lo, lock)
+
+Definitions in livmix_meas/iq.py and lo.py. In short:
+
+- `iq`: phasors X = complex amplitude at f_if of ifip - ifin (I) and ifqp - ifqn (Q), by
+  conv's fit over whole IF periods, x(t) = Re{X exp(j 2 pi f t)}; both pairs of both runs pass
+  conv's settling check. cg_i_db = 20 log10(|I_w| / V_EMF), likewise Q;
+  irr_db = 20 log10(|I_w - jQ_w| / |I_i - jQ_i|) (the component of I + jQ where the wanted
+  tone lands when Q leads I); negative when Q is swapped. Hand check: Q/I amplitude ratio e and
+  phase error t in both runs give IRR = (1 + 2e cos t + e^2) / (1 - 2e cos t + e^2); e = 1.0593,
+  t = 2 deg give 29.45 dB. An image component below the record's resolution (its change
+  between the halves of the window, at least 1e-6 of the channel amplitude) gives no figure.
+  power_mw = vdd mean(idd) over the window of the wanted run.
+- `lo`: f_LO = f_LO2 / 2; the largest whole number of LO periods from t0 inside [t0, t1]
+  (at least 2), at least 50 samples an LO period (about 8 ps at 2.5 GHz, finer than the
+  whole-circuit decks' 25 ps). Phase error wrap(phi_I - phi_Q - 90) in (-180, 180] (positive:
+  Q lags by more than 90 deg; crossed Q outputs read about +-180), amplitude error
+  20 log10(A_Q / A_I); of equal magnitudes of opposite sign the positive one is printed.
+  Settled when the first and last half of the window agree within 0.5 deg, 1 % and 1 mV.
+- `lock`: from t_on, the earliest rising crossing of loip - loin after which every LO period
+  to the end has the right length (2 %), one rising crossing of loqp - loqn a quarter period
+  later (5 % of the period) and 0.1 V peak to peak on both; at least 20 LO periods must
+  follow, and the record must step at most 1/16 of an LO period after t_on.
 
 ## The loop break (Tian's method)
 
