@@ -19,8 +19,11 @@ Modules, one a command (plain functions; cli.py only reads files and prints):
     loop     loop gain by Tian's method and its phase margin (pm_*_deg)
     settle   start-up settling time against the operating point (settle_us)
     kappa    gain penalty of the quad's bias against the kappa^2/gds optimum (penalty_db)
-    iq       the quadrature pair's gains, image rejection and power (cg_i_db, cg_q_db, irr_db, power_mw)
-    lo       the quads' LO drive (lo_amp_*_mv, lo_phase_err_deg, lo_amp_err_db, lo_dc*_mv) and the
+    modesw   recovery from a mode change while running (recover_us)
+    model    the baseband model's parameters from block simulations (used by benches/model_params.py)
+    iq       the quadrature pair's gains, image rejection and power (cg_i_db, cg_q_db, cg_iq_db, irr_db,
+             power_mw)
+    lo       the quads' LO drive (lo_amp_mv, lo_amp_*_mv, lo_phase_err_deg, lo_amp_err_db, lo_dc*_mv) and the
              divider's lock time (command lock, lock_ns)
 """
 

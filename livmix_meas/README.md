@@ -21,8 +21,9 @@ Complex AC values are two real vectors, `NAME_re` and `NAME_im`.
 | `loop --name NAME FILE [FILE ...]` | `frequency v1_re v1_im i1_re i1_im v2_re v2_im i2_re i2_im` | `NAME`, least phase margin over the files, deg |
 | `settle FILE [FILE ...] --targets FILE [FILE ...] --t-ramp 1e-6 --tol 0.01 [--name settle_us]` | record: `time` and node columns; targets: one row, a target for every node column | `settle_us`, largest over the pairs |
 | `kappa FILE --vgs VALUE [--name penalty_db]` | `vgs gds` | `penalty_db` |
-| `iq WANTED IMAGE --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6 --vdd 1.8` | `time ifip ifin ifqp ifqn idd` (idd: A drawn from the supply, positive; needed in WANTED) | `cg_i_db`, `cg_q_db`, `irr_db` (signed), `power_mw` |
-| `lo FILE [FILE ...] --f-lo2 4.70e9,4.88e9,5.06e9,4.88e9 --t0 T --t1 T` | `time loip loin loqp loqn vcm`, one file per `--f-lo2` value | `lo_amp_min_mv`, `lo_amp_max_mv`, `lo_phase_err_deg`, `lo_amp_err_db`, `lo_dc_mv`, `lo_dc_iq_mv` (worst over the files) |
+| `modesw FILE --f-if 10e6 --t-edge 0.8e-6 [--tol 0.01] [--name recover_us]` | `time ifp ifn` | `recover_us`, recovery after the mode edge |
+| `iq WANTED IMAGE --f-if 1e6 --v-emf 2e-3 --t0 0.8e-6 --t1 1.8e-6 --vdd 1.8` | `time ifip ifin ifqp ifqn idd` (idd: A drawn from the supply, positive; needed in WANTED) | `cg_i_db`, `cg_q_db`, `cg_iq_db` (the lower), `irr_db` (signed), `power_mw` |
+| `lo FILE [FILE ...] --f-lo2 4.70e9,4.88e9,5.06e9,4.88e9 --t0 T --t1 T` | `time loip loin loqp loqn vcm`, one file per `--f-lo2` value | `lo_amp_mv` (each drain pair and file), `lo_amp_min_mv`, `lo_amp_max_mv`, `lo_phase_err_deg`, `lo_amp_err_db`, `lo_dc_mv`, `lo_dc_iq_mv` (worst over the files) |
 | `lock FILE --f-lo2 4.88e9 --t-on T [--name lock_ns]` | `time loip loin loqp loqn` | `lock_ns` |
 
 `--tones` takes a list, or a progression written first,second,...,last.
