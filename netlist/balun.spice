@@ -34,3 +34,14 @@ X1 p n sp sn ct balun l1=15n ratio=2 kc=0.9
 .subckt balun_lo p n sp sn ct
 X1 p n sp sn ct balun l1=12n ratio=1.5 kc=0.9
 .ends balun_lo
+
+* LO2 balun (4.88 GHz into div2), 1:2, L1 = 6 nH (2 pi f L1 = 184 ohm against the 100 ohm
+* source), k = 0.9, winding Q = 10 at 4.88 GHz. div2's input buffer gates are a light load (about
+* 6 fF a side with wiring), so the 1:2 step-up gives 0.47 V peak differential at lo2_p/lo2_n
+* from 300 mV EMF (tt transient), enough to switch the buffer pair fully, and 0.24 V at 6 dB
+* less (gain 1.54 to 1.58 from 4.70 to 5.06 GHz, flat). The leakage L (about 4.6 nH on the
+* secondary) with that load resonates near 41 GHz (AC, 6 fF a side), far from the band.
+* Centre tap = vbi (div2), decoupled inside div2.
+.subckt balun_lo2 p n sp sn ct
+X1 p n sp sn ct balun l1=6n ratio=2 kc=0.9 f0=4.88e9 q=10
+.ends balun_lo2
