@@ -3,10 +3,10 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := quad tia rbias buf
+CELLS := quad tia rbias buf div2 lodrv
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout extract model demo check test sweep corners signoff clean
+.PHONY: all netlists layout extract model demo check test sweep corners iq_mismatch signoff clean
 
 all: netlists
 
@@ -74,6 +74,10 @@ sweep: netlists layout extract model
 # The crossed corners (doc/corners.md; not in CI).
 corners: netlists layout extract model
 	$(MAKE) -C sweep corners
+
+# The quadrature pair's image rejection at eight mismatch samples at tt (doc/iq_mismatch.md; not in CI).
+iq_mismatch: netlists layout extract model
+	$(MAKE) -C sweep iq_mismatch
 
 clean:
 	rm -rf build
