@@ -186,6 +186,9 @@ def run_iq(args):
               "phase error %.3f deg; kept component |I - jQ|/2 = %.6g V (its halves differ by %.3g V)"
               % (run, abs(ph.i), a_i, abs(ph.q), a_q, iq.wrap_deg(a_q - a_i), e, t, iq.selected(ph) / 2,
                  ph.kept_spread / 2))
+    if res.irr_bound:
+        _note("iq", "the image run's kept component is below its record's resolution: irr_db is the lower "
+              "bound |I_w - jQ_w| / resolution; the true rejection is at least that")
     e, t = iq.amplitude_phase_error(res.wanted, "wanted")
     _note("iq", "IRR from the wanted run's e and phase error alone: %.3f dB; mean idd %.6g A"
           % (iq.irr_from_errors_db(e, t), res.idd_mean))

@@ -39,8 +39,10 @@ Resolution. A kept component K = I - jQ of either run must exceed the record's r
 K_1, K_2 fitted on the two halves of the window: what the rest of the record (LO and RF
 feedthrough, spurs, a drift of one channel against the other) moves the component by, and
 an arithmetic floor of RESOLUTION = 1e-6 (-120 dB) of the mean channel amplitude for a
-record without any. Below it (an image null too deep for the record) there is no figure
-rather than a number the record cannot support, or an infinite one.
+record without any. When the image run's component is below it (an image null deeper than
+the record can tell), irr_db is the lower bound 20 log10(|K_w| / res_i): the true rejection
+is at least that, and the note says that the figure is a bound. The wanted run's component
+must exceed its resolution (a bound there would read high); otherwise there is no figure.
 
 Power, from the wanted run: power_mw = vdd * mean(idd) over [t0, t1] (the mean of the
 resampled record, i.e. the time average of its linear interpolation), in mW. A mean
@@ -60,7 +62,7 @@ from .lo import wrap_deg
 RESOLUTION = 1e-6
 
 Phasors = collections.namedtuple("Phasors", "i q halves kept_spread")
-IqResult = collections.namedtuple("IqResult", "cg_i_db cg_q_db irr_db power_mw wanted image idd_mean")
+IqResult = collections.namedtuple("IqResult", "cg_i_db cg_q_db irr_db power_mw wanted image idd_mean irr_bound")
 
 
 def phasors(t, ifip, ifin, ifqp, ifqn, f_if, t0, t1):
@@ -97,17 +99,20 @@ def resolution(ph):
     return max(ph.kept_spread, RESOLUTION * 0.5 * (abs(ph.i) + abs(ph.q)))
 
 
-def _component(ph, what):
+def _component(ph, what, bound=False):
+    """The kept component |I - jQ| of a run; with bound, (the resolution, True) where it is below it."""
     c = selected(ph)
     if not (abs(ph.i) > 0 or abs(ph.q) > 0):
         raise MeasurementError("%s: no IF signal at all on either channel" % what)
     res = resolution(ph)
+    if not c > res and bound:
+        return res, True
     if not c > res:
         raise MeasurementError("%s: the kept component |I - jQ| = %.3g V is below the record's resolution, "
                                "%.3g V (its change between the window's halves %.3g V, floor %.3g V): the image "
                                "rejection cannot be told" % (what, c, res, ph.kept_spread,
                                                              RESOLUTION * 0.5 * (abs(ph.i) + abs(ph.q))))
-    return c
+    return (c, False) if bound else c
 
 
 def amplitude_phase_error(ph, run):
@@ -137,14 +142,14 @@ def image_rejection(wanted, image, v_emf, vdd, t0, t1, f_if, idd_t, idd):
         if not abs(x) > 0:
             raise MeasurementError("wanted run: no IF signal at %g Hz on the %s channel" % (f_if, name))
     c_w = _component(wanted, "wanted run")
-    c_i = _component(image, "image run")
+    c_i, irr_bound = _component(image, "image run", bound=True)
     _, (i_dd,) = fourier.resample(idd_t, [idd], t0, t1, f_if)
     idd_mean = float(np.mean(i_dd))
     if not idd_mean > 0:
         raise MeasurementError("wanted run: mean idd over the window is %.6g A; the column must be the "
                                "current drawn from the supply, positive" % idd_mean)
     return IqResult(20.0 * math.log10(abs(wanted.i) / v_emf), 20.0 * math.log10(abs(wanted.q) / v_emf),
-                    20.0 * math.log10(c_w / c_i), vdd * idd_mean * 1e3, wanted, image, idd_mean)
+                    20.0 * math.log10(c_w / c_i), vdd * idd_mean * 1e3, wanted, image, idd_mean, irr_bound)
 
 
 def from_tables(wanted, image, f_if, v_emf, t0, t1, vdd):

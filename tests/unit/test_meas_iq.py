@@ -66,10 +66,24 @@ def test_swapped_q_gives_a_negative_irr(tmp_path):
 
 
 @pytest.mark.parametrize("spur", [0.0, 0.2e-3])
-def test_a_perfect_image_null_is_below_resolution(tmp_path, spur):
-    """Without spurs the arithmetic floor, with them their leakage into the fit (-97 dB here)."""
-    with pytest.raises(MeasurementError, match="image run: the kept component .* below the record's resolution"):
-        iq.from_tables(*both(tmp_path, e=1.0, t_deg=0.0, spur=spur), F_IF, V_EMF, T0, T1, 1.8)
+def test_a_perfect_image_null_gives_the_records_bound(tmp_path, spur):
+    """Without spurs the arithmetic floor (120 dB), with them their leakage into the fit: irr_db is
+    the lower bound |K_w| / resolution, and says so."""
+    res = iq.from_tables(*both(tmp_path, e=1.0, t_deg=0.0, spur=spur), F_IF, V_EMF, T0, T1, 1.8)
+    assert res.irr_bound
+    bound = 20 * math.log10(iq.selected(res.wanted) / iq.resolution(res.image))
+    assert res.irr_db == pytest.approx(bound, abs=1e-9)
+    assert res.irr_db > 80
+    if spur == 0.0:
+        assert res.irr_db == pytest.approx(20 * math.log10(2 / iq.RESOLUTION), abs=0.1)
+
+
+def test_a_wanted_null_is_no_figure(tmp_path):
+    """With the image and wanted runs exchanged a perfect null falls in the wanted run: a bound
+    there would read high, so there is no figure."""
+    w, i = both(tmp_path, e=1.0, t_deg=0.0)
+    with pytest.raises(MeasurementError, match="wanted run: the kept component .* below the record's resolution"):
+        iq.from_tables(i, w, F_IF, V_EMF, T0, T1, 1.8)
 
 
 def test_the_image_gain_counts(tmp_path):

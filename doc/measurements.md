@@ -22,6 +22,7 @@ Sections:
 12. Mode switch
 13. Benches
 14. Model parameters
+15. The quadrature pair
 
 ## 1. Generators, source impedances and test conditions
 
@@ -565,3 +566,93 @@ ground here), the LO-rate currents at the TIA's input (here into CIN alone), the
 voltage on its own sources, and any interaction between the quad's and the TIA's
 nonlinearities beyond the sum of their cubic terms. The model has no mode-change transient,
 no output impedance, and noise that is white before the pole.
+
+## 15. The quadrature pair
+
+livmix_iq (netlist/livmix_iq.spice) has two channels, I and Q, on one RF balun and one rbias, and
+an LO path: the LO2 generator (4.88 GHz, section 1's generator, 300 mV peak differential EMF)
+into the LO2 balun (1:ratio as netlist/balun.spice states, Q = 10 at 4.88 GHz, centre tap vbi),
+div2 and lodrv into the quads' drains. f_LO = f_LO2 / 2. By the divider's topology (master = I,
+slave = Q) the Q drains' LO lags the I drains' by 90 deg; so for RF above the LO the Q channel's
+IF leads the I channel's by 90 deg, and for RF below it lags.
+
+**Phasors.** For a record x(t) and a frequency f, the phasor X is the complex amplitude of the
+tone fit of section 2 over whole periods in the window, with x(t) = Re{X e^{j 2 pi f t}}
+(livmix_meas/fourier.py). I and Q are the phasors at the IF of ifi_p - ifi_n and ifq_p - ifq_n.
+
+**Conversion gain of each channel.** cg_i_db = 20 log10(|I| / V_EMF) and cg_q_db likewise,
+from the wanted run (below); cg_iq_db is the lower of the two. Each record passes section 2's
+settling check on both IF pairs, or no figure is printed.
+
+**Image rejection (irr_db), signed.** Two transients of livmix_iq, each with one RF tone of
+2 mV EMF: the wanted tone at f_LO + 1 MHz and the image at f_LO - 1 MHz. The next stage combines
+the channels as z(t) = I(t) + j Q(t) and keeps the component where the wanted tone lands; with
+Q leading I that component has amplitude |I - jQ| / 2. Then
+
+    irr_db = 20 log10( |I_w - j Q_w| / |I_i - j Q_i| )   (w: wanted run, i: image run),
+
+negative when the image is favoured (the Q drains' LO crossed, for one). One tone cannot give
+this figure: the image sees the sum of the LO's and the IF paths' phase errors, the wanted tone
+their difference. Hand check: with e the Q/I amplitude ratio and t the phase error, the same in
+both runs, IRR = (1 + 2 e cos t + e^2) / (1 - 2 e cos t + e^2); e = 1.0593 (0.5 dB) and
+t = 2 deg give 29.5 dB. The kept component of each run must exceed the record's resolution:
+the larger of its change between the two halves of the window and 1e-6 of the channel
+amplitude. Where the image run's component is below it (a null deeper than the record can
+tell, as in a circuit without mismatch), irr_db is the lower bound 20 log10(|I_w - j Q_w| /
+resolution) and the measurement's note says so; where the wanted run's is below it, no
+figure (a bound there would read high).
+
+**Power of the pair (power_mw).** Mean supply current times vdd over the window of the wanted
+run (narrow mode), IREF included (section 5).
+
+**LO at the drains** (livmix_meas/lo.py). From the drain voltages of quad I (loi_p, loi_n) and
+quad Q (loq_p, loq_n) over the largest whole number of LO periods in the window:
+- lo_amp_mv: the differential peak at f_LO of loi_p - loi_n and of loq_p - loq_n, printed for
+  each drain pair and record (every value is judged), with the least and greatest as
+  lo_amp_min_mv and lo_amp_max_mv;
+- lo_phase_err_deg: wrap(phi_I - phi_Q - 90 deg) into (-180, 180], positive when Q lags I by
+  more than 90 deg; with loq_p and loq_n crossed it reads about 180;
+- lo_amp_err_db: 20 log10(A_Q / A_I);
+- lo_dc_mv: the largest distance of a drain's mean voltage from vcm's mean; lo_dc_iq_mv: the
+  spread (largest less smallest) of the four drains' mean voltages.
+Over several records (LO2 frequencies and levels) the worst is taken: the signed phase and
+amplitude errors of largest magnitude (the positive one where two are equal and opposite), the
+largest DC figures. The window holds M = floor(f_LO (t1 - t0)) whole periods from t0; the
+halves of the settling check are its first and last floor(M/2) periods; the record needs at
+least 50 samples an LO period. The record
+is settled when the phase error and amplitudes over the two halves of the window agree within
+0.5 deg and 1 % and the DCs within 1 mV; otherwise no figure.
+
+**Lock time (lock_ns).** The LO path from power-up with LO2 silent; the LO2 generator starts at
+t_on. lock_ns is the time from t_on to the earliest rising zero crossing of d_I = loi_p - loi_n
+after which, to the end of the record, every interval between rising crossings of d_I is within
+2 % of 1/f_LO, every rising crossing of d_Q = loq_p - loq_n follows the one of d_I before it by a
+quarter period within 5 % of the period (Q 90 deg behind I, in either of the two start states),
+d_Q has exactly one rising crossing in each period, and d_I and d_Q swing at least 0.1 V peak
+to peak in each period; at least 20 LO periods must follow, or the divider did not lock within
+the record. A divider that free-runs within 2 % of f_LO with Q in quadrature cannot be told
+from a locked one by this rule.
+
+### 15.1 conv_iq (command)
+
+Rows func_iq_tt (cg_iq_db), irr_tt (irr_db), power_iq (power_mw), at tt. benches/conv_iq.py
+writes benches/conv_iq.sp twice (wanted and image RF frequency) and runs both side by side, one
+ngspice thread each: livmix_iq in narrow mode with its baluns, both IF pairs under the
+next-stage load, a transient of 1.8 us at steps of at most 12.5 ps (16 a period of LO2); the
+window is 0.8 to 1.8 us as in section 2.
+
+### 15.2 lo_iq
+
+Rows lo_amp, lo_amp_iq, lo_phase, lo_dc, lo_dc_iq at every corner at -20 and 85 C, and
+lo_phase_mismatch (eight samples at tt). rbias, div2, lodrv and both quads, the RF generator off;
+each quad's sources loaded as the TIA loads them (the kit's RF1 from each source to a follower of
+vref, CIN 1.5 pF a side, 0 V across the pair). Four transients of 480 ns from the operating point
+at steps of at most 7.5 ps: LO2 at 4.70, 4.88 and 5.06 GHz with 300 mV EMF and at 4.88 GHz with
+150 mV; the window is 400 to 480 ns (VG follows the LO-on sources through rbias's VS copy loop
+with a time constant of about 100 ns).
+
+### 15.3 div_start
+
+Row lock. The lo_iq circuit from power-up: vdd ramps 0 to vdd in 1 us, LO2 starts at
+t_on = 2 us; the record ends at 2.04 us.
+
