@@ -24,8 +24,9 @@ g0 = 1.27 mS a side), 850 ohm differential, not 180 ohm: 0.30 V peak differentia
 ss 85 C and to 244 ohm at ss -20 C if VG rises to 1.316 V: the bridge is a current drive, so its amplitude follows Z (see datasheet).
 Drive: each output is an inverter of the opposite input (loi_p: MNIp and MPIp gates from oi_n). Balanced switches carry I_T/2;
 with 0.35 V p-p a side from div2 (0.31 V peak differential at the gates after the coupling caps) the bridge steers about I_T peak
-a side (full switching would give 4/pi I_T): I_T = 0.35 mA gives 0.305 V at tt. Power: 2 x 0.35 mA bridges + 2 x 90 uA CMFB-side
-share of the NMOS tail + 2 x 10 uA error amps + 4 x 10 uA bias + ibias = 0.77 mA, 1.38 mW at tt (bench).} -700 -2120 0 0 0.2 0.2 {}
+a side (full switching would give 4/pi I_T): I_T = 0.35 mA gives 0.305 V at tt. In the LO path div2 gives 0.455 V peak
+differential, so I_T is 0.30 mA (see TAILS). Power (first bench, I_T 0.35 mA): 2 x 0.35 mA bridges + 2 x 90 uA CMFB-side
+share of the NMOS tail + 2 x 10 uA error amps + 4 x 10 uA bias + ibias = 0.77 mA, 1.38 mW at tt.} -700 -2120 0 0 0.2 0.2 {}
 T {Headroom (operating points, bench): tn 0.33..0.37 V against MNT VDSAT 0.11..0.16 V; MPT VSD 0.33 V at ss -20 C (VDSAT 0.24),
 0.38 V at ff 85 C (VDSAT 0.38, edge); outputs 0.54 V +/- 0.11 V at ss: switch in triode at the peak, tails stay saturated.} -700 -1900 0 0 0.2 0.2 {}
 T {BIAS. MB0: the ibias diode (10 uA in, nfet W 2 L 0.5,
@@ -48,8 +49,11 @@ T {SWITCHES. MN: nfet_01v8_lvt 8 um / 0.15 (4 fingers),
 175 uA each balanced; MP: pfet_01v8 14 um / 0.15 (4 fingers).
 Widths: the largest the 40 fF input limit allows at this
 current; wider only moves the drive toward full switching.
-TAILS. MPT: 39 PMOS units, 0.35 mA tt. MNT: 28 NMOS units,
-0.26 mA; MNC (CMFB) carries the rest, 57..112 uA over the
+TAILS. MPT: 33 PMOS units, 0.30 mA tt. MNT: 24 NMOS units,
+0.22 mA; sized in the LO path with div2 and rbias's VG (0.455 V
+peak differential from div2): 39 and 28 units gave 0.358 V at
+tt 27 C, above the 0.35 V window; 33 and 24 give 0.328, 0.306 and
+0.281 V at tt -20, 27 and 85 C (LO2 4.88 GHz, 440 ns); MNC (CMFB) carries the rest, 57..112 uA over the
 corners, plus the 19..48 uA the TIA sends into the drains.} 1600 -1600 0 0 0.18 0.18 {}
 T {CMFB. RS: 2 x 21 kohm (0.35 x 20 um) sense, 50x a quad side.
 ME1/ME2: pfet_01v8_lvt 4 / 2 um at 5 uA (ME3 10 uA);
@@ -160,7 +164,7 @@ C {sky130_fd_pr/res_high_po.sym} 1400 -1200 0 0 {name=RPIn W=0.35 L=50 model=res
 C {devices/lab_pin.sym} 1400 -1230 0 1 {name=l56 lab=gpin}
 C {devices/lab_pin.sym} 1400 -1170 0 1 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 1380 -1200 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -900 0 0 {name=MPTI L=0.5 W=2 nf=1 mult=39
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -900 0 0 {name=MPTI L=0.5 W=2 nf=1 mult=33
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -200,7 +204,7 @@ C {devices/lab_pin.sym} 770 -530 0 1 {name=l75 lab=loi_n}
 C {devices/lab_pin.sym} 730 -500 0 0 {name=l76 lab=gnin}
 C {devices/lab_pin.sym} 770 -470 0 1 {name=l77 lab=tni}
 C {devices/lab_pin.sym} 770 -500 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MNTI L=0.5 W=2 nf=1 mult=28
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MNTI L=0.5 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -307,7 +311,7 @@ C {sky130_fd_pr/res_high_po.sym} 3200 -1200 0 0 {name=RPQn W=0.35 L=50 model=res
 C {devices/lab_pin.sym} 3200 -1230 0 1 {name=l140 lab=gpqn}
 C {devices/lab_pin.sym} 3200 -1170 0 1 {name=l141 lab=vbp}
 C {devices/lab_pin.sym} 3180 -1200 0 0 {name=l142 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -900 0 0 {name=MPTQ L=0.5 W=2 nf=1 mult=39
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -900 0 0 {name=MPTQ L=0.5 W=2 nf=1 mult=33
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -347,7 +351,7 @@ C {devices/lab_pin.sym} 2570 -530 0 1 {name=l159 lab=loq_n}
 C {devices/lab_pin.sym} 2530 -500 0 0 {name=l160 lab=gnqn}
 C {devices/lab_pin.sym} 2570 -470 0 1 {name=l161 lab=tnq}
 C {devices/lab_pin.sym} 2570 -500 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=MNTQ L=0.5 W=2 nf=1 mult=28
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=MNTQ L=0.5 W=2 nf=1 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
