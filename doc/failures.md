@@ -380,3 +380,38 @@ that showed it; figures are from schematic simulations unless a line says otherw
   15 mV, but the model's cubic term is exact, so the row moved only with the fundamental's own
   compression (0.05 dB) and could not fail before iip3_narrow had (design review Z1). Removed;
   the level is shown on the transistors (doc/two_tone.md).
+
+## quadrature pair (livmix_iq)
+
+- **The first divider never divided.** div2's first cut (latch tails of 0.56 mA, data and
+  cross-coupled pairs of 4 um / 0.15 um) stayed balanced: the held pair's loop gain was 0.8,
+  below 1. Fix: pairs of 16 um.
+- **The clock's common mode from vdd.** A clock common mode set from vdd (the input buffer's load
+  with a shared level-shift resistor) left the latch tails at 0.08 V at ss 1.62 V -20 C and the
+  clock pairs in triode at ff 1.98 V. Fix: the clock AC-coupled (0.3 pF) and biased from vbi,
+  which follows a VGS of the reference diode, so every tail node sits near 0.2 V at every corner.
+- **Too little swing at ff 85 C.** With 0.8 mA tails and a 0.2 V peak clock div2's outputs swung
+  0.26 V at ff 1.98 V 85 C (res low). Fix: wider pairs and about 1 mA tails (2.48 mA in all at
+  tt, above the plan's 1.39 mA).
+- **The drains' LO above its window.** lodrv sized against a fixed VG (1.26 V) and an ideal
+  input of 0.35 V peak to peak gave 0.358 V peak differential at tt in the LO path, where div2
+  swings 0.455 V and rbias's VG settles at 1.24 V (a lower quad conductance, a higher load):
+  above the 0.25 to 0.35 V window. Fix: the bridge tails from 39 and 28 units to 33 and 24
+  (0.306 V at tt). The bridge is a current drive, so its amplitude follows the quads' LO-on
+  impedance (425 ohm a side at VG 1.26 V at tt, not the 180 ohm the plan assumed) over corners
+  and temperature.
+- **An LO record that had not settled.** lo_iq first ran 160 ns and measured over 120 to
+  160 ns: the drains' amplitude moved 3 % between the window's halves (the settling check
+  refused it). The LO moves the quads' sources down (about 64 mV at tt, the rectified current
+  through RF1), and VG follows through rbias's VS copy loop with a time constant of about
+  100 ns. Fix: 480 ns at steps of at most 7.5 ps, measured over 400 to 480 ns (0.3 % between
+  400 and 440 ns at tt), in the CPU time the 160 ns run at 2.5 ps took.
+- **A divider start that the integration hid.** div_start first ran with no step limit (1 ns
+  before the LO came): the divider sat still until LO2 started, while at steps of 5 ps it
+  free-runs at 2.6 to 3.7 GHz; the first steps after the LO's start were 0.2 to 0.4 ns, too
+  coarse for the lock measurement. Fix: steps of at most 10 ps throughout.
+- **An image null deeper than the record.** The first conv_iq at tt gave no figure: the image
+  run's kept component (1.3e-7 V) was below what the record resolves (its change between the
+  window's halves, 1.0e-6 V), because the pair without mismatch is symmetric. Fix: where the
+  image run's component is below the resolution, irr_db is the lower bound against the
+  resolution, and the note says so (91.4 dB at tt); a wanted run below it still gives no figure.
