@@ -39,6 +39,26 @@ vg and vcm (the two centre taps), the TIA outputs outp, outn, and loop-break pai
 cmo/cmi, vcb_o/vcb_i, vsb_o/vsb_i) that benches open for the phase margins; in the product each
 pair is joined.
 
+### livmix_iq (the quadrature pair)
+
+The subcircuit `livmix_iq` (netlist/livmix_iq.spice): two channels (quad, TIA and buffer each) on
+one RF balun and one rbias, and the LO path: the LO2 balun, div2 (a static CML divide-by-2) and
+lodrv (the drivers into both quads' drains). `livmix_iq_core` is the same without the baluns.
+
+| port | direction | what | level |
+|---|---|---|---|
+| rf_p, rf_n | in | RF balun primary (1:2, centre tap = VG), one balun for both quads' gates | as livmix; every figure at 2.441 GHz (wanted) or 2.439 GHz (image) with the LO at 2.440 GHz |
+| lo2_p, lo2_n | in | LO2 balun primary (1:2 at 4.88 GHz, centre tap = vbi, made by div2) | 4.70 to 5.06 GHz (the BLE band doubled, 2 % margin a side), 300 mV peak differential EMF (150 mV tested at 4.88 GHz), 100 ohm differential source |
+| ifi_p, ifi_n | out | I channel's IF pair | as livmix's ifp, ifn |
+| ifq_p, ifq_n | out | Q channel's IF pair: for RF above the LO it leads the I channel's by 90 deg | as livmix's ifp, ifn |
+| iref | in | bias reference current, into the IP | 10 uA, drawn from vdd (one for both channels, div2 and lodrv) |
+| mode | in | 0 V = narrow, vdd = wide, both channels | static |
+| vdd, vss | supply | | 1.62 to 1.98 V; 0 V |
+
+`livmix_iq_core` adds the quads' gates g_p, g_n and vg (the RF balun's ends and centre tap) and
+div2's inputs lo2_p, lo2_n with vbi (the LO2 balun's ends and centre tap). The next stage forms
+I + jQ and keeps the component where the wanted tone lands (doc/measurements.md, section 15).
+
 ## Operating conditions
 
 | | min | typical | max |
