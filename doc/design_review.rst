@@ -662,3 +662,83 @@ section tia).
 The reviewer also found sound, by hand: the IF amplitude, the common mode and the power; merge_fingers
 (every device group keeps its W, AD + AS and PD + PS; only floating and all-terminals-tied
 dummies drop); and the model's Norton split.
+
+Tenth round: the quadrature pair's plan (Q1 to Q5)
+--------------------------------------------------
+
+One reviewer with the specification, the whole plan of the quadrature pair (livmix_iq: two
+channels, a CML divide-by-2 from a 4.88 GHz LO and LO drivers into the quads' drains), the
+earlier findings and the landed single channel's netlists and results, by reading and hand
+arithmetic, before the pair was built. The pair was then built as the fix column says; the
+last column names what covers each finding and its first figures (development runs through
+`signoff sim`, schematic rbias, buf, div2 and lodrv with the extracted quad and TIA, named by
+commit; the clean-clone `.ci/run` figures are in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - Two full channels with their VG lines joined: VG sits at the mean of the two replicas'
+       sources, so the channels' VG - VS differ by their sources' difference, which follows
+       their drains' (dVS/dVD = 0.92), and each channel had its own VCM driver (offset sigma
+       about 5 mV). At the gain's slope of 0.05 dB a mV of VG - VS, vcm_Q - vcm_I of 7.1 mV
+       sigma is 0.3 dB sigma of I/Q imbalance: a 2 sigma sample reads 28.5 dB of image
+       rejection, two drivers at +10 and -10 mV 25.5 dB, under the 30 dB row.
+     - high
+     - One rbias for both channels (xschem/rbias.sch): one replica and VG, one VCM driver, one
+       vref; the VS sense averages all four sources (RS1 to RS4, 240 kohm each, 60 kohm in
+       parallel as before); the second channel's TIA and buffer bias and 10 uA each for div2
+       and lodrv from the same reference. lodrv holds all four drains at the one vcm with a
+       CMFB a channel. In livmix the second senses take the first channel's sources.
+     - lo_iq's lo_dc_iq (spread of the four drains' DC <= 2 mV) and lo_dc (<= 10 mV from vcm),
+       every corner at -20 and 85 C: 0.09 to 0.17 mV and 0.25 to 1.04 mV (commit 612c9d4);
+       irr_tt; make iq_mismatch (doc/iq_mismatch.md)
+   * - Q2
+     - The LO path's power: 0.75 mA peak on each of four drain sides as class-A followers or
+       switched pairs (4.25 mW) and a div2 able to switch that driver's input (2.5 mW) take
+       the pair to 10 to 10.5 mW against the 9 mW row.
+     - high
+     - The budget restated from the loads (power_iq <= 11 mW). The quads' LO-on drain load is
+       about 425 ohm a side, not 180 ohm, so a side carries about 0.36 mA peak; lodrv is a
+       complementary current-steering bridge a channel (about 1.2 mW for both), so the row is
+       set 3 mW lower, 8 mW; div2 1.36 mA at tt with R_L 1.28 kohm (lodrv's inputs are 31 fF).
+     - power_iq in conv_iq at tt (<= 8 mW): 6.91 mW (commit 612c9d4)
+   * - Q3
+     - A start-up bench of the whole pair at every corner and temperature would take 1 M steps
+       for a free-running divider (about 97 min a run), and conv_iq itself about 17.5 min alone,
+       up to 31 min under load, past signoff's 30 minute run limit.
+     - high
+     - The divider's start and lock on the LO path alone (div_start: rbias, div2, lodrv, both
+       quads; 2.04 us at steps of at most 10 ps); the pair's LO-on settling once, inside
+       conv_iq's settling check; conv_iq's two runs side by side at steps of at most 12.5 ps with
+       a stated 40 minutes; every run's time printed by CI.
+     - div_start's lock row (<= 2 ns, every corner at -20 and 85 C); conv_iq's settling check;
+       CI's run-time table. conv_iq took 9.8 to 10.0 min a run with six other runs beside it
+       (commit 612c9d4); div_start 3 to 4 min a run.
+   * - Q4
+     - Image rejection from one tone is unsigned and mixes the phase errors: with loq_p and
+       loq_n crossed the unsigned figure still reads 38.8 dB while the next stage receives the
+       image; an LO error of 1.5 deg with an IF mismatch of 0.5 deg reads 36.8 dB on the wanted
+       tone while the image really gets 33.6 dB.
+     - medium
+     - irr_db signed, the wanted tone (LO + 1 MHz) and the image (LO - 1 MHz) run on their own
+       and combined as I + jQ, the wanted run's kept component over the image run's
+       (doc/measurements.md, section 15); where the image null is below what the record can
+       tell, the figure is that lower bound and says so.
+     - conv_iq's irr_tt (>= 30 dB): 62.4 dB or more at tt (a bound; commit 612c9d4);
+       tests/unit/test_meas_iq.py (the known answer 29.45 dB for e = 1.0593 and 2 deg, Q
+       swapped negative); the fault lodrv_q_swap (Q drivers crossed), caught by lo_phase
+   * - Q5
+     - lo_iq with the quads' sources pinned at the drains' DC makes the drivers carry the
+       quads' short-circuit rectified current (0.35 mA at tt, 0.42 mA at ss_cold), two to three
+       times the pair's own: lo_dc fails or lodrv is sized for a case the product never sees.
+     - medium
+     - lo_iq loads each quad's sources as the TIA does (the model's quad block): RF1 from each
+       source to a follower of vref, CIN 1.5 pF a side, 0 V across the pair.
+     - lo_iq (benches/lo_iq.sp); lo_dc as above
