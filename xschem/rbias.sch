@@ -389,7 +389,7 @@ C {devices/lab_pin.sym} 5220 -630 0 1 {name=lq_MP10_d lab=vdd}
 C {devices/lab_pin.sym} 5220 -570 0 1 {name=lq_MP10_s lab=ibias_div}
 C {devices/lab_pin.sym} 5180 -600 0 0 {name=lq_MP10_g lab=pb}
 C {devices/lab_pin.sym} 5220 -600 0 1 {name=lq_MP10_b lab=vdd}
-T {MP10 sources 10 uA into div2's reference diode, as MP1 (VSD >= 0.6 V at ss_cold into an nfet diode)} 5290 -620 0 0 0.2 0.2 {}
+T {MP10 sources 10 uA into div2's reference diode, as MP1: VSD about 0.41 V at ss 1.62 V -20 C (div2's ibias pin is its diode's VGS plus 10 uA through 35 kohm, about 1.21 V), above its VDSAT of about 0.15 V} 5290 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5200 -400 0 0 {name=MP11 L=1 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
