@@ -1,12 +1,20 @@
 # livmix
 
 livmix is a 2.4 GHz receive downconverter IP for the radio of a body-worn BLE medical patch, in
-SKY130 (sky130A, transistor level). A double-balanced MOSFET-C quad (four nfet_01v8_lvt at
-VDS = 0 in a deep n-well; RF on the gates, LO on the drains) feeds the virtual ground of a fully
-differential two-stage Miller transimpedance amplifier with common-mode feedback; a replica
-bias holds the quad's gates at the optimum of kappa^2/gds (kappa = dgds/dVGS), tracking the
-quad's LO-on source voltage; native source followers drive the next stage. A mode pin selects
-narrow (low-noise, mode = 0) or wide (mode = vdd). No logic, no trim.
+SKY130 (sky130A, transistor level). It comes as one channel, `livmix`, and as a quadrature pair,
+`livmix_iq`, which a low-IF receiver needs: one channel converts the image (LO - 1 MHz) with the
+wanted signal's gain, the pair rejects it.
+
+A channel is a double-balanced MOSFET-C quad (four nfet_01v8_lvt at VDS = 0 in a deep n-well; RF
+on the gates, LO on the drains) into the virtual ground of a fully differential two-stage Miller
+transimpedance amplifier with common-mode feedback; a replica bias holds the quad's gates at the
+optimum of kappa^2/gds (kappa = dgds/dVGS), tracking the quad's LO-on source voltage; native
+source followers drive the next stage. A mode pin selects narrow (low-noise, mode = 0) or wide
+(mode = vdd). The pair puts two channels on one RF balun and one bias block, and takes its LO
+from a 4.88 GHz LO2 through a static CML divide-by-2 (div2: master = I, slave = Q) and LO drivers
+(lodrv) DC-coupled into the quads' drains. No logic, no trim.
+
+The single channel, `livmix` (netlist/livmix.spice), which the specification's locked rows judge:
 
 ```
  RF gen, 2 mV pk diff      RF balun 1:2, Q=10        g_p/g_n
@@ -20,8 +28,21 @@ narrow (low-noise, mode = 0) or wide (mode = vdd). No logic, no trim.
                            VCM driver (sinks the quad's rectified LO current), vref, bias currents
 ```
 
-Blocks (one xschem leaf each, in xschem/): `quad`, `tia`, `rbias`, `buf`. Above them, SPICE:
-netlist/livmix.spice (`livmix_core`, `livmix_open`, `livmix`) and netlist/balun.spice (lumped
+The quadrature pair, `livmix_iq` (netlist/livmix_iq.spice), judged by the project's rows:
+
+```
+ RF gen ----> RF balun 1:2, CT = VG --+--> quad I --> tia I --> buf I --> ifi_p/ifi_n
+                                      +--> quad Q --> tia Q --> buf Q --> ifq_p/ifq_n
+                                            ^ drains       ^ drains
+ LO2 gen 4.88 GHz --> LO2 balun 1:2 --> div2 --> lodrv --+ (loi: quad I, loq: quad Q, all at vcm)
+   (300 mV pk diff)   (CT = vbi)      I = master, Q = slave: Q lags I by 90 deg
+ IREF (10 uA) --> rbias: one VG, one VCM, one vref for both channels; VS sensed on all four
+                  sources; bias for both TIAs and buffers, div2 and lodrv
+```
+
+Blocks (one xschem leaf each, in xschem/): `quad`, `tia`, `rbias`, `buf`, and for the pair `div2`
+and `lodrv`. Above them, SPICE: netlist/livmix.spice (`livmix_core`, `livmix_open`, `livmix`),
+netlist/livmix_iq.spice (`livmix_iq_core`, `livmix_iq`) and netlist/balun.spice (lumped
 transformers, outside the drawn core). The plan, its review and the design notes are in doc/.
 
 ## Results
@@ -141,7 +162,8 @@ TIA's extraction with its fingers merged back into its devices, tools/merge_fing
 (the baseband model, build/model/livmix_bb.osdi), `make test` (pytest of livmix_meas), `make sweep`
 (the kappa sweep, recorded in doc/kappa_sweep_results.md and doc/kappa_sweep.png, and the
 transistor two-tone, doc/two_tone.md; not in CI), `make -C sweep datasheet` (the datasheet's
-curves; not in CI), `make corners` (each block's shortest bench at eight crossed
+curves; not in CI), `make iq_mismatch` (the pair's conv_iq at eight mismatch samples at tt,
+doc/iq_mismatch.md; not in CI), `make corners` (each block's shortest bench at eight crossed
 corners, doc/corners.md; not in CI). One bench at one corner while designing:
 `signoff sim signoff/livmix.toml conv_narrow --corner tt --samples 0`.
 
@@ -149,17 +171,17 @@ corners, doc/corners.md; not in CI). One bench at one corner while designing:
 
 | path | what |
 |---|---|
-| xschem/*.sch | the four leaf schematics, sizes with their reasons beside the devices |
+| xschem/*.sch | the six leaf schematics (quad, tia, rbias, buf; div2 and lodrv for the pair), sizes with their reasons beside the devices |
 | layout/ | the quad's and the TIA's layout scripts (Magic, the kit's device generators, explicit placement and wires); doc/layout.md describes them, doc/layout_quad.png and doc/layout_tia.png show them (tools/plot_layout.py) |
-| netlist/ | the levels above the leaves and the baluns |
+| netlist/ | the levels above the leaves (the single channel, livmix.spice; the pair, livmix_iq.spice) and the baluns |
 | benches/ | plain ngspice decks, one a bench, and their harness; the model's block decks (model_quad.sp, model_tia.sp, model_bb.sp) and the command that runs them per corner (model_params.py) |
 | model/ | the baseband model, livmix_bb.va (Verilog-A; `make model` compiles it with OpenVAF into build/model/) |
-| livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling with absolute windows, kappa penalty, mode-switch recovery, the model's parameters and two-tone intercept), with tests in tests/unit |
+| livmix_meas/ | the measurement code (Fourier projection, -3 dB interpolation, NF formula, Tian's loop gain, settling with absolute windows, kappa penalty, mode-switch recovery, the model's parameters and two-tone intercept; the pair's gains and signed image rejection, the LO at the drains and the divider's lock time), with tests in tests/unit |
 | tools/ | bench CPU times, the IF plot, the layout plot, the datasheet's plots (plot_datasheet.py, plot_model_twotone.py), the finger merge of the TIA's extraction (the finger merge, the IF plot's title and the datasheet script's measurements tested in tests/unit) |
 | doc/measurements.md | the definition of every figure, and what each bench runs and prints |
 | doc/mismatch.md | the circuit under the kit's mismatch samples: the loop, gain and noise rows of CI sample by sample, and the recorded runs (loops at ss_cold, kappa and start-up at ff_hot) |
 | doc/corners.md | the crossed corners: each block's shortest bench, figures against the limits |
 | signoff/ | livmix.limits.toml (locked copy), livmix.toml (benches, project rows, faults), quad.toml and tia.toml (the drawn blocks alone), pending |
-| tests/faults/ | planted faults (patches applied by signoff to a copy): replica_length_slip (rbias), buf_sink_ratio_slip (the buffers' bias mirror, caught by the model's iip3_narrow), quad_length_slip (the quad's schematic), quad_finger_swap (the quad's layout script) |
-| sweep/ | the kappa sweep and two-tone (make sweep), the crossed corners (make corners), the forced high start (sweep/forced.toml) and start-up under mismatch at ff_hot (sweep/mismatch_ff.toml; the loops under mismatch are rows of signoff/livmix.toml) |
+| tests/faults/ | planted faults (patches applied by signoff to a copy): lodrv_q_swap (lodrv's Q outputs crossed, caught by lo_phase), replica_length_slip (rbias), buf_sink_ratio_slip (the buffers' bias mirror, caught by the model's iip3_narrow), quad_length_slip (the quad's schematic), quad_finger_swap (the quad's layout script) |
+| sweep/ | the pair's image rejection under mismatch (make iq_mismatch, sweep/iq_mismatch.toml, written to doc/iq_mismatch.md by tools/iq_mismatch_doc.py), the kappa sweep and two-tone (make sweep), the crossed corners (make corners), the forced high start (sweep/forced.toml) and start-up under mismatch at ff_hot (sweep/mismatch_ff.toml; the loops under mismatch are rows of signoff/livmix.toml) |
 | doc/ | the datasheet (doc/datasheet.md), design review, failures, kappa note, two-tone record, plots |
