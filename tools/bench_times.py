@@ -8,9 +8,11 @@ analysis's time), so on an unloaded core this equals the CPU time, and where sig
 several at once it is an upper bound. A run whose log lacks ngspice's closing line "Simulation
 executed from .control section" (failed or cut short) is listed as such.
 
-A command bench (iip3, model) runs several ngspice processes of its own, up to five at once; its
-time is the wall time of the whole command, from signoff writing its command line
-(command.log.cmd) to the command's last write to its log (command.log), marked "command". Its
+A command bench (iip3, model, conv_iq) runs several ngspice processes of its own; its time is
+the wall time of the whole command, from signoff writing its command line (command.log.cmd) to
+the command's last write to its log (command.log), marked "command", and each of its ngspice
+runs (a run.sp and run.log in a folder of the command's run) is listed as well, marked "in
+command", by the same rule as a deck's run. Its
 verdict is signoff's: this listing does not say whether it passed.
 Exit status 1 if no run log is found, or no run gave a time.
 """
@@ -34,6 +36,7 @@ def run_time(log):
 def main(folder):
     spec = pathlib.Path(folder) / "spec"
     logs = sorted(spec.glob("*/*/run.log")) + sorted(spec.glob("*/*/command.log"))
+    inner = sorted(spec.glob("*/*/*/run.log"))
     if not logs:
         print(f"bench_times: no run logs under {spec}", file=sys.stderr)
         return 1
@@ -48,6 +51,13 @@ def main(folder):
         times.append((seconds, bench, point))
         kind = "  command" if log.name == "command.log" else ""
         print(f"{bench:<14} {point:<22} {seconds:>8.1f}{kind}")
+    for log in inner:
+        bench, point = log.parent.parent.parent.name, log.parent.parent.name + "/" + log.parent.name
+        seconds = run_time(log)
+        if seconds is None:
+            print(f"{bench:<14} {point:<22} {'-':>8}  in command; run failed or cut short")
+            continue
+        print(f"{bench:<14} {point:<22} {seconds:>8.1f}  in command")
     if not times:
         print("bench_times: no run log holds a time", file=sys.stderr)
         return 1
