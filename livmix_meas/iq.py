@@ -38,11 +38,17 @@ Resolution. A kept component K = I - jQ of either run must exceed the record's r
 
 K_1, K_2 fitted on the two halves of the window: what the rest of the record (LO and RF
 feedthrough, spurs, a drift of one channel against the other) moves the component by, and
-an arithmetic floor of RESOLUTION = 1e-6 (-120 dB) of the mean channel amplitude for a
+an arithmetic floor of RESOLUTION = 1e-6
+GAIN_MATCH_DB = 1.0 (-120 dB) of the mean channel amplitude for a
 record without any. When the image run's component is below it (an image null deeper than
 the record can tell), irr_db is the lower bound 20 log10(|K_w| / res_i): the true rejection
 is at least that, and the note says that the figure is a bound. The wanted run's component
 must exceed its resolution (a bound there would read high); otherwise there is no figure.
+
+Like runs. Each channel alone converts the wanted tone and the image alike (they differ only in
+the sign of the IF): each channel's gain in the image run must lie within GAIN_MATCH_DB = 1 dB of
+its gain in the wanted run, else there is no figure (a wrong generator level or a run of another
+circuit would otherwise read as rejection).
 
 Power, from the wanted run: power_mw = vdd * mean(idd) over [t0, t1] (the mean of the
 resampled record, i.e. the time average of its linear interpolation), in mW. A mean
@@ -60,6 +66,7 @@ from .errors import MeasurementError
 from .lo import wrap_deg
 
 RESOLUTION = 1e-6
+GAIN_MATCH_DB = 1.0
 
 Phasors = collections.namedtuple("Phasors", "i q halves kept_spread")
 IqResult = collections.namedtuple("IqResult", "cg_i_db cg_q_db irr_db power_mw wanted image idd_mean irr_bound")
@@ -141,6 +148,14 @@ def image_rejection(wanted, image, v_emf, vdd, t0, t1, f_if, idd_t, idd):
     for name, x in (("I", wanted.i), ("Q", wanted.q)):
         if not abs(x) > 0:
             raise MeasurementError("wanted run: no IF signal at %g Hz on the %s channel" % (f_if, name))
+    for name, w, i in (("I", wanted.i, image.i), ("Q", wanted.q, image.q)):
+        if not abs(i) > 0:
+            raise MeasurementError("image run: no IF signal at %g Hz on the %s channel" % (f_if, name))
+        step = 20.0 * math.log10(abs(i) / abs(w))
+        if abs(step) > GAIN_MATCH_DB:
+            raise MeasurementError("the %s channel converts the image %.3f dB apart from the wanted tone (more "
+                                   "than %g dB): a channel alone cannot tell the two tones apart, so the runs "
+                                   "differ in more than the RF frequency" % (name, step, GAIN_MATCH_DB))
     c_w = _component(wanted, "wanted run")
     c_i, irr_bound = _component(image, "image run", bound=True)
     _, (i_dd,) = fourier.resample(idd_t, [idd], t0, t1, f_if)

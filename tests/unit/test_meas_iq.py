@@ -95,6 +95,17 @@ def test_the_image_gain_counts(tmp_path):
     assert res.irr_db == pytest.approx(iq.irr_from_errors_db(E, TDEG) + 20 * math.log10(7.5 / 6.9), abs=0.02)
 
 
+@pytest.mark.parametrize("image_gain", [0.75, 75.0])
+def test_an_image_run_of_another_level_is_no_figure(tmp_path, image_gain):
+    """An image run 20 dB weaker (or stronger) than the wanted run would read 20 dB more (or less)
+    rejection; a channel alone converts both tones alike, so the measurement refuses it."""
+    record(tmp_path / "w.txt", *pair(7.5, E, TDEG, False), seed=1)
+    record(tmp_path / "i.txt", *pair(image_gain, E, TDEG, True), seed=2)
+    with pytest.raises(MeasurementError, match="converts the image .* apart from the wanted tone"):
+        iq.from_tables(read_table(str(tmp_path / "w.txt")), read_table(str(tmp_path / "i.txt")),
+                       F_IF, V_EMF, T0, T1, 1.8)
+
+
 def test_unsettled_channel_and_reversed_supply_current_fail(tmp_path):
     with pytest.raises(MeasurementError, match=r"wanted run \(.*\): Q channel: unsettled: IF amplitude"):
         iq.from_tables(*both(tmp_path, grow_q=0.05), F_IF, V_EMF, T0, T1, 1.8)

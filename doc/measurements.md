@@ -600,7 +600,9 @@ the larger of its change between the two halves of the window and 1e-6 of the ch
 amplitude. Where the image run's component is below it (a null deeper than the record can
 tell, as in a circuit without mismatch), irr_db is the lower bound 20 log10(|I_w - j Q_w| /
 resolution) and the measurement's note says so; where the wanted run's is below it, no
-figure (a bound there would read high).
+figure (a bound there would read high). Each channel alone converts both tones alike: its gain
+in the image run must lie within 1 dB of its gain in the wanted run, or there is no figure (a
+wrong generator level would otherwise read as rejection).
 
 **Power of the pair (power_mw).** Mean supply current times vdd over the window of the wanted
 run (narrow mode), IREF included (section 5).
