@@ -415,3 +415,29 @@ that showed it; figures are from schematic simulations unless a line says otherw
   window's halves, 1.0e-6 V), because the pair without mismatch is symmetric. Fix: where the
   image run's component is below the resolution, irr_db is the lower bound against the
   resolution, and the note says so (91.4 dB at tt); a wanted run below it still gives no figure.
+- **div2 at 2.48 mA.** The first divider's swing floor (0.35 V at every corner into 40 fF, with
+  R_L at most 530 ohm) set latch tails of 1.03 mA, 4.47 mW against the plan's 2.5 mW. lodrv's
+  inputs are 31 fF, so R_L rose to 1.28 kohm and the tails fell to 0.54 mA (1.36 mA in all).
+  On the way: standard data and cross pairs left the clock pair in triode at ss 1.62 V -20 C
+  once I R_L rose (0.14 V across it against 0.15 V needed; wider was worse), fixed with lvt data
+  and cross pairs; a 4 um cross pair held too weakly at ff 85 C (the phase slipped); a weaker
+  input buffer (0.19 mA) lost division at 5.5 GHz at ss 85 C.
+- **The LO's quadrature under mismatch.** Over eight samples at tt the drains' I/Q phase error
+  read up to +4.67 deg (+5.50 deg with 6 dB less LO2), against 3 deg: div2's latches made 3.6 deg
+  of it. Offsets put on one gate at a time showed the clock pairs dominant (0.15 deg a mV), the
+  data and cross pairs negligible, and the input buffer's load resistors RB1/RB2 a hidden part
+  (0.74 deg rms alone: unequal single-ended clock amplitudes become a duty-cycle error in the
+  latches). More buffer current alone (RB still 1.41 um wide) gave 1.0 deg rms; larger clock
+  pairs with the old buffer lost clock amplitude (16/0.15: 0.33 V; 16/0.3: 0.24 V). Fix: a fuller
+  clock (buffer 0.83 mA, 0.50 V peak), RB 2.85 um wide, buffer pair 16/0.15, clock pairs 12/0.2,
+  latch tails 0.45 mA: div2's own error 0.71 deg rms (1.34 deg worst) over 24 samples at 300 mV,
+  the drains' worst of eight samples +2.22 deg at 300 mV and +2.86 deg at 150 mV (dev decks with
+  signoff's seeds), for 1.84 mA.
+- **An amplitude loop for lodrv that did not close.** lo_amp spans 242 to 385 mV over the
+  corners and temperatures (0.25 to 0.35 V asked): the bridge is a current drive, its current
+  follows its switches' gm and the load follows the quads' LO-on conductance. A loop with a
+  PMOS detector on the four drains against a replica at vcm - Va was tried: the drains' waveform
+  is asymmetric (+0.25 V, -0.18 V about vcm: the quads clamp the low side), the detector's devices
+  went into strong inversion at the peak (0.15 to 0.3 V a V of amplitude against 0.45 estimated),
+  and the control node crept with a 125 ns time constant, longer than the bench's settling.
+  Not fixed: lo_amp stands in signoff/pending.
