@@ -56,14 +56,31 @@ tt 27 C, above the 0.35 V window; 33 and 24 give 0.328, 0.306 and
 0.281 V at tt -20, 27 and 85 C (LO2 4.88 GHz, 440 ns); MNC (CMFB) carries the rest, 57..112 uA over the
 corners, plus the 19..48 uA the TIA sends into the drains.} 1600 -1600 0 0 0.18 0.18 {}
 T {CMFB. RS: 2 x 21 kohm (0.35 x 20 um) sense, 50x a quad side.
-ME1/ME2: pfet_01v8_lvt 4 / 2 um at 5 uA (ME3 10 uA);
-ME4/ME5: nfet 1 / 2 um mirror; MNC = 30 units of ME4, so
-cmo sits at ME4's VGS when MNC carries 150 uA (0.78..0.79 V).
+ME1/ME2: pfet_01v8_lvt 16 / 8 um (2 fingers) at 5 uA (ME3 10 uA);
+ME4/ME5: nfet 4 / 8 um mirror; MNC = 30 units of 1 / 2 um, so
+cmo sits near ME4's VGS (same W/L) when MNC carries 150 uA.
+MISMATCH. Each channel's loop holds its drains at vcm plus its own
+input offset, 1:1 (unit sense gain); the two loops' offsets differ,
+and the I/Q LO amplitude follows that CM difference at 0.06 dB/mV.
+sigma VT = A/sqrt(W L), A 10.89 mV um (pfet lvt), 3.36 (nfet).
+ME1/2 at 4 / 2 had 3.85 mV each, ME4/5 at 1 / 2 2.4 mV (x0.67 to
+the input): 5.9 mV a loop, 8.4 mV between I and Q (measured 6.8
+rms, up to 12.9). Now ME1/2 0.96 mV each (16x area), ME4/5 0.59
+mV (0.4 at the input): 1.5 mV a loop, 2.1 mV between the loops.
+ME1/2 keep W/L 2 (same gm and VSG). Their area is set by the sense
+node: cgg 0.64 pF on RS||RS (10.5 kohm) is a pole at 24 MHz.
+At 24 / 12 um (cgg 1.44 pF, 10.5 MHz) the AC margin read 74 deg but
+the gain margin was 10 dB, and with the LO on the CM rang at 10 MHz
+past 400 ns. pfet_01v8 (A 5.86) has VSG 1.15 V at tt: ME3 leaves
+saturation. RS mismatch (1 %) on <= 10 mV p-n DC gives <= 0.05 mV;
+the tails and MNC through T(0) <= 0.15 mV (runs with the error
+amplifier's mismatch removed).
 Loop T = gm_e/(s CC) x gm_MNC x (RF1/2 || r_o) with the
 quad's CM path (90 ohm, CIN 3 pF, RF1/2 1.85 kohm):
-CC 20 x 20 um (0.8 pF) dominant; T(0) 35..39 dB,
-unity 4.0..5.9 MHz, PM 78..80 deg (tt, ss -20/85 C, ff 85 C;
-loop cut at ME1's gate). Output DC error <= 1.4 mV.} 2000 -1000 0 0 0.18 0.18 {}
+CC 30 x 30 um (1.8 pF) dominant, RZ 0.35 x 3.4 um (about 4 kohm)
+in series; T(0) 45..46 dB, unity 2.4..3.1 MHz, PM 68..73 deg,
+gain margin 16..19 dB (tt, ss -20 C, ff 85 C; loop cut at ME1's
+gate).} 2000 -1000 0 0 0.18 0.18 {}
 T {Channel Q (right) is a copy of channel I (left).} 2400 -300 0 0 0.25 0.25 {}
 T {Estimated wire loads (removed when drawn): outputs 20 fF each (to the quads), inputs 5 fF each (from div2).} -700 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -300 0 0 {name=MB0 L=0.5 W=2 nf=1 mult=1
@@ -236,7 +253,7 @@ C {devices/lab_pin.sym} 1420 -930 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1380 -900 0 0 {name=l94 lab=vpb}
 C {devices/lab_pin.sym} 1420 -870 0 1 {name=l95 lab=eti}
 C {devices/lab_pin.sym} 1420 -900 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=MEI1 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -700 0 0 {name=MEI1 L=8 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -244,7 +261,7 @@ C {devices/lab_pin.sym} 1320 -730 0 1 {name=l97 lab=eti}
 C {devices/lab_pin.sym} 1280 -700 0 0 {name=l98 lab=cmsi}
 C {devices/lab_pin.sym} 1320 -670 0 1 {name=l99 lab=edi}
 C {devices/lab_pin.sym} 1320 -700 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -700 0 0 {name=MEI2 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -700 0 0 {name=MEI2 L=8 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -252,7 +269,7 @@ C {devices/lab_pin.sym} 1520 -730 0 1 {name=l101 lab=eti}
 C {devices/lab_pin.sym} 1480 -700 0 0 {name=l102 lab=vcm}
 C {devices/lab_pin.sym} 1520 -670 0 1 {name=l103 lab=cmoi}
 C {devices/lab_pin.sym} 1520 -700 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -500 0 0 {name=MEI4 L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -500 0 0 {name=MEI4 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -260,7 +277,7 @@ C {devices/lab_pin.sym} 1320 -530 0 1 {name=l105 lab=edi}
 C {devices/lab_pin.sym} 1280 -500 0 0 {name=l106 lab=edi}
 C {devices/lab_pin.sym} 1320 -470 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=MEI5 L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=MEI5 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -268,8 +285,12 @@ C {devices/lab_pin.sym} 1520 -530 0 1 {name=l109 lab=cmoi}
 C {devices/lab_pin.sym} 1480 -500 0 0 {name=l110 lab=edi}
 C {devices/lab_pin.sym} 1520 -470 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1520 -500 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=CCI model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -330 0 1 {name=l113 lab=cmoi}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -300 0 0 {name=CCI model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -330 0 1 {name=l113 lab=czi}
+C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=RZI W=0.35 L=3.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 -330 0 1 {name=lzi1 lab=cmoi}
+C {devices/lab_pin.sym} 1800 -270 0 1 {name=lzi2 lab=czi}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=lzi3 lab=vss}
 C {devices/lab_pin.sym} 1700 -270 0 1 {name=l114 lab=vss}
 C {devices/capa.sym} 1900 -1200 0 0 {name=Cw_loi_p value=20f}
 C {devices/lab_pin.sym} 1900 -1230 0 0 {name=l115 lab=loi_p}
@@ -383,7 +404,7 @@ C {devices/lab_pin.sym} 3220 -930 0 1 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 3180 -900 0 0 {name=l178 lab=vpb}
 C {devices/lab_pin.sym} 3220 -870 0 1 {name=l179 lab=etq}
 C {devices/lab_pin.sym} 3220 -900 0 1 {name=l180 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -700 0 0 {name=MEQ1 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -700 0 0 {name=MEQ1 L=8 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -391,7 +412,7 @@ C {devices/lab_pin.sym} 3120 -730 0 1 {name=l181 lab=etq}
 C {devices/lab_pin.sym} 3080 -700 0 0 {name=l182 lab=cmsq}
 C {devices/lab_pin.sym} 3120 -670 0 1 {name=l183 lab=edq}
 C {devices/lab_pin.sym} 3120 -700 0 1 {name=l184 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -700 0 0 {name=MEQ2 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -700 0 0 {name=MEQ2 L=8 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -399,7 +420,7 @@ C {devices/lab_pin.sym} 3320 -730 0 1 {name=l185 lab=etq}
 C {devices/lab_pin.sym} 3280 -700 0 0 {name=l186 lab=vcm}
 C {devices/lab_pin.sym} 3320 -670 0 1 {name=l187 lab=cmoq}
 C {devices/lab_pin.sym} 3320 -700 0 1 {name=l188 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -500 0 0 {name=MEQ4 L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -500 0 0 {name=MEQ4 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -407,7 +428,7 @@ C {devices/lab_pin.sym} 3120 -530 0 1 {name=l189 lab=edq}
 C {devices/lab_pin.sym} 3080 -500 0 0 {name=l190 lab=edq}
 C {devices/lab_pin.sym} 3120 -470 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 3120 -500 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -500 0 0 {name=MEQ5 L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -500 0 0 {name=MEQ5 L=8 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -415,8 +436,12 @@ C {devices/lab_pin.sym} 3320 -530 0 1 {name=l193 lab=cmoq}
 C {devices/lab_pin.sym} 3280 -500 0 0 {name=l194 lab=edq}
 C {devices/lab_pin.sym} 3320 -470 0 1 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 3320 -500 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -300 0 0 {name=CCQ model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3500 -330 0 1 {name=l197 lab=cmoq}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -300 0 0 {name=CCQ model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 -330 0 1 {name=l197 lab=czq}
+C {sky130_fd_pr/res_high_po.sym} 3600 -300 0 0 {name=RZQ W=0.35 L=3.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 -330 0 1 {name=lzq1 lab=cmoq}
+C {devices/lab_pin.sym} 3600 -270 0 1 {name=lzq2 lab=czq}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=lzq3 lab=vss}
 C {devices/lab_pin.sym} 3500 -270 0 1 {name=l198 lab=vss}
 C {devices/capa.sym} 3700 -1200 0 0 {name=Cw_loq_p value=20f}
 C {devices/lab_pin.sym} 3700 -1230 0 0 {name=l199 lab=loq_p}
