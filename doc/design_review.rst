@@ -742,3 +742,98 @@ commit; the clean-clone `.ci/run` figures are in the README).
      - lo_iq loads each quad's sources as the TIA does (the model's quad block): RF1 from each
        source to a follower of vref, CIN 1.5 pF a side, 0 V across the pair.
      - lo_iq (benches/lo_iq.sp); lo_dc as above
+
+Eleventh round: review of the built pair (IQ1 to IQ7)
+-----------------------------------------------------
+
+One reviewer who had no part in the pair's circuits, with the pair as first built (commits
+230f373 and earlier: div2 at 1.36 mA, lodrv with one CMFB a channel), by reading, hand
+arithmetic and runs of his own: the LO path (lo_iq's deck at LO2 4.88 GHz, 300 mV) at tt under
+the kit's mismatch with signoff's seeds 1 to 8, the same with one block's devices enlarged at a
+time, and the measurement code on the unit tests' records. The fixes were then made by the
+designers as the fix column says; the last column names what covers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - IQ1
+     - lo_phase_mismatch fails: over the eight samples at tt the drains' I/Q phase error read
+       +4.67, +2.06, -0.28, +1.95, -2.07, +2.54, +0.64, +0.59 deg at 4.88 GHz (rms 2.27), +5.50
+       deg at 150 mV, against 3 deg; 4.67 deg alone caps the image rejection at 27.8 dB. div2's
+       outputs carried 3.63 deg of sample 1's: its latches, with 8/0.15 clock pairs and a 0.25 V
+       peak clock that never fully steered the tails.
+     - high
+     - div2: a fuller clock (input buffer 0.83 mA, 0.50 V peak), its load resistors RB at
+       2.85 um width (their mismatch made unequal single-ended clock amplitudes, 0.74 deg rms
+       alone), buffer pair 16/0.15, clock pairs 12/0.2, latch tails 0.45 mA; 1.84 mA in all.
+       div2's own error 0.71 deg rms over 24 samples (1.34 deg worst); the drains' worst of the
+       eight +2.22 deg at 300 mV and +2.86 deg at 150 mV (dev decks, the earlier lodrv).
+     - lo_phase_mismatch (eight samples at tt, all four LO2 conditions); make iq_mismatch
+   * - IQ2
+     - Q1's I-to-Q drain DC imbalance came back inside lodrv, and the rows meant to guard it ran
+       without mismatch: each channel's CMFB error pair (pfet_01v8_lvt 4/2, sigma VT 3.85 mV)
+       and mirror set its drains' common mode; over the eight samples the Q-minus-I drain common
+       mode read 6.8 mV rms, up to 12.9 mV; the four drains' spread up to 18.7 mV; a drain up to
+       14.1 mV from vcm; the I/Q LO amplitude error 0.38 dB rms, up to 0.55 dB (0.06 dB a mV of
+       common-mode difference).
+     - high
+     - lodrv's error pair at 16 times the area (16/8 um) and its mirror 4/8 um, CC 1.8 pF with a
+       4 kohm zero (loop margin 68 deg or more at tt, ss -20 C and ff 85 C): common-mode
+       difference 1.5 mV rms, 3.1 mV worst; each drain within 5.3 mV of vcm; amplitude error
+       0.17 dB rms, 0.26 dB worst; the spread of the four 9.8 mV worst, set by the p-to-n
+       difference inside a channel (the switches' and the quads' mismatch), which a common-mode
+       loop cannot correct. The rows lo_dc_mismatch, lo_dc_iq_mismatch and lo_amp_iq_mismatch
+       judge the same eight samples as lo_phase_mismatch (no further runs).
+     - rows lo_dc_mismatch, lo_dc_iq_mismatch, lo_amp_iq_mismatch (eight samples at tt); the
+       rows not met stand in signoff/pending with their figures
+   * - IQ3
+     - lo_amp fails at both ends of its window: 384.7 mV at ff 1.98 V -20 C, 4.70 GHz, and
+       242.0 mV at ss 1.62 V 85 C with 150 mV: a 4.0 dB spread against a 2.9 dB window, so no
+       tail current fits every case (the bridge drives a current into an impedance that moves
+       with process and temperature).
+     - high
+     - Not fixed: an amplitude loop (a detector on the drains against a replica) was tried and
+       did not close in time (doc/failures.md); the tails are centred on tt (270 to 333 mV over
+       its two temperatures and four LO2 conditions). lo_amp stands in signoff/pending with its
+       figures.
+     - lo_amp (every corner at -20 and 85 C)
+   * - IQ4
+     - irr_db passed an image run of another level: with the image run's channels 20 dB weaker
+       the unit tests' records (true rejection 29.45 dB) read 49.44 dB.
+     - low
+     - Each channel's gain in the image run must lie within 1 dB of its gain in the wanted run
+       (a channel alone converts both tones alike), or no figure.
+     - tests/unit/test_meas_iq.py (an image run 20 dB weaker or stronger gives no figure)
+   * - IQ5
+     - lodrv's two common-mode loops had no stability bench or row; the margin in its schematic
+       came from a scratch run.
+     - low
+     - Not built yet: lodrv has no loop-break ports. The designers' loop runs (Tian's method cut
+       at the error pair's gate, its gate capacitance modelled) read 68.9, 72.9 and 68.3 deg at
+       tt, ss 1.62 V -20 C and ff 1.98 V 85 C.
+     - signoff/pending (lodrv_cmfb_pm)
+   * - IQ6
+     - With the LO rows at -20 and 85 C, ss_cold and ss_hot give the same runs: two of eight
+       runs of lo_iq, div_start and the fault's reruns were doubled.
+     - low
+     - The LO rows and lock run tt, ss_cold and ff_hot at both temperatures, with that reason.
+     - signoff/livmix.toml; CI's run-time table
+   * - IQ7
+     - rbias's note on MP10 gave its VSD as 0.6 V or more at ss_cold; it is about 0.41 V (div2's
+       ibias pin sits at its diode's VGS plus 10 uA through 35 kohm), still saturated.
+     - low
+     - The note corrected.
+     - xschem/rbias.sch
+
+Found sound by the same review: the I/Q order and sign (Q lags I by 90 deg through div2 and
+lodrv), the signed image rejection, its tests and the hand formula; the fault lodrv_q_swap (it
+crosses only the Q bridge's drains, and lo_phase reads 180 deg); the rbias change in livmix (port
+order, 120 kohm of sense a source as before, no current in the open outputs, negligible gate
+load); div2's division at ff 85 C with 150 mV; the kit's mismatch for m-copied tails; lo.py's lock
+rule and settling guard; the drains' DC without mismatch (within 1.04 mV of vcm).
