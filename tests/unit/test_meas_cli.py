@@ -3,7 +3,6 @@ the worst over several inputs in either order, paths from --dir or $SIGNOFF_DIR.
 
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -12,21 +11,9 @@ import pytest
 
 from livmix_meas import cli
 from livmix_meas.table import write_table
+from cli_output import FIGURE, figures, run
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir, os.pardir))
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
-
-
-def run(capsys, argv):
-    rc = cli.main(argv)
-    out, err = capsys.readouterr()
-    return rc, out, err
-
-
-def figures(out):
-    lines = out.splitlines()
-    assert all(FIGURE.match(ln) for ln in lines), out
-    return {FIGURE.match(ln).group(1): float(FIGURE.match(ln).group(2)) for ln in lines}
 
 
 def if_file(path, gain, grow=0.0, freqs=(1e6,), pole=None, step=0.5e-9):

@@ -1,17 +1,16 @@
 """livmix_meas.lo: the quads' LO amplitude, quadrature error and DC (lo), and the divider's lock time (lock)."""
 
 import math
-import re
 
 import numpy as np
 import pytest
 
-from livmix_meas import MeasurementError, cli, lo
+from livmix_meas import MeasurementError, lo
 from livmix_meas.table import read_table, write_table
 from sampling import uneven_time
+from cli_output import FIGURE, figures, run
 
 T0, T1 = 2e-9, 12e-9                 # 24.4 periods at 2.44 GHz: the first 24 are used
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 NAMES = ["lo_amp_mv", "lo_amp_min_mv", "lo_amp_max_mv", "lo_phase_err_deg", "lo_amp_err_db", "lo_dc_mv", "lo_dc_iq_mv"]
 
 
@@ -30,18 +29,6 @@ def lo_file(path, f_lo2=4.88e9, a_i=0.30, a_q=0.30, q_deg=-90.0, dc=(0.90, 0.90,
     write_table(path, ["time", "loip", "loin", "loqp", "loqn", "vcm"],
                 [t, dc[0] + drift * x + d_i / 2, dc[1] - d_i / 2, dc[2] + d_q / 2, dc[3] - d_q / 2,
                  np.full_like(t, vcm)])
-
-
-def run(capsys, argv):
-    rc = cli.main(argv)
-    out, err = capsys.readouterr()
-    return rc, out, err
-
-
-def figures(out):
-    lines = out.splitlines()
-    assert all(FIGURE.match(ln) for ln in lines), out
-    return {FIGURE.match(ln).group(1): float(FIGURE.match(ln).group(2)) for ln in lines}
 
 
 def one(tmp_path, **kwargs):
