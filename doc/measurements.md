@@ -645,8 +645,10 @@ window is 0.8 to 1.8 us as in section 2.
 
 ### 15.2 lo_iq
 
-Rows lo_amp, lo_amp_iq, lo_phase, lo_dc, lo_dc_iq at every corner at -20 and 85 C, and
-lo_phase_mismatch (eight samples at tt). rbias, div2, lodrv and both quads, the RF generator off;
+Rows lo_amp, lo_amp_iq, lo_phase, lo_dc, lo_dc_iq at tt, ss_cold and ff_hot, each at -20 and
+85 C (ss_cold and ss_hot differ only in the temperature that these rows set), and
+lo_phase_mismatch, lo_dc_mismatch, lo_dc_iq_mismatch and lo_amp_iq_mismatch (the same eight
+samples at tt). rbias, div2, lodrv and both quads, the RF generator off;
 each quad's sources loaded as the TIA loads them (the kit's RF1 from each source to a follower of
 vref, CIN 1.5 pF a side, 0 V across the pair). Four transients of 480 ns from the operating point
 at steps of at most 7.5 ps: LO2 at 4.70, 4.88 and 5.06 GHz with 300 mV EMF and at 4.88 GHz with
@@ -655,6 +657,7 @@ with a time constant of about 100 ns).
 
 ### 15.3 div_start
 
-Row lock. The lo_iq circuit from power-up: vdd ramps 0 to vdd in 1 us, LO2 starts at
-t_on = 2 us; the record ends at 2.04 us.
+Row lock (tt, ss_cold and ff_hot at -20 and 85 C). The lo_iq circuit from power-up: vdd ramps 0 to vdd in 1 us, LO2 starts at
+t_on = 2 us; the record ends at 2.04 us; steps of at most 10 ps throughout (with longer steps
+the integration damps the divider's free-running before the LO comes).
 
