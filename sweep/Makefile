@@ -57,10 +57,10 @@ datasheet:
 	cd .. && $(PYTHON) tools/plot_datasheet.py build/signoff doc
 	cd .. && $(PYTHON) tools/plot_model_twotone.py $(DS_OUT)_iip3/spec/iip3/tt doc/ds_model_twotone.png
 # The quadrature pair's image rejection under mismatch (doc/iq_mismatch.md; recorded, not in CI):
-# conv_iq at signoff's eight fixed-seed samples at tt (sweep/iq_mismatch.toml), three commands at
+# conv_iq at signoff's eight fixed-seed samples at tt (sweep/iq_mismatch.toml), four commands at
 # once (two ngspice threads each), then tools/iq_mismatch_doc.py writes the table with the commit.
 IQ_OUT := build/signoff/iq_mismatch
 iq_mismatch:
 	$(MAKE) -C .. netlists layout extract model
-	cd .. && $(SIM) sweep/iq_mismatch.toml conv_iq --corner tt --samples 8 -j 3 --out $(IQ_OUT); \
+	cd .. && $(SIM) sweep/iq_mismatch.toml conv_iq --corner tt --samples 8 -j 4 --out $(IQ_OUT); \
 	  $(PYTHON) tools/iq_mismatch_doc.py $(IQ_OUT) "$$(git describe --always --dirty)" doc/iq_mismatch.md

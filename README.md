@@ -128,6 +128,41 @@ of 40 whole-circuit transients over 3 min (signoff/pending, run_budget). A later
 only since 6fe0107) gave every figure above to the last digit, SIGNOFF PASS for all three
 configurations, in 13.9 min (sum of runs 88.8 min, longest run 2.34 min) on the same machine.
 
+### The quadrature pair (livmix_iq)
+
+Same clean-clone `.ci/run`, commit 9a15071 (project rows in signoff/livmix.toml; the drawn quad
+and TIA extracted, rbias, buf, div2 and lodrv as xschem schematics with estimated wire loads).
+conv_iq is the pair in narrow mode at tt (wanted tone and image as two transients, 1.8 us at
+steps of at most 12.5 ps); lo_iq is the LO path alone (rbias, div2, lodrv and both quads with
+their sources loaded as the TIA loads them) at LO2 4.70, 4.88 and 5.06 GHz (300 mV EMF) and at
+4.88 GHz with 150 mV, at tt, ss 1.62 V and ff 1.98 V, each at -20 and 85 C, and at eight mismatch
+samples at tt; div_start starts the LO path from power-up with LO2 silent (doc/measurements.md,
+section 15).
+
+| row | limit | worst (where) | range | bench |
+|---|---|---|---|---|
+| func_iq_tt: the lower channel gain, narrow, tt | >= 12 dB | 18.87 dB | I 18.873, Q 18.875 dB | conv_iq |
+| irr_tt: signed image rejection, tt | >= 30 dB | 94.6 dB, a lower bound | the image null (1.6e-7 V) is below what the record resolves; the circuit without mismatch is symmetric | conv_iq |
+| power_iq: the pair, narrow, tt | <= 8 mW (the plan's 11 mW less what the complementary lodrv saves) | 7.68 mW | | conv_iq |
+| lo_amp: LO at the drains, peak differential | 0.25 to 0.35 V | 373.5 mV (ff, -20 C) and 245.3 mV (ss, 85 C): not met | tt 270.4 to 332.0 mV; ss 245.3 to 292.4; ff 290.1 to 373.5 | lo_iq |
+| lo_phase: signed I/Q phase error | within 1.5 deg | 0.0026 deg | | lo_iq |
+| lo_amp_iq: I/Q amplitude error | within 0.2 dB | 0.0001 dB | | lo_iq |
+| lo_dc: a drain's DC from vcm | <= 10 mV | 1.22 mV (ss, -20 C) | 0.12 to 1.22 mV | lo_iq |
+| lo_dc_iq: spread of the four drains' DC | <= 2 mV | 0.17 mV (ff, -20 C) | 0.08 to 0.17 mV | lo_iq |
+| lo_phase_mismatch: 8 samples at tt | within 3 deg | +1.57 deg (sample 1) | -1.09 to +1.57 deg | lo_iq |
+| lo_dc_mismatch: 8 samples at tt | <= 10 mV | 6.99 mV (sample 5) | 2.90 to 6.99 mV | lo_iq |
+| lo_dc_iq_mismatch: 8 samples at tt | <= 2 mV | 12.6 mV (sample 5): not met | 3.8 to 12.6 mV | lo_iq |
+| lo_amp_iq_mismatch: 8 samples at tt | within 0.2 dB | +0.272 dB (sample 4): not met | -0.178 to +0.272 dB | lo_iq |
+| lock: the divider divides after LO2 starts | <= 2 ns (stated) | 0.74 ns (ss, 85 C) | 0.11 to 0.74 ns | div_start |
+
+The rows not met stand in signoff/pending with their figures and attempts: lo_amp (lodrv drives a
+current into the quads' LO-on impedance, which moves with process and temperature; an amplitude
+loop was tried and did not close), lo_dc_iq_mismatch (the p-to-n DC inside a channel, which a
+common-mode loop cannot correct) and lo_amp_iq_mismatch. The fault lodrv_q_swap (lodrv's Q
+outputs crossed) is caught by lo_phase. The pair's image rejection over eight mismatch samples
+is recorded by `make iq_mismatch` in doc/iq_mismatch.md. The pair's review, before and after it
+was built, is rounds ten and eleven of doc/design_review.rst.
+
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).
 
 ## Sign-off
