@@ -697,8 +697,9 @@ commit; the clean-clone `.ci/run` figures are in the README).
        and lodrv from the same reference. lodrv holds all four drains at the one vcm with a
        CMFB a channel. In livmix the second senses take the first channel's sources.
      - lo_iq's lo_dc_iq (spread of the four drains' DC <= 2 mV) and lo_dc (<= 10 mV from vcm),
-       every corner at -20 and 85 C: 0.09 to 0.17 mV and 0.25 to 1.04 mV (commit 612c9d4);
-       irr_tt; make iq_mismatch (doc/iq_mismatch.md)
+       tt, ss_cold and ff_hot at -20 and 85 C: 0.08 to 0.17 mV and 0.12 to 1.22 mV (the
+       clean-clone `.ci/run` of 9a15071); irr_tt; make iq_mismatch (doc/iq_mismatch.md); under
+       mismatch, round eleven (IQ2)
    * - Q2
      - The LO path's power: 0.75 mA peak on each of four drain sides as class-A followers or
        switched pairs (4.25 mW) and a div2 able to switch that driver's input (2.5 mW) take
@@ -708,7 +709,8 @@ commit; the clean-clone `.ci/run` figures are in the README).
        about 425 ohm a side, not 180 ohm, so a side carries about 0.36 mA peak; lodrv is a
        complementary current-steering bridge a channel (about 1.2 mW for both), so the row is
        set 3 mW lower, 8 mW; div2 1.36 mA at tt with R_L 1.28 kohm (lodrv's inputs are 31 fF).
-     - power_iq in conv_iq at tt (<= 8 mW): 6.91 mW (commit 612c9d4)
+     - power_iq in conv_iq at tt (<= 8 mW): 7.68 mW with div2 at 1.84 mA after round eleven's
+       IQ1 (the clean-clone `.ci/run` of 9a15071)
    * - Q3
      - A start-up bench of the whole pair at every corner and temperature would take 1 M steps
        for a free-running divider (about 97 min a run), and conv_iq itself about 17.5 min alone,
@@ -719,8 +721,8 @@ commit; the clean-clone `.ci/run` figures are in the README).
        conv_iq's settling check; conv_iq's two runs side by side at steps of at most 12.5 ps with
        a stated 40 minutes; every run's time printed by CI.
      - div_start's lock row (<= 2 ns, every corner at -20 and 85 C); conv_iq's settling check;
-       CI's run-time table. conv_iq took 9.8 to 10.0 min a run with six other runs beside it
-       (commit 612c9d4); div_start 3 to 4 min a run.
+       CI's run-time table: in the clean-clone `.ci/run` of 9a15071 conv_iq took 12.6 min (both
+       runs side by side), div_start 3.3 to 4.0 min a run, lo_iq 5.5 to 6.7 min.
    * - Q4
      - Image rejection from one tone is unsigned and mixes the phase errors: with loq_p and
        loq_n crossed the unsigned figure still reads 38.8 dB while the next stage receives the
@@ -731,9 +733,11 @@ commit; the clean-clone `.ci/run` figures are in the README).
        and combined as I + jQ, the wanted run's kept component over the image run's
        (doc/measurements.md, section 15); where the image null is below what the record can
        tell, the figure is that lower bound and says so.
-     - conv_iq's irr_tt (>= 30 dB): 62.4 dB or more at tt (a bound; commit 612c9d4);
+     - conv_iq's irr_tt (>= 30 dB): 94.6 dB or more at tt (a lower bound: the image null is
+       below what the record resolves; the clean-clone `.ci/run` of 9a15071);
        tests/unit/test_meas_iq.py (the known answer 29.45 dB for e = 1.0593 and 2 deg, Q
-       swapped negative); the fault lodrv_q_swap (Q drivers crossed), caught by lo_phase
+       swapped negative); the fault lodrv_q_swap (Q drivers crossed), caught by lo_phase at
+       180 deg in the same run
    * - Q5
      - lo_iq with the quads' sources pinned at the drains' DC makes the drivers carry the
        quads' short-circuit rectified current (0.35 mA at tt, 0.42 mA at ss_cold), two to three
@@ -774,7 +778,8 @@ designers as the fix column says; the last column names what covers each finding
        alone), buffer pair 16/0.15, clock pairs 12/0.2, latch tails 0.45 mA; 1.84 mA in all.
        div2's own error 0.71 deg rms over 24 samples (1.34 deg worst); the drains' worst of the
        eight +2.22 deg at 300 mV and +2.86 deg at 150 mV (dev decks, the earlier lodrv).
-     - lo_phase_mismatch (eight samples at tt, all four LO2 conditions); make iq_mismatch
+     - lo_phase_mismatch (eight samples at tt, all four LO2 conditions): -1.09 to +1.57 deg in
+       the clean-clone `.ci/run` of 9a15071, with lodrv's IQ2 fix; make iq_mismatch
    * - IQ2
      - Q1's I-to-Q drain DC imbalance came back inside lodrv, and the rows meant to guard it ran
        without mismatch: each channel's CMFB error pair (pfet_01v8_lvt 4/2, sigma VT 3.85 mV)
@@ -790,8 +795,9 @@ designers as the fix column says; the last column names what covers each finding
        difference inside a channel (the switches' and the quads' mismatch), which a common-mode
        loop cannot correct. The rows lo_dc_mismatch, lo_dc_iq_mismatch and lo_amp_iq_mismatch
        judge the same eight samples as lo_phase_mismatch (no further runs).
-     - rows lo_dc_mismatch, lo_dc_iq_mismatch, lo_amp_iq_mismatch (eight samples at tt); the
-       rows not met stand in signoff/pending with their figures
+     - rows lo_dc_mismatch (2.90 to 6.99 mV, met), lo_dc_iq_mismatch (3.8 to 12.6 mV) and
+       lo_amp_iq_mismatch (-0.18 to +0.27 dB), eight samples at tt in the clean-clone `.ci/run`
+       of 9a15071; the two not met stand in signoff/pending with their figures
    * - IQ3
      - lo_amp fails at both ends of its window: 384.7 mV at ff 1.98 V -20 C, 4.70 GHz, and
        242.0 mV at ss 1.62 V 85 C with 150 mV: a 4.0 dB spread against a 2.9 dB window, so no
@@ -799,9 +805,10 @@ designers as the fix column says; the last column names what covers each finding
        with process and temperature).
      - high
      - Not fixed: an amplitude loop (a detector on the drains against a replica) was tried and
-       did not close in time (doc/failures.md); the tails are centred on tt (270 to 333 mV over
-       its two temperatures and four LO2 conditions). lo_amp stands in signoff/pending with its
-       figures.
+       did not close in time (doc/failures.md); the tails are centred on tt (270.4 to 332.0 mV
+       over its two temperatures and four LO2 conditions; ff -20 C 354.1 to 373.5 mV, ss 85 C
+       245.3 to 263.2 mV, the clean-clone `.ci/run` of 9a15071). lo_amp stands in
+       signoff/pending with its figures.
      - lo_amp (every corner at -20 and 85 C)
    * - IQ4
      - irr_db passed an image run of another level: with the image run's channels 20 dB weaker

@@ -53,9 +53,12 @@ tools/merge_fingers.py), with rbias and buf as xschem schematics with junction a
 estimated wire loads, all simulated in ngspice with the kit's models (Gear integration).
 signoff's table labels such a run "met on the schematic" because rbias and buf are schematics.
 
-Whole circuit: `.ci/run` on a clean clone of commit 6fe0107 (signoff run of
-signoff/livmix.toml, extracted quad and TIA; exit 0, SIGNOFF PASS, 13.2 min on a machine of eight
-cores); worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
+Whole circuit: `.ci/run` on a clean clone of commit 9a15071 (signoff run of
+signoff/livmix.toml, extracted quad and TIA; exit 0, 44.7 min on a machine of eight cores; the
+verdict SIGNOFF OPEN: every single-channel row met, and the three rows that failed are the
+quadrature pair's, each listed in signoff/pending; the single channel alone was SIGNOFF PASS in
+the clean-clone run of 6fe0107, whose figures these match within 0.01 dB, 0.01 us and 0.15 deg:
+rbias's outputs for the pair moved them that little); worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
 and ff_hot (1.98 V, 85 C), and for the loop and startup rows at -20 and 85 C at each. The
 circuit: the replica as four fingers of the quad's 2 um unit with its VS copy loop's second zero
 and a degenerated, filtered reference mirror (rbias); the TIA with RCF in series with Cf2, a
@@ -66,7 +69,7 @@ extracted quad and TIA blocks at each corner (doc/measurements.md, section 14).
 | row | limit | worst (corner) | range | bench |
 |---|---|---|---|---|
 | narrow conversion gain, 1 MHz IF | >= 12 dB | 16.19 dB (ff_hot) | 16.19 to 19.38 dB; 18.21 dB at tt | conv_narrow |
-| same, 8 mismatch samples at tt | >= 12 dB | 17.70 dB (sample 1) | 17.70 to 18.59 dB (a 0.88 dB span; 1.50 dB with the one-finger replica), all eight settled | conv_narrow |
+| same, 8 mismatch samples at tt | >= 12 dB | 17.70 dB (sample 1) | 17.70 to 18.58 dB (a 0.88 dB span; 1.50 dB with the one-finger replica), all eight settled | conv_narrow |
 | wide IF -3 dB bandwidth | >= 8 MHz (12 stretch) | 11.68 MHz (ss_hot) | 11.68 to 19.34 MHz; the stretch is missed at ss_hot | bw_wide |
 | narrow SSB noise figure, frozen-LO .noise estimate | <= 28 dB (23 stretch) | 17.68 dB (ss_hot) | 14.65 to 17.68 dB; 16.00 dB at tt | noise_narrow |
 | same, 8 mismatch samples at tt | <= 28 dB | 16.41 dB (sample 3) | 15.94 to 16.41 dB, within 0.41 dB of the nominal 16.00 dB | noise_narrow |
@@ -77,11 +80,11 @@ extracted quad and TIA blocks at each corner (doc/measurements.md, section 14).
 | power, wide mode, tt | <= 3.0 mW | 2.37 mW | 2.06 to 2.69 mW over corners (not a row) | conv_wide |
 | whole-circuit downconversion, narrow, tt | >= 12 dB | 18.21 dB | | conv_narrow |
 | whole-circuit downconversion, wide | >= 6 dB | 11.29 dB (ff_hot) | 11.29 to 15.22 dB | conv_wide |
-| start-up settling (both modes) | <= 10 us | 5.84 us (ss 1.62 V, -20 C) | 1.40 to 5.84 us | startup |
+| start-up settling (both modes) | <= 10 us | 5.83 us (ss 1.62 V, -20 C) | 1.40 to 5.83 us | startup |
 | project: replica's kappa^2/gds penalty | <= 0.5 dB | 0.115 dB (ff_hot) | 0.0006 to 0.115 dB | kappa |
 | project: VCM shift, LO on against off | <= 10 mV | 1.22 mV (ff_hot) | 0.72 to 1.22 mV | conv_wide |
-| project: VCM driver / VS copy loop PM | >= 50 deg | 84.8 deg (ss_cold, -20 C) / 72.7 deg (ff_hot, 85 C) | 84.8 to 86.0 / 72.7 to 99.8 deg | loop |
-| project: VS copy loop PM, 8 mismatch samples at ff_hot, -20 and 85 C | >= 50 deg | 71.7 deg (85 C, sample 7) | 71.7 to 79.4 deg | loop |
+| project: VCM driver / VS copy loop PM | >= 50 deg | 84.8 deg (ss_cold, -20 C) / 72.8 deg (ff_hot, 85 C) | 84.8 to 86.0 / 72.8 to 100.0 deg | loop |
+| project: VS copy loop PM, 8 mismatch samples at ff_hot, -20 and 85 C | >= 50 deg | 71.8 deg (85 C, sample 7) | 71.8 to 79.5 deg | loop |
 | project: mode-switch recovery (both directions) | <= 0.75 us | 0.51 us (ss_cold, wide to narrow) | 0.34 to 0.51 us | mode_switch |
 | narrow IIP3, model, two tones of 30 mV | >= -12 dBm | -6.96 dBm (ss_hot) | -6.96 to -5.70 dBm; -6.40 dBm at tt | iip3 |
 | model's narrow CG against the whole-circuit transient | <= 1 dB | 0.040 dB (ss_cold) | 0.018 to 0.040 dB | model |
@@ -100,11 +103,12 @@ the earlier circuit of commit 071d01b; not rerun on this one): the transistors' 
 conditions, these results, the model's parameters at each corner and the main curves.
 
 Planted faults, same run: replica_length_slip (rbias) caught by the kappa row (3.78 to 4.51 dB),
-buf_sink_ratio_slip (the buffers' bias mirror) by iip3_narrow (-21.2 to -16.4 dBm), and in
+buf_sink_ratio_slip (the buffers' bias mirror) by iip3_narrow (-21.2 to -16.4 dBm), lodrv_q_swap
+(lodrv's Q outputs crossed) by lo_phase (180 deg at every corner and temperature), and in
 signoff/quad.toml quad_finger_swap (the quad's layout) and quad_length_slip (its schematic) by
 LVS.
 
-Each drawn block alone, same run (6fe0107): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
+Each drawn block alone, same run (9a15071): signoff/quad.toml SIGNOFF PASS (DRC 0, LVS match, LO
 rejection of the extracted quad 89.7 dB or more against 60 dB, the layout fault
 quad_finger_swap and the schematic fault quad_length_slip both caught by LVS); signoff/tia.toml
 SIGNOFF PASS (DRC 0, LVS match, the TIA-alone differential margin 95.3 deg or more against 50;
@@ -117,16 +121,14 @@ drawn TIA; fourth run on commit c8b6f42, the present circuit) are in doc/corners
 crossed corner holds; the kappa analysis of the quad device is in doc/kappa.md.
 
 Run time, same run (tools/bench_times.py, wall time of each ngspice run with eight or more at
-once on 8 cores): whole-circuit transients 77 to 119 s (noise_narrow's mismatch sample 6 the
-longest, 1.98 min), kappa 43 to 60 s, startup 24 to 28 s, loop 13 to 20 s; the model command
-110 to 116 s a corner (its own whole-circuit transient, with the block runs beside it), iip3 31
-to 33 s; the whole .ci/run 13.2 min (sum of runs 82.4 min). The budgets are 3 min a run and
-20 min for CI: on this machine every run and CI are within them. On the machine that runs CI,
-about twice as slow, the earlier circuit's clean-clone runs took 25.5 to 27.1 min, with up to 30
-of 40 whole-circuit transients over 3 min (signoff/pending, run_budget). A later clean-clone
-`.ci/run` of commit 098abd8 (documents, a recorded sweep's configuration and signoff/pending
-only since 6fe0107) gave every figure above to the last digit, SIGNOFF PASS for all three
-configurations, in 13.9 min (sum of runs 88.8 min, longest run 2.34 min) on the same machine.
+once on 8 cores): whole-circuit transients 70 to 149 s (noise_narrow the longest, 2.48 min),
+kappa 37 to 61 s, startup 22 to 27 s, loop 14 to 21 s, mode_switch 82 to 91 s; the model command
+124 to 146 s a corner, iip3 47 to 51 s; for the pair, conv_iq 12.6 min (its wanted and image
+runs 12.4 and 12.6 min side by side), lo_iq 5.5 to 6.7 min a run, div_start 3.3 to 4.0 min; the
+whole .ci/run 44.7 min (sum of runs 208.6 min). The budgets of the single channel are 3 min a run
+and 20 min for CI: its runs are within 3 min here; CI as a whole is not, with the pair's 29
+runs of the LO path and conv_iq (signoff/pending, run_budget). On the machine that runs CI,
+about twice as slow, the earlier circuit's clean-clone runs took 25.5 to 27.1 min.
 
 ### The quadrature pair (livmix_iq)
 

@@ -111,6 +111,33 @@ extracted, on the earlier circuit of commit 071d01b; not rerun on the present on
 corners (ss and ff with supply and res/cap crossed, sf and fs; `make corners`, doc/corners.md)
 hold every figure (fourth run, commit c8b6f42, the present circuit).
 
+### The quadrature pair (livmix_iq)
+
+Run: the clean-clone `.ci/run` of commit 9a15071 (44.7 min on a machine of 8 cores; SIGNOFF OPEN for
+signoff/livmix.toml, every failed row one of the pair's and listed in signoff/pending). "Schematic
+LO path": rbias, div2 and lodrv as schematics, the quads extracted; conv_iq adds the extracted
+TIAs and the buffers' schematics. Definitions: doc/measurements.md, section 15.
+
+| figure | condition | limit (project) | worst (where) | typical (tt) | from |
+|---|---|---|---|---|---|
+| conversion gain, I and Q | narrow, 1 MHz IF, 2 mV RF | >= 12 dB | | 18.87 / 18.88 dB | extracted quads and TIAs |
+| image rejection, signed, I + jQ | wanted at LO + 1 MHz, image at LO - 1 MHz | >= 30 dB | | 94.6 dB or more (a bound) | same |
+| power of the pair | narrow | <= 8 mW | | 7.68 mW | same |
+| LO at the drains, peak differential | LO2 4.70 to 5.06 GHz, 300 mV; 4.88 GHz, 150 mV; -20 and 85 C | 0.25 to 0.35 V | 373.5 mV (ff, -20 C), 245.3 mV (ss, 85 C): not met | 270.4 to 332.0 mV | schematic LO path |
+| I/Q phase error at the drains | as above | within 1.5 deg | 0.003 deg | 0.000 deg | same |
+| same, 8 mismatch samples | tt | within 3 deg | +1.57 deg | -1.09 to +1.57 deg | same |
+| I/Q amplitude error at the drains | as above | within 0.2 dB | 0.0001 dB | 0.0000 dB | same |
+| same, 8 mismatch samples | tt | within 0.2 dB | +0.272 dB: not met | -0.178 to +0.272 dB | same |
+| drains' DC from vcm | LO on | <= 10 mV | 1.22 mV (ss, -20 C) | 0.24 to 0.68 mV | same |
+| same, 8 mismatch samples | tt | <= 10 mV | 6.99 mV | 2.90 to 6.99 mV | same |
+| spread of the four drains' DC | LO on | <= 2 mV | 0.17 mV (ff, -20 C) | 0.10 to 0.16 mV | same |
+| same, 8 mismatch samples | tt | <= 2 mV | 12.6 mV: not met | 3.8 to 12.6 mV | same |
+| divider lock after LO2 starts | power-up with LO2 silent | <= 2 ns (stated) | 0.74 ns (ss, 85 C) | 0.11 to 0.32 ns | same |
+
+Supply currents at tt by block (the blocks' own benches): div2 1.84 mA, lodrv about 0.66 mA.
+Not in CI: the pair's image rejection over eight mismatch samples (`make iq_mismatch`,
+doc/iq_mismatch.md).
+
 ## The baseband model
 
 model/livmix_bb.va (Verilog-A, compiled by OpenVAF: `make model`) is one IF channel:
