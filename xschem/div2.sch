@@ -13,7 +13,7 @@ start-up state sets only a common 180 deg. Master and slave are identical and eq
 Sized for the I/Q phase error under the kit's mismatch (row lo_phase_mismatch, +-3 deg at the quads' drains):
 the error is made where the clock's zero crossing is decided: clock-pair VT offsets (Vos / clock slope),
 the buffer pair's offset and the buffer loads' mismatch. Data and cross pairs add under 0.05 deg.
-Figures (div2c run folder; each output loaded with lodrv's real input): tt 1.84 mA (3.3 mW; latch tails
+Figures (the block's own benches, each output loaded with lodrv's input): tt 1.84 mA (3.3 mW; latch tails
 2 x 0.45 mA, buffer 0.83 mA); clock 0.50 V peak differential at tt 4.88 GHz (0.35 V at 150 mV EMF);
 single-ended swing 0.50 V at ff 85 C 5.06 GHz (lowest) to 0.61 V; I-to-Q 89.92 to 89.98 deg nominal;
 divides at every corner 4.70 to 5.06 GHz (to 6.0 GHz at ss 85 C); locks in 0.49 ns (tt, ss -20 C, ff 85 C).
