@@ -698,8 +698,8 @@ commit; the clean-clone `.ci/run` figures are in the README).
        CMFB a channel. In livmix the second senses take the first channel's sources.
      - lo_iq's lo_dc_iq (spread of the four drains' DC <= 2 mV) and lo_dc (<= 10 mV from vcm),
        tt, ss_cold and ff_hot at -20 and 85 C: 0.08 to 0.17 mV and 0.12 to 1.22 mV (the
-       clean-clone `.ci/run` of 9a15071); irr_tt; make iq_mismatch (doc/iq_mismatch.md); under
-       mismatch, round eleven (IQ2)
+       clean-clone `.ci/run` of 9a15071); irr_tt; make iq_mismatch (doc/iq_mismatch.md: 34.6 to
+       54.5 dB over the eight samples at tt, commit eb5df1b); under mismatch, round eleven (IQ2)
    * - Q2
      - The LO path's power: 0.75 mA peak on each of four drain sides as class-A followers or
        switched pairs (4.25 mW) and a div2 able to switch that driver's input (2.5 mW) take
@@ -779,7 +779,8 @@ designers as the fix column says; the last column names what covers each finding
        div2's own error 0.71 deg rms over 24 samples (1.34 deg worst); the drains' worst of the
        eight +2.22 deg at 300 mV and +2.86 deg at 150 mV (dev decks, the earlier lodrv).
      - lo_phase_mismatch (eight samples at tt, all four LO2 conditions): -1.09 to +1.57 deg in
-       the clean-clone `.ci/run` of 9a15071, with lodrv's IQ2 fix; make iq_mismatch
+       the clean-clone `.ci/run` of 9a15071, with lodrv's IQ2 fix; make iq_mismatch (the image
+       rejection 34.6 to 54.5 dB over the same samples)
    * - IQ2
      - Q1's I-to-Q drain DC imbalance came back inside lodrv, and the rows meant to guard it ran
        without mismatch: each channel's CMFB error pair (pfet_01v8_lvt 4/2, sigma VT 3.85 mV)

@@ -162,7 +162,9 @@ current into the quads' LO-on impedance, which moves with process and temperatur
 loop was tried and did not close), lo_dc_iq_mismatch (the p-to-n DC inside a channel, which a
 common-mode loop cannot correct) and lo_amp_iq_mismatch. The fault lodrv_q_swap (lodrv's Q
 outputs crossed) is caught by lo_phase. The pair's image rejection over eight mismatch samples
-is recorded by `make iq_mismatch` in doc/iq_mismatch.md. The pair's review, before and after it
+is recorded by `make iq_mismatch` in doc/iq_mismatch.md: 34.6 to 54.5 dB (the channels' gains 18.13
+to 18.94 dB, power 7.26 to 7.79 mW) at signoff's eight samples at tt, on commit eb5df1b (the
+circuit of 9a15071), about 35 min with four commands at once on the same machine. The pair's review, before and after it
 was built, is rounds ten and eleven of doc/design_review.rst.
 
 Limits not yet met, and every part not yet built, are listed in signoff/pending (CI prints it).

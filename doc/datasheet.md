@@ -135,8 +135,8 @@ TIAs and the buffers' schematics. Definitions: doc/measurements.md, section 15.
 | divider lock after LO2 starts | power-up with LO2 silent | <= 2 ns (stated) | 0.74 ns (ss, 85 C) | 0.11 to 0.32 ns | same |
 
 Supply currents at tt by block (the blocks' own benches): div2 1.84 mA, lodrv about 0.66 mA.
-Not in CI: the pair's image rejection over eight mismatch samples (`make iq_mismatch`,
-doc/iq_mismatch.md).
+Not in CI: the pair's image rejection over eight mismatch samples at tt, 34.6 to 54.5 dB
+(`make iq_mismatch` on commit eb5df1b, the same circuit; doc/iq_mismatch.md).
 
 ## The baseband model
 
