@@ -128,7 +128,9 @@ runs 12.4 and 12.6 min side by side), lo_iq 5.5 to 6.7 min a run, div_start 3.3 
 whole .ci/run 44.7 min (sum of runs 208.6 min). The budgets of the single channel are 3 min a run
 and 20 min for CI: its runs are within 3 min here; CI as a whole is not, with the pair's 29
 runs of the LO path and conv_iq (signoff/pending, run_budget). On the machine that runs CI,
-about twice as slow, the earlier circuit's clean-clone runs took 25.5 to 27.1 min.
+about twice as slow, the earlier circuit's clean-clone runs took 25.5 to 27.1 min. A later
+clean-clone `.ci/run` of commit a29e602 (documents, the mismatch record and signoff/pending only
+since 9a15071) gave the same verdicts and figures (exit 0) in 44.7 min, conv_iq 11.4 min.
 
 ### The quadrature pair (livmix_iq)
 
