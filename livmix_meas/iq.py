@@ -38,8 +38,7 @@ Resolution. A kept component K = I - jQ of either run must exceed the record's r
 
 K_1, K_2 fitted on the two halves of the window: what the rest of the record (LO and RF
 feedthrough, spurs, a drift of one channel against the other) moves the component by, and
-an arithmetic floor of RESOLUTION = 1e-6
-GAIN_MATCH_DB = 1.0 (-120 dB) of the mean channel amplitude for a
+an arithmetic floor of RESOLUTION = 1e-6 (-120 dB) of the mean channel amplitude for a
 record without any. When the image run's component is below it (an image null deeper than
 the record can tell), irr_db is the lower bound 20 log10(|K_w| / res_i): the true rejection
 is at least that, and the note says that the figure is a bound. The wanted run's component
@@ -106,20 +105,17 @@ def resolution(ph):
     return max(ph.kept_spread, RESOLUTION * 0.5 * (abs(ph.i) + abs(ph.q)))
 
 
-def _component(ph, what, bound=False):
-    """The kept component |I - jQ| of a run; with bound, (the resolution, True) where it is below it."""
+def _component(ph, what):
     c = selected(ph)
     if not (abs(ph.i) > 0 or abs(ph.q) > 0):
         raise MeasurementError("%s: no IF signal at all on either channel" % what)
     res = resolution(ph)
-    if not c > res and bound:
-        return res, True
     if not c > res:
         raise MeasurementError("%s: the kept component |I - jQ| = %.3g V is below the record's resolution, "
                                "%.3g V (its change between the window's halves %.3g V, floor %.3g V): the image "
                                "rejection cannot be told" % (what, c, res, ph.kept_spread,
                                                              RESOLUTION * 0.5 * (abs(ph.i) + abs(ph.q))))
-    return (c, False) if bound else c
+    return c
 
 
 def amplitude_phase_error(ph, run):
@@ -157,7 +153,10 @@ def image_rejection(wanted, image, v_emf, vdd, t0, t1, f_if, idd_t, idd):
                                    "than %g dB): a channel alone cannot tell the two tones apart, so the runs "
                                    "differ in more than the RF frequency" % (name, step, GAIN_MATCH_DB))
     c_w = _component(wanted, "wanted run")
-    c_i, irr_bound = _component(image, "image run", bound=True)
+    # the image run's component, or the lower bound of the rejection where it is below its resolution
+    c_i, res_i = selected(image), resolution(image)
+    irr_bound = not c_i > res_i
+    c_i = max(c_i, res_i)
     _, (i_dd,) = fourier.resample(idd_t, [idd], t0, t1, f_if)
     idd_mean = float(np.mean(i_dd))
     if not idd_mean > 0:
