@@ -18,32 +18,18 @@ Usage: conv_iq.py
 """
 import concurrent.futures
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from livmix_meas import cli  # noqa: E402  (the project root is on the path above)
-from model_params import BenchError, env, ngspice, set_params  # noqa: E402
+from model_params import BenchError, env, ngspice, write_deck  # noqa: E402
 
 F_LO = 2.440e9                     # LO2 4.880 GHz divided by two
 F_IF, V_EMF = 1e6, 2e-3
 WINDOW = (0.8e-6, 1.8e-6)          # as conv: 0.8 us of settling, one IF period
 RUNS = {"wanted": F_LO + F_IF, "image": F_LO - F_IF}
-
-
-def write_deck(folder, f_rf):
-    text = (ROOT / "benches" / "conv_iq.sp").read_text(encoding="ascii")
-    title, body = text.split("\n", 1)
-    body = set_params(body, {"f_rf": "%.9g" % f_rf})
-    includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), ROOT / "netlist" / "livmix_iq.spice",
-                ROOT / "netlist" / "balun.spice", ROOT / "benches" / "harness.spice"]
-    body = re.sub(r"(?m)^\.include .*\n", "", body)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text("\n".join([title] + [".include %s" % p for p in includes]) + "\n" + body, encoding="ascii")
-    return deck
 
 
 def main(argv):
@@ -53,7 +39,9 @@ def main(argv):
     work = pathlib.Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(ngspice, write_deck(work / name, f_rf), ["iq.txt"]) for name, f_rf in RUNS.items()}
+        runs = {name: pool.submit(ngspice, write_deck(work / name, "conv_iq.sp", {"f_rf": "%.9g" % f_rf},
+                                                      top="livmix_iq.spice"), ["iq.txt"])
+                for name, f_rf in RUNS.items()}
         folders = {name: run.result() for name, run in runs.items()}
     # livmix_meas iq prints cg_i_db, cg_q_db, cg_iq_db, irr_db and power_mw, or no figure and 1
     return cli.main(["iq", str(folders["wanted"] / "iq.txt"), str(folders["image"] / "iq.txt"),

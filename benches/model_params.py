@@ -71,12 +71,12 @@ def set_params(text, values):
     return "\n".join(lines)
 
 
-def write_deck(folder, template, values, card=None):
-    """The template with the corner's header, the cells, the levels above and the values."""
+def write_deck(folder, template, values, card=None, top="livmix.spice"):
+    """The template with the corner's header, the cells, the levels above (netlist/TOP) and the values."""
     text = (ROOT / "benches" / template).read_text(encoding="ascii")
     title, body = text.split("\n", 1)
     body = set_params(body, values) if values else body
-    includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), ROOT / "netlist" / "livmix.spice",
+    includes = [env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), ROOT / "netlist" / top,
                 ROOT / "netlist" / "balun.spice", ROOT / "benches" / "harness.spice"]
     body = re.sub(r"(?m)^\.include .*\n", "", body)
     head = [title] + [".include %s" % p for p in includes]
