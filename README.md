@@ -80,7 +80,7 @@ extracted quad and TIA blocks at each corner (doc/measurements.md, section 14).
 | power, wide mode, tt | <= 3.0 mW | 2.37 mW | 2.06 to 2.69 mW over corners (not a row) | conv_wide |
 | whole-circuit downconversion, narrow, tt | >= 12 dB | 18.21 dB | | conv_narrow |
 | whole-circuit downconversion, wide | >= 6 dB | 11.29 dB (ff_hot) | 11.29 to 15.22 dB | conv_wide |
-| start-up settling (both modes) | <= 10 us | 5.83 us (ss 1.62 V, -20 C) | 1.40 to 5.83 us | startup |
+| start-up settling (both modes), vdd ramp 0 to vdd in 1 us, IREF at 10 uA from t = 0, before vdd rises (a reference that rises with vdd settles later) | <= 10 us | 5.83 us (ss 1.62 V, -20 C) | 1.40 to 5.83 us | startup |
 | project: replica's kappa^2/gds penalty | <= 0.5 dB | 0.115 dB (ff_hot) | 0.0006 to 0.115 dB | kappa |
 | project: VCM shift, LO on against off | <= 10 mV | 1.22 mV (ff_hot) | 0.72 to 1.22 mV | conv_wide |
 | project: VCM driver / VS copy loop PM | >= 50 deg | 84.8 deg (ss_cold, -20 C) / 72.8 deg (ff_hot, 85 C) | 84.8 to 86.0 / 72.8 to 100.0 deg | loop |

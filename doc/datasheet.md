@@ -99,7 +99,7 @@ extracted blocks at the same corner.
 | same, 8 mismatch samples (project) | ff_hot, -20 and 85 C | >= 50 deg | 58.0 / 58.6 deg (-20 C) | | extracted |
 | TIA CMFB loop phase margin, narrow / wide | as above | >= 50 deg | 101.3 / 85.7 deg (ff_hot, 85 C) | 103.6 / 91.9 deg | extracted |
 | same, 8 mismatch samples (project) | ff_hot, -20 and 85 C | >= 50 deg | 98.0 / 84.9 deg (85 C) | | extracted |
-| start-up, both modes | vdd ramp 0 to vdd in 1 us | <= 10 us | 5.84 us (ss_cold, -20 C) | 3.67 us (-20 C) | extracted |
+| start-up, both modes | vdd ramp 0 to vdd in 1 us, IREF at 10 uA from t = 0, before vdd rises (a reference that rises with vdd settles later; no bench runs that case) | <= 10 us | 5.84 us (ss_cold, -20 C) | 3.67 us (-20 C) | extracted |
 | mode switch recovery | RF and LO on, to 1 % | <= 0.75 us (project) | 0.51 us (ss_cold, wide to narrow) | 0.395 us | extracted |
 | replica bias against the kappa^2/gds optimum | gain penalty | <= 0.5 dB (project) | 0.115 dB (ff_hot) | 0.0006 dB | extracted |
 | VCM shift, LO on against off | wide | <= 10 mV (project) | 1.22 mV (ff_hot) | 0.84 mV | extracted |
